@@ -1,0 +1,39 @@
+# rionblsram build
+
+CELLS := bitcell precharge write_driver sense_amp predecoder row_driver boost_generator
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+.PHONY: all netlists rtl test signoff clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch | build/netlist
+	mkdir -p $(HOME)/.xschem
+	cd build/netlist && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+		--tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/netlist -N $*.spice $(CURDIR)/$<
+	test -s $@
+
+build/netlist:
+	mkdir -p $@
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/rionblsram.toml -j $(shell nproc)
+	@echo "signoff/pending:"; cat signoff/pending
+
+clean:
+	rm -rf build
+
+rtl: build/rtl/sequencer.vvp build/rtl/macro_driver.vvp build/rtl/sequencer_tb.vvp
+
+build/rtl/sequencer.vvp: rtl/sequencer.sv
+build/rtl/macro_driver.vvp: benches/macro_driver.sv rtl/sequencer.sv
+build/rtl/sequencer_tb.vvp: tests/sequencer_tb.sv rtl/sequencer.sv
+
+build/rtl/%.vvp:
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^

@@ -1,0 +1,136 @@
+rionblsram standby leakage bench
+
+.include ../spice/rionblsram.spice
+.include ../spice/column.spice
+.include ../spice/row_decoder.spice
+
+* supplies, macro and pin drivers apart
+Vdd vdd 0 {vdd}
+Vpin vpin 0 {vdd}
+
+* idle pins: precharge on, everything else low
+Vhigh_in high_in 0 {vdd}
+Xbuf_pre pre_n 0 vpin 0 sg13g2_buf_4
+Xbuf_wlen wlen 0 vpin 0 sg13g2_buf_4
+Xbuf_we we 0 vpin 0 sg13g2_buf_4
+Xbuf_nsel nsel 0 vpin 0 sg13g2_buf_4
+Xbuf_assist assist high_in vpin 0 sg13g2_buf_4
+Xbuf_sae sae 0 vpin 0 sg13g2_buf_4
+Xbuf_a0 a0 0 vpin 0 sg13g2_buf_4
+Xbuf_a1 a1 0 vpin 0 sg13g2_buf_4
+Xbuf_a2 a2 0 vpin 0 sg13g2_buf_4
+Xbuf_a3 a3 0 vpin 0 sg13g2_buf_4
+Xbuf_d0 d0 0 vpin 0 sg13g2_buf_4
+Xbuf_d1 d1 0 vpin 0 sg13g2_buf_4
+Xbuf_d2 d2 0 vpin 0 sg13g2_buf_4
+Xbuf_d3 d3 0 vpin 0 sg13g2_buf_4
+Xbuf_d4 d4 0 vpin 0 sg13g2_buf_4
+Xbuf_d5 d5 0 vpin 0 sg13g2_buf_4
+Xbuf_d6 d6 0 vpin 0 sg13g2_buf_4
+Xbuf_d7 d7 0 vpin 0 sg13g2_buf_4
+Xbuf_d8 d8 0 vpin 0 sg13g2_buf_4
+Xbuf_d9 d9 0 vpin 0 sg13g2_buf_4
+Xbuf_d10 d10 0 vpin 0 sg13g2_buf_4
+Xbuf_d11 d11 0 vpin 0 sg13g2_buf_4
+Xbuf_d12 d12 0 vpin 0 sg13g2_buf_4
+Xbuf_d13 d13 0 vpin 0 sg13g2_buf_4
+Xbuf_d14 d14 0 vpin 0 sg13g2_buf_4
+Xbuf_d15 d15 0 vpin 0 sg13g2_buf_4
+
+Xmacro a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ nsel nsel nsel nsel nsel nsel nsel nsel nsel nsel nsel nsel nsel nsel nsel nsel
++ we assist wlen pre_n sae q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 rionblsram
+
+* output loads, one kit inverter each
+Xload0 qn0 q0 vpin 0 sg13g2_inv_1
+Xload1 qn1 q1 vpin 0 sg13g2_inv_1
+Xload2 qn2 q2 vpin 0 sg13g2_inv_1
+Xload3 qn3 q3 vpin 0 sg13g2_inv_1
+Xload4 qn4 q4 vpin 0 sg13g2_inv_1
+Xload5 qn5 q5 vpin 0 sg13g2_inv_1
+Xload6 qn6 q6 vpin 0 sg13g2_inv_1
+Xload7 qn7 q7 vpin 0 sg13g2_inv_1
+Xload8 qn8 q8 vpin 0 sg13g2_inv_1
+Xload9 qn9 q9 vpin 0 sg13g2_inv_1
+Xload10 qn10 q10 vpin 0 sg13g2_inv_1
+Xload11 qn11 q11 vpin 0 sg13g2_inv_1
+Xload12 qn12 q12 vpin 0 sg13g2_inv_1
+Xload13 qn13 q13 vpin 0 sg13g2_inv_1
+Xload14 qn14 q14 vpin 0 sg13g2_inv_1
+Xload15 qn15 q15 vpin 0 sg13g2_inv_1
+
+* checkerboard in every cell
+.ic v(xmacro.xcol0.xcell0.q)={0} v(xmacro.xcol1.xcell0.q)={vdd} v(xmacro.xcol2.xcell0.q)={0} v(xmacro.xcol3.xcell0.q)={vdd} v(xmacro.xcol4.xcell0.q)={0} v(xmacro.xcol5.xcell0.q)={vdd} v(xmacro.xcol6.xcell0.q)={0} v(xmacro.xcol7.xcell0.q)={vdd} v(xmacro.xcol8.xcell0.q)={0} v(xmacro.xcol9.xcell0.q)={vdd} v(xmacro.xcol10.xcell0.q)={0} v(xmacro.xcol11.xcell0.q)={vdd} v(xmacro.xcol12.xcell0.q)={0} v(xmacro.xcol13.xcell0.q)={vdd} v(xmacro.xcol14.xcell0.q)={0} v(xmacro.xcol15.xcell0.q)={vdd}
+.ic v(xmacro.xcol0.xcell1.q)={vdd} v(xmacro.xcol1.xcell1.q)={0} v(xmacro.xcol2.xcell1.q)={vdd} v(xmacro.xcol3.xcell1.q)={0} v(xmacro.xcol4.xcell1.q)={vdd} v(xmacro.xcol5.xcell1.q)={0} v(xmacro.xcol6.xcell1.q)={vdd} v(xmacro.xcol7.xcell1.q)={0} v(xmacro.xcol8.xcell1.q)={vdd} v(xmacro.xcol9.xcell1.q)={0} v(xmacro.xcol10.xcell1.q)={vdd} v(xmacro.xcol11.xcell1.q)={0} v(xmacro.xcol12.xcell1.q)={vdd} v(xmacro.xcol13.xcell1.q)={0} v(xmacro.xcol14.xcell1.q)={vdd} v(xmacro.xcol15.xcell1.q)={0}
+.ic v(xmacro.xcol0.xcell2.q)={0} v(xmacro.xcol1.xcell2.q)={vdd} v(xmacro.xcol2.xcell2.q)={0} v(xmacro.xcol3.xcell2.q)={vdd} v(xmacro.xcol4.xcell2.q)={0} v(xmacro.xcol5.xcell2.q)={vdd} v(xmacro.xcol6.xcell2.q)={0} v(xmacro.xcol7.xcell2.q)={vdd} v(xmacro.xcol8.xcell2.q)={0} v(xmacro.xcol9.xcell2.q)={vdd} v(xmacro.xcol10.xcell2.q)={0} v(xmacro.xcol11.xcell2.q)={vdd} v(xmacro.xcol12.xcell2.q)={0} v(xmacro.xcol13.xcell2.q)={vdd} v(xmacro.xcol14.xcell2.q)={0} v(xmacro.xcol15.xcell2.q)={vdd}
+.ic v(xmacro.xcol0.xcell3.q)={vdd} v(xmacro.xcol1.xcell3.q)={0} v(xmacro.xcol2.xcell3.q)={vdd} v(xmacro.xcol3.xcell3.q)={0} v(xmacro.xcol4.xcell3.q)={vdd} v(xmacro.xcol5.xcell3.q)={0} v(xmacro.xcol6.xcell3.q)={vdd} v(xmacro.xcol7.xcell3.q)={0} v(xmacro.xcol8.xcell3.q)={vdd} v(xmacro.xcol9.xcell3.q)={0} v(xmacro.xcol10.xcell3.q)={vdd} v(xmacro.xcol11.xcell3.q)={0} v(xmacro.xcol12.xcell3.q)={vdd} v(xmacro.xcol13.xcell3.q)={0} v(xmacro.xcol14.xcell3.q)={vdd} v(xmacro.xcol15.xcell3.q)={0}
+.ic v(xmacro.xcol0.xcell4.q)={0} v(xmacro.xcol1.xcell4.q)={vdd} v(xmacro.xcol2.xcell4.q)={0} v(xmacro.xcol3.xcell4.q)={vdd} v(xmacro.xcol4.xcell4.q)={0} v(xmacro.xcol5.xcell4.q)={vdd} v(xmacro.xcol6.xcell4.q)={0} v(xmacro.xcol7.xcell4.q)={vdd} v(xmacro.xcol8.xcell4.q)={0} v(xmacro.xcol9.xcell4.q)={vdd} v(xmacro.xcol10.xcell4.q)={0} v(xmacro.xcol11.xcell4.q)={vdd} v(xmacro.xcol12.xcell4.q)={0} v(xmacro.xcol13.xcell4.q)={vdd} v(xmacro.xcol14.xcell4.q)={0} v(xmacro.xcol15.xcell4.q)={vdd}
+.ic v(xmacro.xcol0.xcell5.q)={vdd} v(xmacro.xcol1.xcell5.q)={0} v(xmacro.xcol2.xcell5.q)={vdd} v(xmacro.xcol3.xcell5.q)={0} v(xmacro.xcol4.xcell5.q)={vdd} v(xmacro.xcol5.xcell5.q)={0} v(xmacro.xcol6.xcell5.q)={vdd} v(xmacro.xcol7.xcell5.q)={0} v(xmacro.xcol8.xcell5.q)={vdd} v(xmacro.xcol9.xcell5.q)={0} v(xmacro.xcol10.xcell5.q)={vdd} v(xmacro.xcol11.xcell5.q)={0} v(xmacro.xcol12.xcell5.q)={vdd} v(xmacro.xcol13.xcell5.q)={0} v(xmacro.xcol14.xcell5.q)={vdd} v(xmacro.xcol15.xcell5.q)={0}
+.ic v(xmacro.xcol0.xcell6.q)={0} v(xmacro.xcol1.xcell6.q)={vdd} v(xmacro.xcol2.xcell6.q)={0} v(xmacro.xcol3.xcell6.q)={vdd} v(xmacro.xcol4.xcell6.q)={0} v(xmacro.xcol5.xcell6.q)={vdd} v(xmacro.xcol6.xcell6.q)={0} v(xmacro.xcol7.xcell6.q)={vdd} v(xmacro.xcol8.xcell6.q)={0} v(xmacro.xcol9.xcell6.q)={vdd} v(xmacro.xcol10.xcell6.q)={0} v(xmacro.xcol11.xcell6.q)={vdd} v(xmacro.xcol12.xcell6.q)={0} v(xmacro.xcol13.xcell6.q)={vdd} v(xmacro.xcol14.xcell6.q)={0} v(xmacro.xcol15.xcell6.q)={vdd}
+.ic v(xmacro.xcol0.xcell7.q)={vdd} v(xmacro.xcol1.xcell7.q)={0} v(xmacro.xcol2.xcell7.q)={vdd} v(xmacro.xcol3.xcell7.q)={0} v(xmacro.xcol4.xcell7.q)={vdd} v(xmacro.xcol5.xcell7.q)={0} v(xmacro.xcol6.xcell7.q)={vdd} v(xmacro.xcol7.xcell7.q)={0} v(xmacro.xcol8.xcell7.q)={vdd} v(xmacro.xcol9.xcell7.q)={0} v(xmacro.xcol10.xcell7.q)={vdd} v(xmacro.xcol11.xcell7.q)={0} v(xmacro.xcol12.xcell7.q)={vdd} v(xmacro.xcol13.xcell7.q)={0} v(xmacro.xcol14.xcell7.q)={vdd} v(xmacro.xcol15.xcell7.q)={0}
+.ic v(xmacro.xcol0.xcell8.q)={0} v(xmacro.xcol1.xcell8.q)={vdd} v(xmacro.xcol2.xcell8.q)={0} v(xmacro.xcol3.xcell8.q)={vdd} v(xmacro.xcol4.xcell8.q)={0} v(xmacro.xcol5.xcell8.q)={vdd} v(xmacro.xcol6.xcell8.q)={0} v(xmacro.xcol7.xcell8.q)={vdd} v(xmacro.xcol8.xcell8.q)={0} v(xmacro.xcol9.xcell8.q)={vdd} v(xmacro.xcol10.xcell8.q)={0} v(xmacro.xcol11.xcell8.q)={vdd} v(xmacro.xcol12.xcell8.q)={0} v(xmacro.xcol13.xcell8.q)={vdd} v(xmacro.xcol14.xcell8.q)={0} v(xmacro.xcol15.xcell8.q)={vdd}
+.ic v(xmacro.xcol0.xcell9.q)={vdd} v(xmacro.xcol1.xcell9.q)={0} v(xmacro.xcol2.xcell9.q)={vdd} v(xmacro.xcol3.xcell9.q)={0} v(xmacro.xcol4.xcell9.q)={vdd} v(xmacro.xcol5.xcell9.q)={0} v(xmacro.xcol6.xcell9.q)={vdd} v(xmacro.xcol7.xcell9.q)={0} v(xmacro.xcol8.xcell9.q)={vdd} v(xmacro.xcol9.xcell9.q)={0} v(xmacro.xcol10.xcell9.q)={vdd} v(xmacro.xcol11.xcell9.q)={0} v(xmacro.xcol12.xcell9.q)={vdd} v(xmacro.xcol13.xcell9.q)={0} v(xmacro.xcol14.xcell9.q)={vdd} v(xmacro.xcol15.xcell9.q)={0}
+.ic v(xmacro.xcol0.xcell10.q)={0} v(xmacro.xcol1.xcell10.q)={vdd} v(xmacro.xcol2.xcell10.q)={0} v(xmacro.xcol3.xcell10.q)={vdd} v(xmacro.xcol4.xcell10.q)={0} v(xmacro.xcol5.xcell10.q)={vdd} v(xmacro.xcol6.xcell10.q)={0} v(xmacro.xcol7.xcell10.q)={vdd} v(xmacro.xcol8.xcell10.q)={0} v(xmacro.xcol9.xcell10.q)={vdd} v(xmacro.xcol10.xcell10.q)={0} v(xmacro.xcol11.xcell10.q)={vdd} v(xmacro.xcol12.xcell10.q)={0} v(xmacro.xcol13.xcell10.q)={vdd} v(xmacro.xcol14.xcell10.q)={0} v(xmacro.xcol15.xcell10.q)={vdd}
+.ic v(xmacro.xcol0.xcell11.q)={vdd} v(xmacro.xcol1.xcell11.q)={0} v(xmacro.xcol2.xcell11.q)={vdd} v(xmacro.xcol3.xcell11.q)={0} v(xmacro.xcol4.xcell11.q)={vdd} v(xmacro.xcol5.xcell11.q)={0} v(xmacro.xcol6.xcell11.q)={vdd} v(xmacro.xcol7.xcell11.q)={0} v(xmacro.xcol8.xcell11.q)={vdd} v(xmacro.xcol9.xcell11.q)={0} v(xmacro.xcol10.xcell11.q)={vdd} v(xmacro.xcol11.xcell11.q)={0} v(xmacro.xcol12.xcell11.q)={vdd} v(xmacro.xcol13.xcell11.q)={0} v(xmacro.xcol14.xcell11.q)={vdd} v(xmacro.xcol15.xcell11.q)={0}
+.ic v(xmacro.xcol0.xcell12.q)={0} v(xmacro.xcol1.xcell12.q)={vdd} v(xmacro.xcol2.xcell12.q)={0} v(xmacro.xcol3.xcell12.q)={vdd} v(xmacro.xcol4.xcell12.q)={0} v(xmacro.xcol5.xcell12.q)={vdd} v(xmacro.xcol6.xcell12.q)={0} v(xmacro.xcol7.xcell12.q)={vdd} v(xmacro.xcol8.xcell12.q)={0} v(xmacro.xcol9.xcell12.q)={vdd} v(xmacro.xcol10.xcell12.q)={0} v(xmacro.xcol11.xcell12.q)={vdd} v(xmacro.xcol12.xcell12.q)={0} v(xmacro.xcol13.xcell12.q)={vdd} v(xmacro.xcol14.xcell12.q)={0} v(xmacro.xcol15.xcell12.q)={vdd}
+.ic v(xmacro.xcol0.xcell13.q)={vdd} v(xmacro.xcol1.xcell13.q)={0} v(xmacro.xcol2.xcell13.q)={vdd} v(xmacro.xcol3.xcell13.q)={0} v(xmacro.xcol4.xcell13.q)={vdd} v(xmacro.xcol5.xcell13.q)={0} v(xmacro.xcol6.xcell13.q)={vdd} v(xmacro.xcol7.xcell13.q)={0} v(xmacro.xcol8.xcell13.q)={vdd} v(xmacro.xcol9.xcell13.q)={0} v(xmacro.xcol10.xcell13.q)={vdd} v(xmacro.xcol11.xcell13.q)={0} v(xmacro.xcol12.xcell13.q)={vdd} v(xmacro.xcol13.xcell13.q)={0} v(xmacro.xcol14.xcell13.q)={vdd} v(xmacro.xcol15.xcell13.q)={0}
+.ic v(xmacro.xcol0.xcell14.q)={0} v(xmacro.xcol1.xcell14.q)={vdd} v(xmacro.xcol2.xcell14.q)={0} v(xmacro.xcol3.xcell14.q)={vdd} v(xmacro.xcol4.xcell14.q)={0} v(xmacro.xcol5.xcell14.q)={vdd} v(xmacro.xcol6.xcell14.q)={0} v(xmacro.xcol7.xcell14.q)={vdd} v(xmacro.xcol8.xcell14.q)={0} v(xmacro.xcol9.xcell14.q)={vdd} v(xmacro.xcol10.xcell14.q)={0} v(xmacro.xcol11.xcell14.q)={vdd} v(xmacro.xcol12.xcell14.q)={0} v(xmacro.xcol13.xcell14.q)={vdd} v(xmacro.xcol14.xcell14.q)={0} v(xmacro.xcol15.xcell14.q)={vdd}
+.ic v(xmacro.xcol0.xcell15.q)={vdd} v(xmacro.xcol1.xcell15.q)={0} v(xmacro.xcol2.xcell15.q)={vdd} v(xmacro.xcol3.xcell15.q)={0} v(xmacro.xcol4.xcell15.q)={vdd} v(xmacro.xcol5.xcell15.q)={0} v(xmacro.xcol6.xcell15.q)={vdd} v(xmacro.xcol7.xcell15.q)={0} v(xmacro.xcol8.xcell15.q)={vdd} v(xmacro.xcol9.xcell15.q)={0} v(xmacro.xcol10.xcell15.q)={vdd} v(xmacro.xcol11.xcell15.q)={0} v(xmacro.xcol12.xcell15.q)={vdd} v(xmacro.xcol13.xcell15.q)={0} v(xmacro.xcol14.xcell15.q)={vdd} v(xmacro.xcol15.xcell15.q)={0}
+.ic v(xmacro.xcol0.xcell0.qb)={vdd} v(xmacro.xcol1.xcell0.qb)={0} v(xmacro.xcol2.xcell0.qb)={vdd} v(xmacro.xcol3.xcell0.qb)={0} v(xmacro.xcol4.xcell0.qb)={vdd} v(xmacro.xcol5.xcell0.qb)={0} v(xmacro.xcol6.xcell0.qb)={vdd} v(xmacro.xcol7.xcell0.qb)={0} v(xmacro.xcol8.xcell0.qb)={vdd} v(xmacro.xcol9.xcell0.qb)={0} v(xmacro.xcol10.xcell0.qb)={vdd} v(xmacro.xcol11.xcell0.qb)={0} v(xmacro.xcol12.xcell0.qb)={vdd} v(xmacro.xcol13.xcell0.qb)={0} v(xmacro.xcol14.xcell0.qb)={vdd} v(xmacro.xcol15.xcell0.qb)={0}
+.ic v(xmacro.xcol0.xcell1.qb)={0} v(xmacro.xcol1.xcell1.qb)={vdd} v(xmacro.xcol2.xcell1.qb)={0} v(xmacro.xcol3.xcell1.qb)={vdd} v(xmacro.xcol4.xcell1.qb)={0} v(xmacro.xcol5.xcell1.qb)={vdd} v(xmacro.xcol6.xcell1.qb)={0} v(xmacro.xcol7.xcell1.qb)={vdd} v(xmacro.xcol8.xcell1.qb)={0} v(xmacro.xcol9.xcell1.qb)={vdd} v(xmacro.xcol10.xcell1.qb)={0} v(xmacro.xcol11.xcell1.qb)={vdd} v(xmacro.xcol12.xcell1.qb)={0} v(xmacro.xcol13.xcell1.qb)={vdd} v(xmacro.xcol14.xcell1.qb)={0} v(xmacro.xcol15.xcell1.qb)={vdd}
+.ic v(xmacro.xcol0.xcell2.qb)={vdd} v(xmacro.xcol1.xcell2.qb)={0} v(xmacro.xcol2.xcell2.qb)={vdd} v(xmacro.xcol3.xcell2.qb)={0} v(xmacro.xcol4.xcell2.qb)={vdd} v(xmacro.xcol5.xcell2.qb)={0} v(xmacro.xcol6.xcell2.qb)={vdd} v(xmacro.xcol7.xcell2.qb)={0} v(xmacro.xcol8.xcell2.qb)={vdd} v(xmacro.xcol9.xcell2.qb)={0} v(xmacro.xcol10.xcell2.qb)={vdd} v(xmacro.xcol11.xcell2.qb)={0} v(xmacro.xcol12.xcell2.qb)={vdd} v(xmacro.xcol13.xcell2.qb)={0} v(xmacro.xcol14.xcell2.qb)={vdd} v(xmacro.xcol15.xcell2.qb)={0}
+.ic v(xmacro.xcol0.xcell3.qb)={0} v(xmacro.xcol1.xcell3.qb)={vdd} v(xmacro.xcol2.xcell3.qb)={0} v(xmacro.xcol3.xcell3.qb)={vdd} v(xmacro.xcol4.xcell3.qb)={0} v(xmacro.xcol5.xcell3.qb)={vdd} v(xmacro.xcol6.xcell3.qb)={0} v(xmacro.xcol7.xcell3.qb)={vdd} v(xmacro.xcol8.xcell3.qb)={0} v(xmacro.xcol9.xcell3.qb)={vdd} v(xmacro.xcol10.xcell3.qb)={0} v(xmacro.xcol11.xcell3.qb)={vdd} v(xmacro.xcol12.xcell3.qb)={0} v(xmacro.xcol13.xcell3.qb)={vdd} v(xmacro.xcol14.xcell3.qb)={0} v(xmacro.xcol15.xcell3.qb)={vdd}
+.ic v(xmacro.xcol0.xcell4.qb)={vdd} v(xmacro.xcol1.xcell4.qb)={0} v(xmacro.xcol2.xcell4.qb)={vdd} v(xmacro.xcol3.xcell4.qb)={0} v(xmacro.xcol4.xcell4.qb)={vdd} v(xmacro.xcol5.xcell4.qb)={0} v(xmacro.xcol6.xcell4.qb)={vdd} v(xmacro.xcol7.xcell4.qb)={0} v(xmacro.xcol8.xcell4.qb)={vdd} v(xmacro.xcol9.xcell4.qb)={0} v(xmacro.xcol10.xcell4.qb)={vdd} v(xmacro.xcol11.xcell4.qb)={0} v(xmacro.xcol12.xcell4.qb)={vdd} v(xmacro.xcol13.xcell4.qb)={0} v(xmacro.xcol14.xcell4.qb)={vdd} v(xmacro.xcol15.xcell4.qb)={0}
+.ic v(xmacro.xcol0.xcell5.qb)={0} v(xmacro.xcol1.xcell5.qb)={vdd} v(xmacro.xcol2.xcell5.qb)={0} v(xmacro.xcol3.xcell5.qb)={vdd} v(xmacro.xcol4.xcell5.qb)={0} v(xmacro.xcol5.xcell5.qb)={vdd} v(xmacro.xcol6.xcell5.qb)={0} v(xmacro.xcol7.xcell5.qb)={vdd} v(xmacro.xcol8.xcell5.qb)={0} v(xmacro.xcol9.xcell5.qb)={vdd} v(xmacro.xcol10.xcell5.qb)={0} v(xmacro.xcol11.xcell5.qb)={vdd} v(xmacro.xcol12.xcell5.qb)={0} v(xmacro.xcol13.xcell5.qb)={vdd} v(xmacro.xcol14.xcell5.qb)={0} v(xmacro.xcol15.xcell5.qb)={vdd}
+.ic v(xmacro.xcol0.xcell6.qb)={vdd} v(xmacro.xcol1.xcell6.qb)={0} v(xmacro.xcol2.xcell6.qb)={vdd} v(xmacro.xcol3.xcell6.qb)={0} v(xmacro.xcol4.xcell6.qb)={vdd} v(xmacro.xcol5.xcell6.qb)={0} v(xmacro.xcol6.xcell6.qb)={vdd} v(xmacro.xcol7.xcell6.qb)={0} v(xmacro.xcol8.xcell6.qb)={vdd} v(xmacro.xcol9.xcell6.qb)={0} v(xmacro.xcol10.xcell6.qb)={vdd} v(xmacro.xcol11.xcell6.qb)={0} v(xmacro.xcol12.xcell6.qb)={vdd} v(xmacro.xcol13.xcell6.qb)={0} v(xmacro.xcol14.xcell6.qb)={vdd} v(xmacro.xcol15.xcell6.qb)={0}
+.ic v(xmacro.xcol0.xcell7.qb)={0} v(xmacro.xcol1.xcell7.qb)={vdd} v(xmacro.xcol2.xcell7.qb)={0} v(xmacro.xcol3.xcell7.qb)={vdd} v(xmacro.xcol4.xcell7.qb)={0} v(xmacro.xcol5.xcell7.qb)={vdd} v(xmacro.xcol6.xcell7.qb)={0} v(xmacro.xcol7.xcell7.qb)={vdd} v(xmacro.xcol8.xcell7.qb)={0} v(xmacro.xcol9.xcell7.qb)={vdd} v(xmacro.xcol10.xcell7.qb)={0} v(xmacro.xcol11.xcell7.qb)={vdd} v(xmacro.xcol12.xcell7.qb)={0} v(xmacro.xcol13.xcell7.qb)={vdd} v(xmacro.xcol14.xcell7.qb)={0} v(xmacro.xcol15.xcell7.qb)={vdd}
+.ic v(xmacro.xcol0.xcell8.qb)={vdd} v(xmacro.xcol1.xcell8.qb)={0} v(xmacro.xcol2.xcell8.qb)={vdd} v(xmacro.xcol3.xcell8.qb)={0} v(xmacro.xcol4.xcell8.qb)={vdd} v(xmacro.xcol5.xcell8.qb)={0} v(xmacro.xcol6.xcell8.qb)={vdd} v(xmacro.xcol7.xcell8.qb)={0} v(xmacro.xcol8.xcell8.qb)={vdd} v(xmacro.xcol9.xcell8.qb)={0} v(xmacro.xcol10.xcell8.qb)={vdd} v(xmacro.xcol11.xcell8.qb)={0} v(xmacro.xcol12.xcell8.qb)={vdd} v(xmacro.xcol13.xcell8.qb)={0} v(xmacro.xcol14.xcell8.qb)={vdd} v(xmacro.xcol15.xcell8.qb)={0}
+.ic v(xmacro.xcol0.xcell9.qb)={0} v(xmacro.xcol1.xcell9.qb)={vdd} v(xmacro.xcol2.xcell9.qb)={0} v(xmacro.xcol3.xcell9.qb)={vdd} v(xmacro.xcol4.xcell9.qb)={0} v(xmacro.xcol5.xcell9.qb)={vdd} v(xmacro.xcol6.xcell9.qb)={0} v(xmacro.xcol7.xcell9.qb)={vdd} v(xmacro.xcol8.xcell9.qb)={0} v(xmacro.xcol9.xcell9.qb)={vdd} v(xmacro.xcol10.xcell9.qb)={0} v(xmacro.xcol11.xcell9.qb)={vdd} v(xmacro.xcol12.xcell9.qb)={0} v(xmacro.xcol13.xcell9.qb)={vdd} v(xmacro.xcol14.xcell9.qb)={0} v(xmacro.xcol15.xcell9.qb)={vdd}
+.ic v(xmacro.xcol0.xcell10.qb)={vdd} v(xmacro.xcol1.xcell10.qb)={0} v(xmacro.xcol2.xcell10.qb)={vdd} v(xmacro.xcol3.xcell10.qb)={0} v(xmacro.xcol4.xcell10.qb)={vdd} v(xmacro.xcol5.xcell10.qb)={0} v(xmacro.xcol6.xcell10.qb)={vdd} v(xmacro.xcol7.xcell10.qb)={0} v(xmacro.xcol8.xcell10.qb)={vdd} v(xmacro.xcol9.xcell10.qb)={0} v(xmacro.xcol10.xcell10.qb)={vdd} v(xmacro.xcol11.xcell10.qb)={0} v(xmacro.xcol12.xcell10.qb)={vdd} v(xmacro.xcol13.xcell10.qb)={0} v(xmacro.xcol14.xcell10.qb)={vdd} v(xmacro.xcol15.xcell10.qb)={0}
+.ic v(xmacro.xcol0.xcell11.qb)={0} v(xmacro.xcol1.xcell11.qb)={vdd} v(xmacro.xcol2.xcell11.qb)={0} v(xmacro.xcol3.xcell11.qb)={vdd} v(xmacro.xcol4.xcell11.qb)={0} v(xmacro.xcol5.xcell11.qb)={vdd} v(xmacro.xcol6.xcell11.qb)={0} v(xmacro.xcol7.xcell11.qb)={vdd} v(xmacro.xcol8.xcell11.qb)={0} v(xmacro.xcol9.xcell11.qb)={vdd} v(xmacro.xcol10.xcell11.qb)={0} v(xmacro.xcol11.xcell11.qb)={vdd} v(xmacro.xcol12.xcell11.qb)={0} v(xmacro.xcol13.xcell11.qb)={vdd} v(xmacro.xcol14.xcell11.qb)={0} v(xmacro.xcol15.xcell11.qb)={vdd}
+.ic v(xmacro.xcol0.xcell12.qb)={vdd} v(xmacro.xcol1.xcell12.qb)={0} v(xmacro.xcol2.xcell12.qb)={vdd} v(xmacro.xcol3.xcell12.qb)={0} v(xmacro.xcol4.xcell12.qb)={vdd} v(xmacro.xcol5.xcell12.qb)={0} v(xmacro.xcol6.xcell12.qb)={vdd} v(xmacro.xcol7.xcell12.qb)={0} v(xmacro.xcol8.xcell12.qb)={vdd} v(xmacro.xcol9.xcell12.qb)={0} v(xmacro.xcol10.xcell12.qb)={vdd} v(xmacro.xcol11.xcell12.qb)={0} v(xmacro.xcol12.xcell12.qb)={vdd} v(xmacro.xcol13.xcell12.qb)={0} v(xmacro.xcol14.xcell12.qb)={vdd} v(xmacro.xcol15.xcell12.qb)={0}
+.ic v(xmacro.xcol0.xcell13.qb)={0} v(xmacro.xcol1.xcell13.qb)={vdd} v(xmacro.xcol2.xcell13.qb)={0} v(xmacro.xcol3.xcell13.qb)={vdd} v(xmacro.xcol4.xcell13.qb)={0} v(xmacro.xcol5.xcell13.qb)={vdd} v(xmacro.xcol6.xcell13.qb)={0} v(xmacro.xcol7.xcell13.qb)={vdd} v(xmacro.xcol8.xcell13.qb)={0} v(xmacro.xcol9.xcell13.qb)={vdd} v(xmacro.xcol10.xcell13.qb)={0} v(xmacro.xcol11.xcell13.qb)={vdd} v(xmacro.xcol12.xcell13.qb)={0} v(xmacro.xcol13.xcell13.qb)={vdd} v(xmacro.xcol14.xcell13.qb)={0} v(xmacro.xcol15.xcell13.qb)={vdd}
+.ic v(xmacro.xcol0.xcell14.qb)={vdd} v(xmacro.xcol1.xcell14.qb)={0} v(xmacro.xcol2.xcell14.qb)={vdd} v(xmacro.xcol3.xcell14.qb)={0} v(xmacro.xcol4.xcell14.qb)={vdd} v(xmacro.xcol5.xcell14.qb)={0} v(xmacro.xcol6.xcell14.qb)={vdd} v(xmacro.xcol7.xcell14.qb)={0} v(xmacro.xcol8.xcell14.qb)={vdd} v(xmacro.xcol9.xcell14.qb)={0} v(xmacro.xcol10.xcell14.qb)={vdd} v(xmacro.xcol11.xcell14.qb)={0} v(xmacro.xcol12.xcell14.qb)={vdd} v(xmacro.xcol13.xcell14.qb)={0} v(xmacro.xcol14.xcell14.qb)={vdd} v(xmacro.xcol15.xcell14.qb)={0}
+.ic v(xmacro.xcol0.xcell15.qb)={0} v(xmacro.xcol1.xcell15.qb)={vdd} v(xmacro.xcol2.xcell15.qb)={0} v(xmacro.xcol3.xcell15.qb)={vdd} v(xmacro.xcol4.xcell15.qb)={0} v(xmacro.xcol5.xcell15.qb)={vdd} v(xmacro.xcol6.xcell15.qb)={0} v(xmacro.xcol7.xcell15.qb)={vdd} v(xmacro.xcol8.xcell15.qb)={0} v(xmacro.xcol9.xcell15.qb)={vdd} v(xmacro.xcol10.xcell15.qb)={0} v(xmacro.xcol11.xcell15.qb)={vdd} v(xmacro.xcol12.xcell15.qb)={0} v(xmacro.xcol13.xcell15.qb)={vdd} v(xmacro.xcol14.xcell15.qb)={0} v(xmacro.xcol15.xcell15.qb)={vdd}
+.nodeset v(xmacro.xcol0.xcell0.q)={0} v(xmacro.xcol1.xcell0.q)={vdd} v(xmacro.xcol2.xcell0.q)={0} v(xmacro.xcol3.xcell0.q)={vdd} v(xmacro.xcol4.xcell0.q)={0} v(xmacro.xcol5.xcell0.q)={vdd} v(xmacro.xcol6.xcell0.q)={0} v(xmacro.xcol7.xcell0.q)={vdd} v(xmacro.xcol8.xcell0.q)={0} v(xmacro.xcol9.xcell0.q)={vdd} v(xmacro.xcol10.xcell0.q)={0} v(xmacro.xcol11.xcell0.q)={vdd} v(xmacro.xcol12.xcell0.q)={0} v(xmacro.xcol13.xcell0.q)={vdd} v(xmacro.xcol14.xcell0.q)={0} v(xmacro.xcol15.xcell0.q)={vdd}
+.nodeset v(xmacro.xcol0.xcell1.q)={vdd} v(xmacro.xcol1.xcell1.q)={0} v(xmacro.xcol2.xcell1.q)={vdd} v(xmacro.xcol3.xcell1.q)={0} v(xmacro.xcol4.xcell1.q)={vdd} v(xmacro.xcol5.xcell1.q)={0} v(xmacro.xcol6.xcell1.q)={vdd} v(xmacro.xcol7.xcell1.q)={0} v(xmacro.xcol8.xcell1.q)={vdd} v(xmacro.xcol9.xcell1.q)={0} v(xmacro.xcol10.xcell1.q)={vdd} v(xmacro.xcol11.xcell1.q)={0} v(xmacro.xcol12.xcell1.q)={vdd} v(xmacro.xcol13.xcell1.q)={0} v(xmacro.xcol14.xcell1.q)={vdd} v(xmacro.xcol15.xcell1.q)={0}
+.nodeset v(xmacro.xcol0.xcell2.q)={0} v(xmacro.xcol1.xcell2.q)={vdd} v(xmacro.xcol2.xcell2.q)={0} v(xmacro.xcol3.xcell2.q)={vdd} v(xmacro.xcol4.xcell2.q)={0} v(xmacro.xcol5.xcell2.q)={vdd} v(xmacro.xcol6.xcell2.q)={0} v(xmacro.xcol7.xcell2.q)={vdd} v(xmacro.xcol8.xcell2.q)={0} v(xmacro.xcol9.xcell2.q)={vdd} v(xmacro.xcol10.xcell2.q)={0} v(xmacro.xcol11.xcell2.q)={vdd} v(xmacro.xcol12.xcell2.q)={0} v(xmacro.xcol13.xcell2.q)={vdd} v(xmacro.xcol14.xcell2.q)={0} v(xmacro.xcol15.xcell2.q)={vdd}
+.nodeset v(xmacro.xcol0.xcell3.q)={vdd} v(xmacro.xcol1.xcell3.q)={0} v(xmacro.xcol2.xcell3.q)={vdd} v(xmacro.xcol3.xcell3.q)={0} v(xmacro.xcol4.xcell3.q)={vdd} v(xmacro.xcol5.xcell3.q)={0} v(xmacro.xcol6.xcell3.q)={vdd} v(xmacro.xcol7.xcell3.q)={0} v(xmacro.xcol8.xcell3.q)={vdd} v(xmacro.xcol9.xcell3.q)={0} v(xmacro.xcol10.xcell3.q)={vdd} v(xmacro.xcol11.xcell3.q)={0} v(xmacro.xcol12.xcell3.q)={vdd} v(xmacro.xcol13.xcell3.q)={0} v(xmacro.xcol14.xcell3.q)={vdd} v(xmacro.xcol15.xcell3.q)={0}
+.nodeset v(xmacro.xcol0.xcell4.q)={0} v(xmacro.xcol1.xcell4.q)={vdd} v(xmacro.xcol2.xcell4.q)={0} v(xmacro.xcol3.xcell4.q)={vdd} v(xmacro.xcol4.xcell4.q)={0} v(xmacro.xcol5.xcell4.q)={vdd} v(xmacro.xcol6.xcell4.q)={0} v(xmacro.xcol7.xcell4.q)={vdd} v(xmacro.xcol8.xcell4.q)={0} v(xmacro.xcol9.xcell4.q)={vdd} v(xmacro.xcol10.xcell4.q)={0} v(xmacro.xcol11.xcell4.q)={vdd} v(xmacro.xcol12.xcell4.q)={0} v(xmacro.xcol13.xcell4.q)={vdd} v(xmacro.xcol14.xcell4.q)={0} v(xmacro.xcol15.xcell4.q)={vdd}
+.nodeset v(xmacro.xcol0.xcell5.q)={vdd} v(xmacro.xcol1.xcell5.q)={0} v(xmacro.xcol2.xcell5.q)={vdd} v(xmacro.xcol3.xcell5.q)={0} v(xmacro.xcol4.xcell5.q)={vdd} v(xmacro.xcol5.xcell5.q)={0} v(xmacro.xcol6.xcell5.q)={vdd} v(xmacro.xcol7.xcell5.q)={0} v(xmacro.xcol8.xcell5.q)={vdd} v(xmacro.xcol9.xcell5.q)={0} v(xmacro.xcol10.xcell5.q)={vdd} v(xmacro.xcol11.xcell5.q)={0} v(xmacro.xcol12.xcell5.q)={vdd} v(xmacro.xcol13.xcell5.q)={0} v(xmacro.xcol14.xcell5.q)={vdd} v(xmacro.xcol15.xcell5.q)={0}
+.nodeset v(xmacro.xcol0.xcell6.q)={0} v(xmacro.xcol1.xcell6.q)={vdd} v(xmacro.xcol2.xcell6.q)={0} v(xmacro.xcol3.xcell6.q)={vdd} v(xmacro.xcol4.xcell6.q)={0} v(xmacro.xcol5.xcell6.q)={vdd} v(xmacro.xcol6.xcell6.q)={0} v(xmacro.xcol7.xcell6.q)={vdd} v(xmacro.xcol8.xcell6.q)={0} v(xmacro.xcol9.xcell6.q)={vdd} v(xmacro.xcol10.xcell6.q)={0} v(xmacro.xcol11.xcell6.q)={vdd} v(xmacro.xcol12.xcell6.q)={0} v(xmacro.xcol13.xcell6.q)={vdd} v(xmacro.xcol14.xcell6.q)={0} v(xmacro.xcol15.xcell6.q)={vdd}
+.nodeset v(xmacro.xcol0.xcell7.q)={vdd} v(xmacro.xcol1.xcell7.q)={0} v(xmacro.xcol2.xcell7.q)={vdd} v(xmacro.xcol3.xcell7.q)={0} v(xmacro.xcol4.xcell7.q)={vdd} v(xmacro.xcol5.xcell7.q)={0} v(xmacro.xcol6.xcell7.q)={vdd} v(xmacro.xcol7.xcell7.q)={0} v(xmacro.xcol8.xcell7.q)={vdd} v(xmacro.xcol9.xcell7.q)={0} v(xmacro.xcol10.xcell7.q)={vdd} v(xmacro.xcol11.xcell7.q)={0} v(xmacro.xcol12.xcell7.q)={vdd} v(xmacro.xcol13.xcell7.q)={0} v(xmacro.xcol14.xcell7.q)={vdd} v(xmacro.xcol15.xcell7.q)={0}
+.nodeset v(xmacro.xcol0.xcell8.q)={0} v(xmacro.xcol1.xcell8.q)={vdd} v(xmacro.xcol2.xcell8.q)={0} v(xmacro.xcol3.xcell8.q)={vdd} v(xmacro.xcol4.xcell8.q)={0} v(xmacro.xcol5.xcell8.q)={vdd} v(xmacro.xcol6.xcell8.q)={0} v(xmacro.xcol7.xcell8.q)={vdd} v(xmacro.xcol8.xcell8.q)={0} v(xmacro.xcol9.xcell8.q)={vdd} v(xmacro.xcol10.xcell8.q)={0} v(xmacro.xcol11.xcell8.q)={vdd} v(xmacro.xcol12.xcell8.q)={0} v(xmacro.xcol13.xcell8.q)={vdd} v(xmacro.xcol14.xcell8.q)={0} v(xmacro.xcol15.xcell8.q)={vdd}
+.nodeset v(xmacro.xcol0.xcell9.q)={vdd} v(xmacro.xcol1.xcell9.q)={0} v(xmacro.xcol2.xcell9.q)={vdd} v(xmacro.xcol3.xcell9.q)={0} v(xmacro.xcol4.xcell9.q)={vdd} v(xmacro.xcol5.xcell9.q)={0} v(xmacro.xcol6.xcell9.q)={vdd} v(xmacro.xcol7.xcell9.q)={0} v(xmacro.xcol8.xcell9.q)={vdd} v(xmacro.xcol9.xcell9.q)={0} v(xmacro.xcol10.xcell9.q)={vdd} v(xmacro.xcol11.xcell9.q)={0} v(xmacro.xcol12.xcell9.q)={vdd} v(xmacro.xcol13.xcell9.q)={0} v(xmacro.xcol14.xcell9.q)={vdd} v(xmacro.xcol15.xcell9.q)={0}
+.nodeset v(xmacro.xcol0.xcell10.q)={0} v(xmacro.xcol1.xcell10.q)={vdd} v(xmacro.xcol2.xcell10.q)={0} v(xmacro.xcol3.xcell10.q)={vdd} v(xmacro.xcol4.xcell10.q)={0} v(xmacro.xcol5.xcell10.q)={vdd} v(xmacro.xcol6.xcell10.q)={0} v(xmacro.xcol7.xcell10.q)={vdd} v(xmacro.xcol8.xcell10.q)={0} v(xmacro.xcol9.xcell10.q)={vdd} v(xmacro.xcol10.xcell10.q)={0} v(xmacro.xcol11.xcell10.q)={vdd} v(xmacro.xcol12.xcell10.q)={0} v(xmacro.xcol13.xcell10.q)={vdd} v(xmacro.xcol14.xcell10.q)={0} v(xmacro.xcol15.xcell10.q)={vdd}
+.nodeset v(xmacro.xcol0.xcell11.q)={vdd} v(xmacro.xcol1.xcell11.q)={0} v(xmacro.xcol2.xcell11.q)={vdd} v(xmacro.xcol3.xcell11.q)={0} v(xmacro.xcol4.xcell11.q)={vdd} v(xmacro.xcol5.xcell11.q)={0} v(xmacro.xcol6.xcell11.q)={vdd} v(xmacro.xcol7.xcell11.q)={0} v(xmacro.xcol8.xcell11.q)={vdd} v(xmacro.xcol9.xcell11.q)={0} v(xmacro.xcol10.xcell11.q)={vdd} v(xmacro.xcol11.xcell11.q)={0} v(xmacro.xcol12.xcell11.q)={vdd} v(xmacro.xcol13.xcell11.q)={0} v(xmacro.xcol14.xcell11.q)={vdd} v(xmacro.xcol15.xcell11.q)={0}
+.nodeset v(xmacro.xcol0.xcell12.q)={0} v(xmacro.xcol1.xcell12.q)={vdd} v(xmacro.xcol2.xcell12.q)={0} v(xmacro.xcol3.xcell12.q)={vdd} v(xmacro.xcol4.xcell12.q)={0} v(xmacro.xcol5.xcell12.q)={vdd} v(xmacro.xcol6.xcell12.q)={0} v(xmacro.xcol7.xcell12.q)={vdd} v(xmacro.xcol8.xcell12.q)={0} v(xmacro.xcol9.xcell12.q)={vdd} v(xmacro.xcol10.xcell12.q)={0} v(xmacro.xcol11.xcell12.q)={vdd} v(xmacro.xcol12.xcell12.q)={0} v(xmacro.xcol13.xcell12.q)={vdd} v(xmacro.xcol14.xcell12.q)={0} v(xmacro.xcol15.xcell12.q)={vdd}
+.nodeset v(xmacro.xcol0.xcell13.q)={vdd} v(xmacro.xcol1.xcell13.q)={0} v(xmacro.xcol2.xcell13.q)={vdd} v(xmacro.xcol3.xcell13.q)={0} v(xmacro.xcol4.xcell13.q)={vdd} v(xmacro.xcol5.xcell13.q)={0} v(xmacro.xcol6.xcell13.q)={vdd} v(xmacro.xcol7.xcell13.q)={0} v(xmacro.xcol8.xcell13.q)={vdd} v(xmacro.xcol9.xcell13.q)={0} v(xmacro.xcol10.xcell13.q)={vdd} v(xmacro.xcol11.xcell13.q)={0} v(xmacro.xcol12.xcell13.q)={vdd} v(xmacro.xcol13.xcell13.q)={0} v(xmacro.xcol14.xcell13.q)={vdd} v(xmacro.xcol15.xcell13.q)={0}
+.nodeset v(xmacro.xcol0.xcell14.q)={0} v(xmacro.xcol1.xcell14.q)={vdd} v(xmacro.xcol2.xcell14.q)={0} v(xmacro.xcol3.xcell14.q)={vdd} v(xmacro.xcol4.xcell14.q)={0} v(xmacro.xcol5.xcell14.q)={vdd} v(xmacro.xcol6.xcell14.q)={0} v(xmacro.xcol7.xcell14.q)={vdd} v(xmacro.xcol8.xcell14.q)={0} v(xmacro.xcol9.xcell14.q)={vdd} v(xmacro.xcol10.xcell14.q)={0} v(xmacro.xcol11.xcell14.q)={vdd} v(xmacro.xcol12.xcell14.q)={0} v(xmacro.xcol13.xcell14.q)={vdd} v(xmacro.xcol14.xcell14.q)={0} v(xmacro.xcol15.xcell14.q)={vdd}
+.nodeset v(xmacro.xcol0.xcell15.q)={vdd} v(xmacro.xcol1.xcell15.q)={0} v(xmacro.xcol2.xcell15.q)={vdd} v(xmacro.xcol3.xcell15.q)={0} v(xmacro.xcol4.xcell15.q)={vdd} v(xmacro.xcol5.xcell15.q)={0} v(xmacro.xcol6.xcell15.q)={vdd} v(xmacro.xcol7.xcell15.q)={0} v(xmacro.xcol8.xcell15.q)={vdd} v(xmacro.xcol9.xcell15.q)={0} v(xmacro.xcol10.xcell15.q)={vdd} v(xmacro.xcol11.xcell15.q)={0} v(xmacro.xcol12.xcell15.q)={vdd} v(xmacro.xcol13.xcell15.q)={0} v(xmacro.xcol14.xcell15.q)={vdd} v(xmacro.xcol15.xcell15.q)={0}
+.nodeset v(xmacro.xcol0.xcell0.qb)={vdd} v(xmacro.xcol1.xcell0.qb)={0} v(xmacro.xcol2.xcell0.qb)={vdd} v(xmacro.xcol3.xcell0.qb)={0} v(xmacro.xcol4.xcell0.qb)={vdd} v(xmacro.xcol5.xcell0.qb)={0} v(xmacro.xcol6.xcell0.qb)={vdd} v(xmacro.xcol7.xcell0.qb)={0} v(xmacro.xcol8.xcell0.qb)={vdd} v(xmacro.xcol9.xcell0.qb)={0} v(xmacro.xcol10.xcell0.qb)={vdd} v(xmacro.xcol11.xcell0.qb)={0} v(xmacro.xcol12.xcell0.qb)={vdd} v(xmacro.xcol13.xcell0.qb)={0} v(xmacro.xcol14.xcell0.qb)={vdd} v(xmacro.xcol15.xcell0.qb)={0}
+.nodeset v(xmacro.xcol0.xcell1.qb)={0} v(xmacro.xcol1.xcell1.qb)={vdd} v(xmacro.xcol2.xcell1.qb)={0} v(xmacro.xcol3.xcell1.qb)={vdd} v(xmacro.xcol4.xcell1.qb)={0} v(xmacro.xcol5.xcell1.qb)={vdd} v(xmacro.xcol6.xcell1.qb)={0} v(xmacro.xcol7.xcell1.qb)={vdd} v(xmacro.xcol8.xcell1.qb)={0} v(xmacro.xcol9.xcell1.qb)={vdd} v(xmacro.xcol10.xcell1.qb)={0} v(xmacro.xcol11.xcell1.qb)={vdd} v(xmacro.xcol12.xcell1.qb)={0} v(xmacro.xcol13.xcell1.qb)={vdd} v(xmacro.xcol14.xcell1.qb)={0} v(xmacro.xcol15.xcell1.qb)={vdd}
+.nodeset v(xmacro.xcol0.xcell2.qb)={vdd} v(xmacro.xcol1.xcell2.qb)={0} v(xmacro.xcol2.xcell2.qb)={vdd} v(xmacro.xcol3.xcell2.qb)={0} v(xmacro.xcol4.xcell2.qb)={vdd} v(xmacro.xcol5.xcell2.qb)={0} v(xmacro.xcol6.xcell2.qb)={vdd} v(xmacro.xcol7.xcell2.qb)={0} v(xmacro.xcol8.xcell2.qb)={vdd} v(xmacro.xcol9.xcell2.qb)={0} v(xmacro.xcol10.xcell2.qb)={vdd} v(xmacro.xcol11.xcell2.qb)={0} v(xmacro.xcol12.xcell2.qb)={vdd} v(xmacro.xcol13.xcell2.qb)={0} v(xmacro.xcol14.xcell2.qb)={vdd} v(xmacro.xcol15.xcell2.qb)={0}
+.nodeset v(xmacro.xcol0.xcell3.qb)={0} v(xmacro.xcol1.xcell3.qb)={vdd} v(xmacro.xcol2.xcell3.qb)={0} v(xmacro.xcol3.xcell3.qb)={vdd} v(xmacro.xcol4.xcell3.qb)={0} v(xmacro.xcol5.xcell3.qb)={vdd} v(xmacro.xcol6.xcell3.qb)={0} v(xmacro.xcol7.xcell3.qb)={vdd} v(xmacro.xcol8.xcell3.qb)={0} v(xmacro.xcol9.xcell3.qb)={vdd} v(xmacro.xcol10.xcell3.qb)={0} v(xmacro.xcol11.xcell3.qb)={vdd} v(xmacro.xcol12.xcell3.qb)={0} v(xmacro.xcol13.xcell3.qb)={vdd} v(xmacro.xcol14.xcell3.qb)={0} v(xmacro.xcol15.xcell3.qb)={vdd}
+.nodeset v(xmacro.xcol0.xcell4.qb)={vdd} v(xmacro.xcol1.xcell4.qb)={0} v(xmacro.xcol2.xcell4.qb)={vdd} v(xmacro.xcol3.xcell4.qb)={0} v(xmacro.xcol4.xcell4.qb)={vdd} v(xmacro.xcol5.xcell4.qb)={0} v(xmacro.xcol6.xcell4.qb)={vdd} v(xmacro.xcol7.xcell4.qb)={0} v(xmacro.xcol8.xcell4.qb)={vdd} v(xmacro.xcol9.xcell4.qb)={0} v(xmacro.xcol10.xcell4.qb)={vdd} v(xmacro.xcol11.xcell4.qb)={0} v(xmacro.xcol12.xcell4.qb)={vdd} v(xmacro.xcol13.xcell4.qb)={0} v(xmacro.xcol14.xcell4.qb)={vdd} v(xmacro.xcol15.xcell4.qb)={0}
+.nodeset v(xmacro.xcol0.xcell5.qb)={0} v(xmacro.xcol1.xcell5.qb)={vdd} v(xmacro.xcol2.xcell5.qb)={0} v(xmacro.xcol3.xcell5.qb)={vdd} v(xmacro.xcol4.xcell5.qb)={0} v(xmacro.xcol5.xcell5.qb)={vdd} v(xmacro.xcol6.xcell5.qb)={0} v(xmacro.xcol7.xcell5.qb)={vdd} v(xmacro.xcol8.xcell5.qb)={0} v(xmacro.xcol9.xcell5.qb)={vdd} v(xmacro.xcol10.xcell5.qb)={0} v(xmacro.xcol11.xcell5.qb)={vdd} v(xmacro.xcol12.xcell5.qb)={0} v(xmacro.xcol13.xcell5.qb)={vdd} v(xmacro.xcol14.xcell5.qb)={0} v(xmacro.xcol15.xcell5.qb)={vdd}
+.nodeset v(xmacro.xcol0.xcell6.qb)={vdd} v(xmacro.xcol1.xcell6.qb)={0} v(xmacro.xcol2.xcell6.qb)={vdd} v(xmacro.xcol3.xcell6.qb)={0} v(xmacro.xcol4.xcell6.qb)={vdd} v(xmacro.xcol5.xcell6.qb)={0} v(xmacro.xcol6.xcell6.qb)={vdd} v(xmacro.xcol7.xcell6.qb)={0} v(xmacro.xcol8.xcell6.qb)={vdd} v(xmacro.xcol9.xcell6.qb)={0} v(xmacro.xcol10.xcell6.qb)={vdd} v(xmacro.xcol11.xcell6.qb)={0} v(xmacro.xcol12.xcell6.qb)={vdd} v(xmacro.xcol13.xcell6.qb)={0} v(xmacro.xcol14.xcell6.qb)={vdd} v(xmacro.xcol15.xcell6.qb)={0}
+.nodeset v(xmacro.xcol0.xcell7.qb)={0} v(xmacro.xcol1.xcell7.qb)={vdd} v(xmacro.xcol2.xcell7.qb)={0} v(xmacro.xcol3.xcell7.qb)={vdd} v(xmacro.xcol4.xcell7.qb)={0} v(xmacro.xcol5.xcell7.qb)={vdd} v(xmacro.xcol6.xcell7.qb)={0} v(xmacro.xcol7.xcell7.qb)={vdd} v(xmacro.xcol8.xcell7.qb)={0} v(xmacro.xcol9.xcell7.qb)={vdd} v(xmacro.xcol10.xcell7.qb)={0} v(xmacro.xcol11.xcell7.qb)={vdd} v(xmacro.xcol12.xcell7.qb)={0} v(xmacro.xcol13.xcell7.qb)={vdd} v(xmacro.xcol14.xcell7.qb)={0} v(xmacro.xcol15.xcell7.qb)={vdd}
+.nodeset v(xmacro.xcol0.xcell8.qb)={vdd} v(xmacro.xcol1.xcell8.qb)={0} v(xmacro.xcol2.xcell8.qb)={vdd} v(xmacro.xcol3.xcell8.qb)={0} v(xmacro.xcol4.xcell8.qb)={vdd} v(xmacro.xcol5.xcell8.qb)={0} v(xmacro.xcol6.xcell8.qb)={vdd} v(xmacro.xcol7.xcell8.qb)={0} v(xmacro.xcol8.xcell8.qb)={vdd} v(xmacro.xcol9.xcell8.qb)={0} v(xmacro.xcol10.xcell8.qb)={vdd} v(xmacro.xcol11.xcell8.qb)={0} v(xmacro.xcol12.xcell8.qb)={vdd} v(xmacro.xcol13.xcell8.qb)={0} v(xmacro.xcol14.xcell8.qb)={vdd} v(xmacro.xcol15.xcell8.qb)={0}
+.nodeset v(xmacro.xcol0.xcell9.qb)={0} v(xmacro.xcol1.xcell9.qb)={vdd} v(xmacro.xcol2.xcell9.qb)={0} v(xmacro.xcol3.xcell9.qb)={vdd} v(xmacro.xcol4.xcell9.qb)={0} v(xmacro.xcol5.xcell9.qb)={vdd} v(xmacro.xcol6.xcell9.qb)={0} v(xmacro.xcol7.xcell9.qb)={vdd} v(xmacro.xcol8.xcell9.qb)={0} v(xmacro.xcol9.xcell9.qb)={vdd} v(xmacro.xcol10.xcell9.qb)={0} v(xmacro.xcol11.xcell9.qb)={vdd} v(xmacro.xcol12.xcell9.qb)={0} v(xmacro.xcol13.xcell9.qb)={vdd} v(xmacro.xcol14.xcell9.qb)={0} v(xmacro.xcol15.xcell9.qb)={vdd}
+.nodeset v(xmacro.xcol0.xcell10.qb)={vdd} v(xmacro.xcol1.xcell10.qb)={0} v(xmacro.xcol2.xcell10.qb)={vdd} v(xmacro.xcol3.xcell10.qb)={0} v(xmacro.xcol4.xcell10.qb)={vdd} v(xmacro.xcol5.xcell10.qb)={0} v(xmacro.xcol6.xcell10.qb)={vdd} v(xmacro.xcol7.xcell10.qb)={0} v(xmacro.xcol8.xcell10.qb)={vdd} v(xmacro.xcol9.xcell10.qb)={0} v(xmacro.xcol10.xcell10.qb)={vdd} v(xmacro.xcol11.xcell10.qb)={0} v(xmacro.xcol12.xcell10.qb)={vdd} v(xmacro.xcol13.xcell10.qb)={0} v(xmacro.xcol14.xcell10.qb)={vdd} v(xmacro.xcol15.xcell10.qb)={0}
+.nodeset v(xmacro.xcol0.xcell11.qb)={0} v(xmacro.xcol1.xcell11.qb)={vdd} v(xmacro.xcol2.xcell11.qb)={0} v(xmacro.xcol3.xcell11.qb)={vdd} v(xmacro.xcol4.xcell11.qb)={0} v(xmacro.xcol5.xcell11.qb)={vdd} v(xmacro.xcol6.xcell11.qb)={0} v(xmacro.xcol7.xcell11.qb)={vdd} v(xmacro.xcol8.xcell11.qb)={0} v(xmacro.xcol9.xcell11.qb)={vdd} v(xmacro.xcol10.xcell11.qb)={0} v(xmacro.xcol11.xcell11.qb)={vdd} v(xmacro.xcol12.xcell11.qb)={0} v(xmacro.xcol13.xcell11.qb)={vdd} v(xmacro.xcol14.xcell11.qb)={0} v(xmacro.xcol15.xcell11.qb)={vdd}
+.nodeset v(xmacro.xcol0.xcell12.qb)={vdd} v(xmacro.xcol1.xcell12.qb)={0} v(xmacro.xcol2.xcell12.qb)={vdd} v(xmacro.xcol3.xcell12.qb)={0} v(xmacro.xcol4.xcell12.qb)={vdd} v(xmacro.xcol5.xcell12.qb)={0} v(xmacro.xcol6.xcell12.qb)={vdd} v(xmacro.xcol7.xcell12.qb)={0} v(xmacro.xcol8.xcell12.qb)={vdd} v(xmacro.xcol9.xcell12.qb)={0} v(xmacro.xcol10.xcell12.qb)={vdd} v(xmacro.xcol11.xcell12.qb)={0} v(xmacro.xcol12.xcell12.qb)={vdd} v(xmacro.xcol13.xcell12.qb)={0} v(xmacro.xcol14.xcell12.qb)={vdd} v(xmacro.xcol15.xcell12.qb)={0}
+.nodeset v(xmacro.xcol0.xcell13.qb)={0} v(xmacro.xcol1.xcell13.qb)={vdd} v(xmacro.xcol2.xcell13.qb)={0} v(xmacro.xcol3.xcell13.qb)={vdd} v(xmacro.xcol4.xcell13.qb)={0} v(xmacro.xcol5.xcell13.qb)={vdd} v(xmacro.xcol6.xcell13.qb)={0} v(xmacro.xcol7.xcell13.qb)={vdd} v(xmacro.xcol8.xcell13.qb)={0} v(xmacro.xcol9.xcell13.qb)={vdd} v(xmacro.xcol10.xcell13.qb)={0} v(xmacro.xcol11.xcell13.qb)={vdd} v(xmacro.xcol12.xcell13.qb)={0} v(xmacro.xcol13.xcell13.qb)={vdd} v(xmacro.xcol14.xcell13.qb)={0} v(xmacro.xcol15.xcell13.qb)={vdd}
+.nodeset v(xmacro.xcol0.xcell14.qb)={vdd} v(xmacro.xcol1.xcell14.qb)={0} v(xmacro.xcol2.xcell14.qb)={vdd} v(xmacro.xcol3.xcell14.qb)={0} v(xmacro.xcol4.xcell14.qb)={vdd} v(xmacro.xcol5.xcell14.qb)={0} v(xmacro.xcol6.xcell14.qb)={vdd} v(xmacro.xcol7.xcell14.qb)={0} v(xmacro.xcol8.xcell14.qb)={vdd} v(xmacro.xcol9.xcell14.qb)={0} v(xmacro.xcol10.xcell14.qb)={vdd} v(xmacro.xcol11.xcell14.qb)={0} v(xmacro.xcol12.xcell14.qb)={vdd} v(xmacro.xcol13.xcell14.qb)={0} v(xmacro.xcol14.xcell14.qb)={vdd} v(xmacro.xcol15.xcell14.qb)={0}
+.nodeset v(xmacro.xcol0.xcell15.qb)={0} v(xmacro.xcol1.xcell15.qb)={vdd} v(xmacro.xcol2.xcell15.qb)={0} v(xmacro.xcol3.xcell15.qb)={vdd} v(xmacro.xcol4.xcell15.qb)={0} v(xmacro.xcol5.xcell15.qb)={vdd} v(xmacro.xcol6.xcell15.qb)={0} v(xmacro.xcol7.xcell15.qb)={vdd} v(xmacro.xcol8.xcell15.qb)={0} v(xmacro.xcol9.xcell15.qb)={vdd} v(xmacro.xcol10.xcell15.qb)={0} v(xmacro.xcol11.xcell15.qb)={vdd} v(xmacro.xcol12.xcell15.qb)={0} v(xmacro.xcol13.xcell15.qb)={vdd} v(xmacro.xcol14.xcell15.qb)={0} v(xmacro.xcol15.xcell15.qb)={vdd}
+
+.control
+save i(vdd)
+tran 50p 20n
+* Idle current is taken after the start-up transient has died away.
+meas tran supply_current avg i(vdd) from=10n to=20n
+let leakage_na = -supply_current / 256 * 1e9
+print leakage_na
+.endc
+.end

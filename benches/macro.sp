@@ -1,0 +1,140 @@
+rionblsram checkerboard and inverse through the sequencer
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include ../spice/rionblsram.spice
+.param vdd=1.2
+
+* supply
+Vdd vdd 0 {vdd}
+
+* bench clock, 625 MHz, first rising edge at 0.8 ns
+Vclock clock 0 pulse(0 {vdd} 0.78n 40p 40p 0.76n 1.6n)
+
+* reset over the first rising and falling edges
+Vreset reset 0 pwl(0 {vdd} 1.9n {vdd} 1.94n 0)
+
+* sequencer in Icarus
+aclock [reset clock] [sequencer_reset sequencer_clock] clock_bridge
+.model clock_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+
+adriver [sequencer_reset sequencer_clock]
++ [sequencer_a3 sequencer_a2 sequencer_a1 sequencer_a0
++ sequencer_d15 sequencer_d14 sequencer_d13 sequencer_d12 sequencer_d11 sequencer_d10 sequencer_d9 sequencer_d8
++ sequencer_d7 sequencer_d6 sequencer_d5 sequencer_d4 sequencer_d3 sequencer_d2 sequencer_d1 sequencer_d0
++ sequencer_nsel15 sequencer_nsel14 sequencer_nsel13 sequencer_nsel12 sequencer_nsel11 sequencer_nsel10 sequencer_nsel9 sequencer_nsel8
++ sequencer_nsel7 sequencer_nsel6 sequencer_nsel5 sequencer_nsel4 sequencer_nsel3 sequencer_nsel2 sequencer_nsel1 sequencer_nsel0
++ sequencer_we sequencer_assist sequencer_wlen sequencer_pre_n sequencer_sae] driver
+.model driver d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/macro_driver.vvp"] delay=10p
+
+* Hold unknown outputs low, so that the operating point sees the macro idle
+* before the first clock edges reset the sequencer.
+apins
++ [sequencer_a3 sequencer_a2 sequencer_a1 sequencer_a0
++ sequencer_d15 sequencer_d14 sequencer_d13 sequencer_d12 sequencer_d11 sequencer_d10 sequencer_d9 sequencer_d8
++ sequencer_d7 sequencer_d6 sequencer_d5 sequencer_d4 sequencer_d3 sequencer_d2 sequencer_d1 sequencer_d0
++ sequencer_nsel15 sequencer_nsel14 sequencer_nsel13 sequencer_nsel12 sequencer_nsel11 sequencer_nsel10 sequencer_nsel9 sequencer_nsel8
++ sequencer_nsel7 sequencer_nsel6 sequencer_nsel5 sequencer_nsel4 sequencer_nsel3 sequencer_nsel2 sequencer_nsel1 sequencer_nsel0
++ sequencer_we sequencer_assist sequencer_wlen sequencer_pre_n sequencer_sae]
++ [bridge_a3 bridge_a2 bridge_a1 bridge_a0
++ bridge_d15 bridge_d14 bridge_d13 bridge_d12 bridge_d11 bridge_d10 bridge_d9 bridge_d8
++ bridge_d7 bridge_d6 bridge_d5 bridge_d4 bridge_d3 bridge_d2 bridge_d1 bridge_d0
++ bridge_nsel15 bridge_nsel14 bridge_nsel13 bridge_nsel12 bridge_nsel11 bridge_nsel10 bridge_nsel9 bridge_nsel8
++ bridge_nsel7 bridge_nsel6 bridge_nsel5 bridge_nsel4 bridge_nsel3 bridge_nsel2 bridge_nsel1 bridge_nsel0
++ bridge_we bridge_assist bridge_wlen bridge_pre_n bridge_sae] pin_bridge
+.model pin_bridge dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p)
+
+* pin drivers
+Xbuffer_a0 a0 bridge_a0 vdd 0 sg13g2_buf_2
+Xbuffer_a1 a1 bridge_a1 vdd 0 sg13g2_buf_2
+Xbuffer_a2 a2 bridge_a2 vdd 0 sg13g2_buf_2
+Xbuffer_a3 a3 bridge_a3 vdd 0 sg13g2_buf_2
+
+Xbuffer_d0 d0 bridge_d0 vdd 0 sg13g2_buf_2
+Xbuffer_d1 d1 bridge_d1 vdd 0 sg13g2_buf_2
+Xbuffer_d2 d2 bridge_d2 vdd 0 sg13g2_buf_2
+Xbuffer_d3 d3 bridge_d3 vdd 0 sg13g2_buf_2
+Xbuffer_d4 d4 bridge_d4 vdd 0 sg13g2_buf_2
+Xbuffer_d5 d5 bridge_d5 vdd 0 sg13g2_buf_2
+Xbuffer_d6 d6 bridge_d6 vdd 0 sg13g2_buf_2
+Xbuffer_d7 d7 bridge_d7 vdd 0 sg13g2_buf_2
+Xbuffer_d8 d8 bridge_d8 vdd 0 sg13g2_buf_2
+Xbuffer_d9 d9 bridge_d9 vdd 0 sg13g2_buf_2
+Xbuffer_d10 d10 bridge_d10 vdd 0 sg13g2_buf_2
+Xbuffer_d11 d11 bridge_d11 vdd 0 sg13g2_buf_2
+Xbuffer_d12 d12 bridge_d12 vdd 0 sg13g2_buf_2
+Xbuffer_d13 d13 bridge_d13 vdd 0 sg13g2_buf_2
+Xbuffer_d14 d14 bridge_d14 vdd 0 sg13g2_buf_2
+Xbuffer_d15 d15 bridge_d15 vdd 0 sg13g2_buf_2
+
+Xbuffer_nsel0 nsel0 bridge_nsel0 vdd 0 sg13g2_buf_2
+Xbuffer_nsel1 nsel1 bridge_nsel1 vdd 0 sg13g2_buf_2
+Xbuffer_nsel2 nsel2 bridge_nsel2 vdd 0 sg13g2_buf_2
+Xbuffer_nsel3 nsel3 bridge_nsel3 vdd 0 sg13g2_buf_2
+Xbuffer_nsel4 nsel4 bridge_nsel4 vdd 0 sg13g2_buf_2
+Xbuffer_nsel5 nsel5 bridge_nsel5 vdd 0 sg13g2_buf_2
+Xbuffer_nsel6 nsel6 bridge_nsel6 vdd 0 sg13g2_buf_2
+Xbuffer_nsel7 nsel7 bridge_nsel7 vdd 0 sg13g2_buf_2
+Xbuffer_nsel8 nsel8 bridge_nsel8 vdd 0 sg13g2_buf_2
+Xbuffer_nsel9 nsel9 bridge_nsel9 vdd 0 sg13g2_buf_2
+Xbuffer_nsel10 nsel10 bridge_nsel10 vdd 0 sg13g2_buf_2
+Xbuffer_nsel11 nsel11 bridge_nsel11 vdd 0 sg13g2_buf_2
+Xbuffer_nsel12 nsel12 bridge_nsel12 vdd 0 sg13g2_buf_2
+Xbuffer_nsel13 nsel13 bridge_nsel13 vdd 0 sg13g2_buf_2
+Xbuffer_nsel14 nsel14 bridge_nsel14 vdd 0 sg13g2_buf_2
+Xbuffer_nsel15 nsel15 bridge_nsel15 vdd 0 sg13g2_buf_2
+
+Xbuffer_we we bridge_we vdd 0 sg13g2_buf_2
+Xbuffer_assist assist bridge_assist vdd 0 sg13g2_buf_2
+Xbuffer_wlen wlen bridge_wlen vdd 0 sg13g2_buf_4
+
+* PRE_N and SAE each cross all 16 columns
+Xbuffer_pre_n pre_n bridge_pre_n vdd 0 sg13g2_buf_8
+Xbuffer_sae sae bridge_sae vdd 0 sg13g2_buf_8
+
+* macro
+Xmacro a0 a1 a2 a3
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ nsel0 nsel1 nsel2 nsel3 nsel4 nsel5 nsel6 nsel7 nsel8 nsel9 nsel10 nsel11 nsel12 nsel13 nsel14 nsel15
++ we assist wlen pre_n sae
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ vdd 0 rionblsram
+
+* output loads
+Xload_q0 load_q0 q0 vdd 0 sg13g2_inv_1
+Xload_q1 load_q1 q1 vdd 0 sg13g2_inv_1
+Xload_q2 load_q2 q2 vdd 0 sg13g2_inv_1
+Xload_q3 load_q3 q3 vdd 0 sg13g2_inv_1
+Xload_q4 load_q4 q4 vdd 0 sg13g2_inv_1
+Xload_q5 load_q5 q5 vdd 0 sg13g2_inv_1
+Xload_q6 load_q6 q6 vdd 0 sg13g2_inv_1
+Xload_q7 load_q7 q7 vdd 0 sg13g2_inv_1
+Xload_q8 load_q8 q8 vdd 0 sg13g2_inv_1
+Xload_q9 load_q9 q9 vdd 0 sg13g2_inv_1
+Xload_q10 load_q10 q10 vdd 0 sg13g2_inv_1
+Xload_q11 load_q11 q11 vdd 0 sg13g2_inv_1
+Xload_q12 load_q12 q12 vdd 0 sg13g2_inv_1
+Xload_q13 load_q13 q13 vdd 0 sg13g2_inv_1
+Xload_q14 load_q14 q14 vdd 0 sg13g2_inv_1
+Xload_q15 load_q15 q15 vdd 0 sg13g2_inv_1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* keep the pins alone
+save a0 a1 a2 a3 we assist wlen pre_n sae
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ nsel0 nsel1 nsel2 nsel3 nsel4 nsel5 nsel6 nsel7 nsel8 nsel9 nsel10 nsel11 nsel12 nsel13 nsel14 nsel15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd
+
+* The last read is sampled 4.7 ns after its SAE at 308 ns.
+tran 50p 313n
+
+* hand Q to measure/macro.py
+wrdata macro.dat v(vdd) v(sae)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.endc
+.end

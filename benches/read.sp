@@ -1,0 +1,79 @@
+rionblsram column read bench
+
+.include ../spice/column.spice
+
+Vdd vdd 0 {vdd}
+
+* read row 15, write 1, read it again, write 0, with WLEN rising every 4.8 ns from 2.0 ns
+Vpre_n pre_n_in 0 PWL(0 0 1.175n 0 1.225n {vdd} 4.375n {vdd} 4.425n 0 5.975n 0 6.025n {vdd}
++ 9.175n {vdd} 9.225n 0 10.775n 0 10.825n {vdd} 13.975n {vdd} 14.025n 0 15.575n 0 15.625n {vdd}
++ 18.775n {vdd} 18.825n 0 20.375n 0 20.425n {vdd})
+Vwlen wlen 0 PWL(0 0 1.975n 0 2.025n {vdd} 3.575n {vdd} 3.625n 0 6.775n 0 6.825n {vdd} 8.375n {vdd} 8.425n 0
++ 11.575n 0 11.625n {vdd} 13.175n {vdd} 13.225n 0 16.375n 0 16.425n {vdd} 17.975n {vdd} 18.025n 0)
+Vsae sae_in 0 PWL(0 0 3.575n 0 3.625n {vdd} 4.375n {vdd} 4.425n 0 13.175n 0 13.225n {vdd} 14.375n {vdd} 14.425n 0)
+Vnsel nsel_in 0 PWL(0 0 5.975n 0 6.025n {vdd} 8.375n {vdd} 8.425n 0 15.575n 0 15.625n {vdd} 17.975n {vdd} 18.025n 0)
+Vd d_in 0 PWL(0 0 5.975n 0 6.025n {vdd} 15.575n {vdd} 15.625n 0)
+Vrel rel_in 0 0
+
+* pin buffers
+Xpre_n_buffer pre_n pre_n_in vdd 0 sg13g2_buf_2
+Xsae_buffer sae sae_in vdd 0 sg13g2_buf_2
+Xnsel_buffer nsel nsel_in vdd 0 sg13g2_buf_1
+Xd_buffer d d_in vdd 0 sg13g2_buf_1
+Xrel_buffer rel rel_in vdd 0 sg13g2_buf_1
+Xbit_en_buffer bit_en vdd vdd 0 sg13g2_buf_2
+
+* wordline driver, kit buffers in place of the row driver
+Xwordline_first wordline_mid wlen vdd 0 sg13g2_buf_1
+Xwordline_last wl15 wordline_mid vdd 0 sg13g2_buf_4
+Xwordline_idle wl_idle vdd vdd 0 sg13g2_inv_2
+
+* rest of row 15 and its 48 um wire
+Xrow1 vdd vdd wl15 row1_q row1_qb vdd 0 bitcell
+Xrow2 vdd vdd wl15 row2_q row2_qb vdd 0 bitcell
+Xrow3 vdd vdd wl15 row3_q row3_qb vdd 0 bitcell
+Xrow4 vdd vdd wl15 row4_q row4_qb vdd 0 bitcell
+Xrow5 vdd vdd wl15 row5_q row5_qb vdd 0 bitcell
+Xrow6 vdd vdd wl15 row6_q row6_qb vdd 0 bitcell
+Xrow7 vdd vdd wl15 row7_q row7_qb vdd 0 bitcell
+Xrow8 vdd vdd wl15 row8_q row8_qb vdd 0 bitcell
+Xrow9 vdd vdd wl15 row9_q row9_qb vdd 0 bitcell
+Xrow10 vdd vdd wl15 row10_q row10_qb vdd 0 bitcell
+Xrow11 vdd vdd wl15 row11_q row11_qb vdd 0 bitcell
+Xrow12 vdd vdd wl15 row12_q row12_qb vdd 0 bitcell
+Xrow13 vdd vdd wl15 row13_q row13_qb vdd 0 bitcell
+Xrow14 vdd vdd wl15 row14_q row14_qb vdd 0 bitcell
+Xrow15 vdd vdd wl15 row15_q row15_qb vdd 0 bitcell
+Cwordline_wire wl15 0 7f
+
+* column under test, read from its far row
+Xcol bl blb wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle
++ wl_idle wl_idle wl_idle wl15 pre_n nsel d rel bit_en sae q vdd 0 column
+
+* output pin load
+Xq_buffer q_out q vdd 0 sg13g2_buf_2
+
+* stored states
+* The far cell starts at 0 and the other cells at 1, so their low nodes leak on BLB, the line that must stay high.
+.ic v(xcol.xcell15.q)=0
+.ic v(xcol.xcell0.qb)=0 v(xcol.xcell1.qb)=0 v(xcol.xcell2.qb)=0 v(xcol.xcell3.qb)=0 v(xcol.xcell4.qb)=0
+.ic v(xcol.xcell5.qb)=0 v(xcol.xcell6.qb)=0 v(xcol.xcell7.qb)=0 v(xcol.xcell8.qb)=0 v(xcol.xcell9.qb)=0
+.ic v(xcol.xcell10.qb)=0 v(xcol.xcell11.qb)=0 v(xcol.xcell12.qb)=0 v(xcol.xcell13.qb)=0 v(xcol.xcell14.qb)=0
+.ic v(row1_q)=0 v(row2_q)=0 v(row3_q)=0 v(row4_q)=0 v(row5_q)=0 v(row6_q)=0 v(row7_q)=0 v(row8_q)=0
+.ic v(row9_q)=0 v(row10_q)=0 v(row11_q)=0 v(row12_q)=0 v(row13_q)=0 v(row14_q)=0 v(row15_q)=0
+* Start Q at 1, so that the first read of 0 has an edge to time.
+.ic v(xcol.xsense.q_n)=0
+
+.control
+set num_threads=1
+save vdd wl15 sae pre_n nsel q bl blb xcol.xcell15.q
+tran 1p 21n 0 10p
+let supply = v(vdd)
+let wl = v(wl15)
+let cell = v(xcol.xcell15.q)
+set wr_singlescale
+set wr_vecnames
+wrdata read.dat supply wl sae pre_n nsel q cell bl blb
+.endc
+
+.end

@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and hand calculation against the kit's model cards and stdcell Liberty. A second reading of the plan and the specification added case S1. The table keeps each failing case, the fix that the design now carries, and the bench or run that covers it. Where a run is named, its figures are in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The write driver still conducts during the boost edge: at ss 1.0 V -40 C the pass-gate gates fall 120 ps after REL, after the 60 ps BIT_EN edge, and the held bit line drains the coupled charge.
+     - serious
+     - REL and BIT_EN come from one chain tap through matched stages, the REL path one stage shorter, and each write driver gates its pass gates with one local NOR2. The column benches load REL with 15 more write drivers.
+     - write bench: ``release_lead_ps`` and ``release_gap_ps`` at every corner and at 0.9 V
+   * - R2
+     - Erosion of the undershoot is largest at sf 1.0 V -40 C and was not counted: driver IR drop, the stalled cell's pull-up during the release gap and the edge.
+     - serious
+     - Erosion budgeted at 70 mV on the worst sample. The write-driver path is at most 500 ohm, the release gap 20 to 40 ps, and the ratio window 0.167 to 0.207.
+     - write bench: ``bl_at_release_mv`` beside ``undershoot_mv``, 40 samples at sf 1.0 V -40 C; crossing sf with MIM bcs (not yet run)
+   * - R3
+     - The SAE falling edge can corrupt Q, since the latch's low node shares charge with the bit line while an edge-clocked output latch is still transparent.
+     - serious
+     - The output is a NAND set-reset latch driven by the two latch nodes, which reads both nodes high as hold.
+     - read bench: ``hold_errors``; macro bench samples Q just before the next SAE
+   * - R4
+     - The macro bench costs three times its budget, 1,400 to 2,300 s a run.
+     - serious
+     - The macro is budgeted at 1,800 s a run; its seconds per simulated nanosecond are measured at tt and ss before tuning.
+     - CPU table in this folder's ``cpu.rst``
+   * - R5
+     - The worst disturb lies outside the locked fast corner: ff 85 C 1.32 V with MIM wcs gives the deepest undershoot.
+     - serious
+     - Crossing runs at ff 85 C 1.32 V with passives wcs, and sf 1.0 V -40 C with passives bcs.
+     - write bench at the crossings, 40 samples (not yet run)
+   * - R6
+     - The boost edge was timed from WLEN, not from the wordline.
+     - moderate
+     - The edge is counted from the replica wordline's far end, 0.8 ns at tt 1.0 V and at most 1.0 ns at ss and sf -40 C.
+     - write bench: ``bit_en_delay_ns``; ``write_time`` at every corner at 1.0 V
+   * - R7
+     - The bit-line capacitance was overestimated, so a 4.5 fF boost capacitor would pass -300 mV at ss 1.32 V with MIM wcs.
+     - moderate
+     - C_BL is taken from the column's operating point and Cb sized to it, about 3.2 fF.
+     - write bench: ``c_bl_ff`` and ``ratio``; undershoot at 1.32 V
+   * - R8
+     - At 1.32 V the undershoot puts about 1.6 V across the unselected pass gates, the keeper and the precharge devices, beyond the 1.5 V of the sg13_lv models.
+     - moderate
+     - No coupling ratio meets both ends of the undershoot row under 1.5 V. The stress is accepted and stated.
+     - write bench: ``stress_v`` at every corner
+   * - R9
+     - Write energy would be judged on the extracted column once it is drawn.
+     - moderate
+     - The energy deck takes a schematic copy of the column under its own name, written by the Makefile.
+     - energy bench, once the column is drawn (not yet built)
+   * - S1
+     - A write after a read overwrites Q: SAE stays low, the isolation conducts, and the low bit line pulls its latch node below the output NAND's threshold.
+     - serious
+     - Both set-reset inputs of the output latch are gated with SAE, so the latch nodes reach it only while SAE is high.
+     - read bench: ``hold_errors`` counts Q after a following write of the opposite word

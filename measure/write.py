@@ -1,0 +1,106 @@
+"""Write figures of the column: undershoot, write time, release timing and disturb."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from waveform import WaveformError, crossings, first_crossing, read, window  # noqa: E402
+
+# operations of the write bench, in order
+ASSISTED, RESTORE, UNASSISTED = 0, 1, 2
+
+
+def write_time(data, start, stop, half):
+    """Wordline rise to the storage-node crossing, or None when the cell does not flip and stay flipped in [start, stop)."""
+    difference = data["q"] - data["qb"]
+    wordline = first_crossing(data["time"], data["wl"], half, True, start, stop)
+    if wordline is None:
+        raise WaveformError(f"the wordline does not rise between {start:.3e} and {stop:.3e} s")
+    before = np.sign(difference[_index(data, wordline)])
+    moment = first_crossing(data["time"], difference * before, 0.0, False, wordline, stop)
+    held = np.sign(difference[_index(data, stop) - 1]) != before
+    return wordline, None if moment is None or not held else moment - wordline
+
+
+def release(data, wordline, stop, supply):
+    """Assist timing against the boost edge: (BIT_EN delay, release lead, release gap, low bit line at release)."""
+    time = data["time"]
+    edge = first_crossing(time, data["bit_en"], supply / 2, False, wordline, stop)
+    edge_start = first_crossing(time, data["bit_en"], 0.9 * supply, False, wordline, stop)
+    gate_half = first_crossing(time, data["pg"], supply / 2, False, wordline, stop)
+    gate_off = first_crossing(time, data["pg"], 0.3, False, wordline, stop)
+    if None in (edge, edge_start, gate_half, gate_off):
+        raise WaveformError("the boost edge or the write driver's release is missing from the assisted write")
+    low = np.minimum(data["bl"], data["blb"])
+    return edge - wordline, edge_start - gate_off, edge - gate_half, float(np.interp(gate_half, time, low))
+
+
+def disturb(data, supply):
+    """(largest dip of an unselected cell's high node, number of unselected cells that flipped)."""
+    cells = sorted({name[:-1] for name in data if name.startswith("u") and name.endswith("q") and name[:-1] + "qb" in data})
+    if not cells:
+        raise WaveformError("no unselected cell is in the waveform")
+    dips, flips = [], 0
+    for cell in cells:
+        q, qb = data[cell + "q"], data[cell + "qb"]
+        high = q if q[0] > qb[0] else qb
+        if abs(q[0] - qb[0]) < supply / 2:
+            raise WaveformError(f"unselected cell {cell} holds no state at the start")
+        dips.append(high[0] - high.min())
+        flips += (q[-1] > qb[-1]) != (q[0] > qb[0])
+    return max(dips), flips
+
+
+def measure(data):
+    time, supply = data["time"], float(np.median(data["supply"]))
+    half = supply / 2
+    rises = crossings(time, data["wl"], half, True)
+    if len(rises) < 3:
+        raise WaveformError(f"the write bench needs three wordline pulses, and the waveform holds {len(rises)}")
+    bounds = rises[:3] + [time[-1]]
+    figures = {}
+
+    wordline, assisted = write_time(data, bounds[ASSISTED], bounds[ASSISTED + 1], half)
+    _, restored = write_time(data, bounds[RESTORE], bounds[RESTORE + 1], half)
+    _, unassisted = write_time(data, bounds[UNASSISTED], bounds[UNASSISTED + 1], half)
+    figures["write_time_ns"] = assisted * 1e9 if assisted is not None else float("nan")
+    figures["write_time_noassist_ns"] = unassisted * 1e9 if unassisted is not None else float("nan")
+    figures["write_fail"] = int(assisted is None or restored is None)
+
+    inside = window(time, bounds[ASSISTED], bounds[ASSISTED + 1])
+    low = np.minimum(data["bl"], data["blb"])
+    figures["undershoot_mv"] = low[inside].min() * 1e3
+    if assisted is not None:
+        delay, lead, gap, level = release(data, wordline, bounds[ASSISTED + 1], supply)
+        figures |= {"bit_en_delay_ns": delay * 1e9, "release_lead_ps": lead * 1e12, "release_gap_ps": gap * 1e12, "bl_at_release_mv": level * 1e3}
+
+    dip, flips = disturb(data, supply)
+    figures["dip_mv"], figures["flips"] = dip * 1e3, flips
+
+    top = np.maximum(np.maximum(data["bl"], data["blb"]), data["supply"])
+    figures["stress_v"] = float((top - np.minimum(low, 0.0)).max())
+    return figures
+
+
+def _index(data, moment):
+    return int(np.searchsorted(data["time"], moment))
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        data = read(folder / "write.dat", ["time", "supply", "wl", "q", "qb", "bl", "blb", "bit_en", "pg"])
+        figures = measure(data)
+    except WaveformError as error:
+        print(f"error: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

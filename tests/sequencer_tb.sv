@@ -1,0 +1,230 @@
+// Sequencer timing and reset check
+
+`timescale 1ps / 1ps
+
+module sequencer_tb;
+
+    localparam int PERIOD = 1600;
+    localparam int HALF = PERIOD / 2;
+
+    typedef struct packed {
+        logic        write;
+        logic [3:0]  address;
+        logic [15:0] data;
+        logic [15:0] mask;
+        logic        assist;
+    } operation_t;
+
+    logic        clock = 1'b0;
+    logic        reset = 1'b1;
+    logic        request_valid = 1'b0;
+    logic        request_ready;
+    logic        request_write = 1'b0;
+    logic [3:0]  request_address = '0;
+    logic [15:0] request_data = '0;
+    logic [15:0] request_mask = '0;
+    logic        request_assist = 1'b0;
+
+    logic [3:0]  A;
+    logic [15:0] D;
+    logic [15:0] NSEL;
+    logic        WE;
+    logic        ASSIST;
+    logic        WLEN;
+    logic        PRE_N;
+    logic        SAE;
+
+    int          failures = 0;
+    int          checks = 0;
+    logic [8:0]  unknown = '0;
+    bit          watching = 1'b0;
+    longint      last_accept = -1;
+
+    sequencer dut (
+        .clock           (clock),
+        .reset           (reset),
+        .request_valid   (request_valid),
+        .request_ready   (request_ready),
+        .request_write   (request_write),
+        .request_address (request_address),
+        .request_data    (request_data),
+        .request_mask    (request_mask),
+        .request_assist  (request_assist),
+        .A               (A),
+        .D               (D),
+        .NSEL            (NSEL),
+        .WE              (WE),
+        .ASSIST          (ASSIST),
+        .WLEN            (WLEN),
+        .PRE_N           (PRE_N),
+        .SAE             (SAE)
+    );
+
+    always #(HALF) clock = ~clock;
+
+    // Compare one output, and count a mismatch
+    task automatic expect_value(string where, string name, logic [15:0] actual, logic [15:0] expected);
+        checks++;
+        if (actual !== expected) begin
+            failures++;
+            $display("mismatch: %s: %s is %h, expected %h", where, name, actual, expected);
+        end
+    endtask
+
+    // Compare every control output at once
+    task automatic expect_controls(string where, logic pre_n, logic wlen, logic we, logic [15:0] nsel, logic sae);
+        expect_value(where, "PRE_N", PRE_N, pre_n);
+        expect_value(where, "WLEN", WLEN, wlen);
+        expect_value(where, "WE", WE, we);
+        expect_value(where, "NSEL", NSEL, nsel);
+        expect_value(where, "SAE", SAE, sae);
+    endtask
+
+    // Check the outputs of an operation exactly 1 ps before and after each edge
+    // of the operation table, counted from the WLEN rise one period after acceptance.
+    task automatic check_operation(operation_t op, longint accepted);
+        longint      start = accepted + PERIOD;
+        logic [15:0] select = op.write ? op.mask : 16'h0000;
+        string       kind = op.write ? "write" : "read";
+
+        #(start - HALF - 1 - $time);
+        expect_controls($sformatf("%s at -0.8 ns, before", kind), 1'b0, 1'b0, 1'b0, 16'h0000, 1'b0);
+
+        #2;
+        expect_controls($sformatf("%s at -0.8 ns, after", kind), 1'b1, 1'b0, op.write, select, 1'b0);
+        expect_value($sformatf("%s at -0.8 ns, after", kind), "A", A, op.address);
+        if (op.write) begin
+            expect_value("write at -0.8 ns, after", "D", D, op.data);
+            expect_value("write at -0.8 ns, after", "ASSIST", ASSIST, op.assist);
+        end
+
+        #(start - 1 - $time);
+        expect_controls($sformatf("%s at 0 ns, before", kind), 1'b1, 1'b0, op.write, select, 1'b0);
+
+        #2;
+        expect_controls($sformatf("%s at 0 ns, after", kind), 1'b1, 1'b1, op.write, select, 1'b0);
+        expect_value($sformatf("%s at 0 ns, after", kind), "A", A, op.address);
+
+        #(start + PERIOD - 1 - $time);
+        expect_controls($sformatf("%s at 1.6 ns, before", kind), 1'b1, 1'b1, op.write, select, 1'b0);
+
+        #2;
+        expect_controls($sformatf("%s at 1.6 ns, after", kind), 1'b1, 1'b0, op.write, 16'h0000, !op.write);
+        expect_value($sformatf("%s at 1.6 ns, after", kind), "A", A, op.address);
+
+        #(start + PERIOD + HALF - 1 - $time);
+        expect_controls($sformatf("%s at 2.4 ns, before", kind), 1'b1, 1'b0, op.write, 16'h0000, !op.write);
+
+        #2;
+        expect_controls($sformatf("%s at 2.4 ns, after", kind), 1'b0, 1'b0, 1'b0, 16'h0000, 1'b0);
+
+        #(start + 2 * PERIOD + HALF - 1 - $time);
+        expect_controls($sformatf("%s at 4.0 ns, before", kind), 1'b0, 1'b0, 1'b0, 16'h0000, 1'b0);
+    endtask
+
+    // Offer one request from a falling edge until it is taken
+    task automatic issue(operation_t op);
+        request_valid   = 1'b1;
+        request_write   = op.write;
+        request_address = op.address;
+        request_data    = op.data;
+        request_mask    = op.mask;
+        request_assist  = op.assist;
+        while (!request_ready) @(negedge clock);
+        @(posedge clock);
+
+        if (last_accept >= 0)
+            expect_value("back-to-back operations", "accept period",
+                         16'(($time - last_accept) / 100), 16'(3 * PERIOD / 100));
+        last_accept = $time;
+        fork
+            check_operation(op, $time);
+        join_none
+
+        @(negedge clock);
+        request_valid = 1'b0;
+    endtask
+
+    // Let the sequencer idle for some periods
+    task automatic pause(int periods);
+        repeat (periods) @(negedge clock);
+        last_accept = -1;
+    endtask
+
+    // Every output at its idle level
+    task automatic expect_idle(string where);
+        expect_controls(where, 1'b0, 1'b0, 1'b0, 16'h0000, 1'b0);
+        expect_value(where, "A", A, 16'h0000);
+        expect_value(where, "D", D, 16'h0000);
+        expect_value(where, "ASSIST", ASSIST, 16'h0000);
+        expect_value(where, "request_ready", request_ready, 16'h0001);
+    endtask
+
+    // Flag any output that is unknown after reset
+    always @(clock or A or D or NSEL or WE or ASSIST or WLEN or PRE_N or SAE or request_ready) begin
+        if (watching) begin
+            #0;
+            unknown |= {$isunknown(A), $isunknown(D), $isunknown(NSEL), $isunknown(WE), $isunknown(ASSIST),
+                        $isunknown(WLEN), $isunknown(PRE_N), $isunknown(SAE), $isunknown(request_ready)};
+        end
+    end
+
+    initial begin
+        $display("sequencer_tb: reset");
+        @(negedge clock);
+        @(posedge clock);
+        #1;
+        watching = 1'b1;
+        expect_idle("in reset");
+        @(negedge clock);
+        reset = 1'b0;
+
+        $display("sequencer_tb: single write, then idle");
+        pause(2);
+        issue({1'b1, 4'd5, 16'h5555, 16'hFFFF, 1'b1});
+        pause(6);
+        expect_controls("idle after a write", 1'b0, 1'b0, 1'b0, 16'h0000, 1'b0);
+        expect_value("idle after a write", "request_ready", request_ready, 16'h0001);
+
+        $display("sequencer_tb: back-to-back writes and reads");
+        issue({1'b1, 4'd0, 16'h5555, 16'hFFFF, 1'b1});
+        issue({1'b1, 4'd1, 16'hAAAA, 16'h00FF, 1'b0});
+        issue({1'b0, 4'd0, 16'h1234, 16'hFFFF, 1'b1});
+        issue({1'b0, 4'd15, 16'h0000, 16'h0000, 1'b0});
+        issue({1'b1, 4'd15, 16'hC3C3, 16'h8001, 1'b1});
+        issue({1'b0, 4'd9, 16'hFFFF, 16'hFFFF, 1'b1});
+        pause(6);
+
+        $display("sequencer_tb: reset during the wordline");
+        request_valid   = 1'b1;
+        request_write   = 1'b1;
+        request_address = 4'd7;
+        request_data    = 16'hFFFF;
+        request_mask    = 16'hFFFF;
+        request_assist  = 1'b1;
+        @(posedge WLEN);
+        request_valid = 1'b0;
+        @(negedge clock);
+        reset = 1'b1;
+        @(posedge clock);
+        @(negedge clock);
+        #1;
+        expect_controls("reset during the wordline", 1'b0, 1'b0, 1'b0, 16'h0000, 1'b0);
+        expect_value("reset during the wordline", "A", A, 16'h0000);
+        reset = 1'b0;
+        last_accept = -1;
+
+        $display("sequencer_tb: read after reset");
+        pause(1);
+        issue({1'b0, 4'd3, 16'h0000, 16'h0000, 1'b0});
+        pause(8);
+
+        watching = 1'b0;
+        $display("sequencer_tb: %0d checks", checks);
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", $countones(unknown));
+        $display("sequencer_tb: %s", (failures == 0 && unknown == 0) ? "passed" : "FAILED");
+        $finish;
+    end
+
+endmodule
