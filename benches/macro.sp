@@ -6,16 +6,16 @@ rionblsram checkerboard and inverse through the sequencer
 .include ../spice/rionblsram.spice
 .param vdd=1.2
 
-* supply
+* feed the macro
 Vdd vdd 0 {vdd}
 
-* bench clock, 625 MHz, first rising edge at 0.8 ns
+* drive the bench clock at 625 MHz, first rising edge at 0.8 ns
 Vclock clock 0 pulse(0 {vdd} 0.78n 40p 40p 0.76n 1.6n)
 
-* reset over the first rising and falling edges
+* hold reset over the first rising and falling edges
 Vreset reset 0 pwl(0 {vdd} 1.9n {vdd} 1.94n 0)
 
-* sequencer in Icarus
+* run the sequencer in Icarus
 aclock [reset clock] [sequencer_reset sequencer_clock] clock_bridge
 .model clock_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 
@@ -26,9 +26,11 @@ adriver [sequencer_reset sequencer_clock]
 + sequencer_nsel15 sequencer_nsel14 sequencer_nsel13 sequencer_nsel12 sequencer_nsel11 sequencer_nsel10 sequencer_nsel9 sequencer_nsel8
 + sequencer_nsel7 sequencer_nsel6 sequencer_nsel5 sequencer_nsel4 sequencer_nsel3 sequencer_nsel2 sequencer_nsel1 sequencer_nsel0
 + sequencer_we sequencer_assist sequencer_wlen sequencer_pre_n sequencer_sae] driver
+* signoff replaces $ROOT with the project root. For a run by hand, write the
+* path in lower case, since ngspice lowers it and Icarus then hangs on a missing file.
 .model driver d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/macro_driver.vvp"] delay=10p
 
-* Hold unknown outputs low, so that the operating point sees the macro idle
+* Hold unknown outputs low, so that the operating point finds the macro idle
 * before the first clock edges reset the sequencer.
 apins
 + [sequencer_a3 sequencer_a2 sequencer_a1 sequencer_a0
@@ -45,7 +47,7 @@ apins
 + bridge_we bridge_assist bridge_wlen bridge_pre_n bridge_sae] pin_bridge
 .model pin_bridge dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p)
 
-* pin drivers
+* drive the pins through kit buffers
 Xbuffer_a0 a0 bridge_a0 vdd 0 sg13g2_buf_2
 Xbuffer_a1 a1 bridge_a1 vdd 0 sg13g2_buf_2
 Xbuffer_a2 a2 bridge_a2 vdd 0 sg13g2_buf_2
@@ -89,11 +91,11 @@ Xbuffer_we we bridge_we vdd 0 sg13g2_buf_2
 Xbuffer_assist assist bridge_assist vdd 0 sg13g2_buf_2
 Xbuffer_wlen wlen bridge_wlen vdd 0 sg13g2_buf_4
 
-* PRE_N and SAE each cross all 16 columns
+* size PRE_N and SAE for all 16 columns
 Xbuffer_pre_n pre_n bridge_pre_n vdd 0 sg13g2_buf_8
 Xbuffer_sae sae bridge_sae vdd 0 sg13g2_buf_8
 
-* macro
+* place the macro
 Xmacro a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + nsel0 nsel1 nsel2 nsel3 nsel4 nsel5 nsel6 nsel7 nsel8 nsel9 nsel10 nsel11 nsel12 nsel13 nsel14 nsel15
@@ -101,7 +103,7 @@ Xmacro a0 a1 a2 a3
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + vdd 0 rionblsram
 
-* output loads
+* load each Q with a gate
 Xload_q0 load_q0 q0 vdd 0 sg13g2_inv_1
 Xload_q1 load_q1 q1 vdd 0 sg13g2_inv_1
 Xload_q2 load_q2 q2 vdd 0 sg13g2_inv_1
@@ -124,16 +126,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* keep the pins alone
+* save the pins alone
 save a0 a1 a2 a3 we assist wlen pre_n sae
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + nsel0 nsel1 nsel2 nsel3 nsel4 nsel5 nsel6 nsel7 nsel8 nsel9 nsel10 nsel11 nsel12 nsel13 nsel14 nsel15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd
 
-* The last read is sampled 4.7 ns after its SAE at 308 ns.
-tran 50p 313n
+* Stop 1 ns after the last read is sampled, 4.7 ns after its SAE near 308 ns,
+* to leave room for slow pin drivers at the slow corner.
+tran 50p 314n
 
-* hand Q to measure/macro.py
+* write Q for measure/macro.py
 wrdata macro.dat v(vdd) v(sae)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .endc

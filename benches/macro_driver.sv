@@ -2,11 +2,13 @@
 
 `timescale 1ps / 1ps
 
-// d_cosim maps one input and one output vector, most significant bit first:
-// control is {reset, clock}, and pins follow the macro's pin order.
+// d_cosim lists the ports in order, most significant bit first. Icarus ports
+// must be 32 bits wide at most, so the pins are split in two vectors that
+// keep the macro's pin order.
 module macro_driver (
     input  logic [1:0]  control,
-    output logic [40:0] pins
+    output logic [19:0] word_pins,
+    output logic [20:0] control_pins
 );
 
     localparam int OPERATIONS = 64;
@@ -64,13 +66,22 @@ module macro_driver (
         .SAE             (SAE)
     );
 
-    assign pins = {A, D, NSEL, WE, ASSIST, WLEN, PRE_N, SAE};
+    assign word_pins    = {A, D};
+    assign control_pins = {NSEL, WE, ASSIST, WLEN, PRE_N, SAE};
+
+    function automatic string pass_name(logic [1:0] number);
+        case (number)
+            2'd0:    return "write checkerboard";
+            2'd1:    return "read checkerboard";
+            2'd2:    return "write inverse";
+            default: return "read inverse";
+        endcase
+    endfunction
 
     // Report each pass as it starts
     always @(posedge clock) begin
         if (!reset && request_valid && request_ready && row == 0)
-            $display("macro_driver: pass %0d of 4 (%s) starts at %0t ps", pass + 1,
-                     pass[0] ? "read" : pass[1] ? "write inverse" : "write checkerboard", $time);
+            $display("macro_driver: pass %0d of 4, %s, starts at %0t ps", pass + 1, pass_name(pass), $time);
         if (!reset && request_valid && request_ready && operation == OPERATIONS - 1)
             $display("macro_driver: last operation accepted at %0t ps", $time);
     end

@@ -74,7 +74,7 @@ module sequencer (
         end
     end
 
-    // Rising-edge outputs: wordline window, sense window, end of the select
+    // Time the wordline, the sense window and the select on the rising edge
     always_ff @(posedge clock) begin
         if (reset) begin
             WLEN         <= 1'b0;
@@ -87,7 +87,7 @@ module sequencer (
         end
     end
 
-    // Falling-edge outputs: precharge, write enable and the word itself
+    // Set precharge, write enable and the word on the falling edge
     always_ff @(negedge clock) begin
         if (reset) begin
             PRE_N  <= 1'b0;
@@ -111,8 +111,8 @@ module sequencer (
         end
     end
 
-    // Gate across the two clock edges. Each pair never switches together,
-    // so neither output can glitch.
+    // Gate across the two clock edges. The inputs of each gate never switch
+    // together, which keeps both outputs free of glitches.
     assign NSEL = select & {16{select_open}};
     assign SAE  = sense_window & PRE_N;
 

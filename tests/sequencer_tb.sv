@@ -151,7 +151,7 @@ module sequencer_tb;
         last_accept = -1;
     endtask
 
-    // Every output at its idle level
+    // Expect every output at its idle level
     task automatic expect_idle(string where);
         expect_controls(where, 1'b0, 1'b0, 1'b0, 16'h0000, 1'b0);
         expect_value(where, "A", A, 16'h0000);
