@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists rtl test signoff clean
+.PHONY: all netlists rtl macro test clean
 
 all: netlists rtl
 
@@ -20,7 +20,11 @@ build/netlist/%.spice: xschem/%.sch | build/netlist
 build/netlist:
 	mkdir -p $@
 
+macro: all
+	signoff sim signoff/rionblsram.toml macro --corner tt --samples 0
+
 test: all
+	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q pytest
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/rionblsram.toml -j $(shell nproc)
 	@echo "signoff/pending:"; cat signoff/pending

@@ -99,9 +99,9 @@ Cbit_en bit_en 0 7f
 
 .control
 set num_threads=1
-save v(wlen) v(pre_n) v(wl15) v(bit_en) v(rel) v(xslice15.xdriver.pass) v(xboost.rwl)
+save v(vdd) v(wlen) v(pre_n) v(wl15) v(bit_en) v(rel) v(xslice15.xdriver.pass) v(xboost.rwl)
 + v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14)
-tran 1p 14.2n
+tran 2p 14.2n
 
 * thresholds from the supply
 let supply = v(vdd)
@@ -127,8 +127,8 @@ meas tran t_boost_start when v(bit_en)=$&high td=$&t1 fall=1
 * return in precharge
 meas tran t_reset trig v(pre_n) val=$&half fall=1 targ v(bit_en) val=$&high td=$&t1 rise=1
 meas tran t_rel_reset trig v(pre_n) val=$&half fall=1 targ v(rel) val=$&low td=$&t1 fall=1
-meas tran bit_en_next find v(bit_en) at=4.0n
-meas tran rel_next find v(rel) at=4.0n
+meas tran bit_en_next find v(bit_en) at=5.2n
+meas tran rel_next find v(rel) at=5.2n
 
 * no boost with ASSIST low, nor in a read
 meas tran bit_en_min_idle min v(bit_en) from=$&t2 to=14.2n
@@ -151,8 +151,8 @@ let release_gap_ps = (t_boost_half - t_pass_half) * 1e12
 let release_lead_ps = (t_boost_start - t_pass_off) * 1e12
 let bit_en_reset_ns = t_reset * 1e9
 let rel_reset_ns = t_rel_reset * 1e9
-let returned = (bit_en_next > high) & (rel_next < low)
-let false_boosts = (bit_en_min_idle < half) + (rel_max_idle > half)
+let returned = (bit_en_next gt high) & (rel_next lt low)
+let false_boosts = (bit_en_min_idle lt half) + (rel_max_idle gt half)
 let wl_unselected_mv = wl_unselected * 1e3
 print t_wl_ns replica_skew_ps bit_en_delay_ns bit_en_fall_ps window_margin_ns
 print release_gap_ps release_lead_ps bit_en_reset_ns rel_reset_ns returned false_boosts wl_unselected_mv

@@ -1,8 +1,6 @@
 rionblsram write energy bench
 
 .include ../spice/rionblsram.spice
-.include ../spice/column.spice
-.include ../spice/row_decoder.spice
 
 * one write of 0x5555 to row 5, which holds 0xAAAA; WLEN rises at t1
 .param t1=2n tedge=50p

@@ -1,8 +1,6 @@
 rionblsram standby leakage bench
 
 .include ../spice/rionblsram.spice
-.include ../spice/column.spice
-.include ../spice/row_decoder.spice
 
 * supplies, macro and pin drivers apart
 Vdd vdd 0 {vdd}

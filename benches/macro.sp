@@ -126,6 +126,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* This bench judges only the words read back, so it runs at a looser tolerance than the
+* column benches, whose timing figures need the configuration's reltol of 1e-4.
+option reltol=1e-3
+
 * save the pins alone
 save a0 a1 a2 a3 we assist wlen pre_n sae
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
@@ -134,7 +138,7 @@ save a0 a1 a2 a3 we assist wlen pre_n sae
 
 * Stop 1 ns after the last read is sampled, 4.7 ns after its SAE near 308 ns,
 * to leave room for slow pin drivers at the slow corner.
-tran 50p 314n
+tran 100p 314n
 
 * write Q for measure/macro.py
 wrdata macro.dat v(vdd) v(sae)

@@ -1,6 +1,7 @@
 rionblsram column read bench
 
 .include ../spice/column.spice
+.include ../spice/row_decoder.spice
 
 Vdd vdd 0 {vdd}
 
@@ -8,7 +9,7 @@ Vdd vdd 0 {vdd}
 Vpre_n pre_n_in 0 PWL(0 0 1.175n 0 1.225n {vdd} 4.375n {vdd} 4.425n 0 5.975n 0 6.025n {vdd}
 + 9.175n {vdd} 9.225n 0 10.775n 0 10.825n {vdd} 13.975n {vdd} 14.025n 0 15.575n 0 15.625n {vdd}
 + 18.775n {vdd} 18.825n 0 20.375n 0 20.425n {vdd})
-Vwlen wlen 0 PWL(0 0 1.975n 0 2.025n {vdd} 3.575n {vdd} 3.625n 0 6.775n 0 6.825n {vdd} 8.375n {vdd} 8.425n 0
+Vwlen wlen_in 0 PWL(0 0 1.975n 0 2.025n {vdd} 3.575n {vdd} 3.625n 0 6.775n 0 6.825n {vdd} 8.375n {vdd} 8.425n 0
 + 11.575n 0 11.625n {vdd} 13.175n {vdd} 13.225n 0 16.375n 0 16.425n {vdd} 17.975n {vdd} 18.025n 0)
 Vsae sae_in 0 PWL(0 0 3.575n 0 3.625n {vdd} 4.375n {vdd} 4.425n 0 13.175n 0 13.225n {vdd} 14.375n {vdd} 14.425n 0)
 Vnsel nsel_in 0 PWL(0 0 5.975n 0 6.025n {vdd} 8.375n {vdd} 8.425n 0 15.575n 0 15.625n {vdd} 17.975n {vdd} 18.025n 0)
@@ -23,10 +24,10 @@ Xd_buffer d d_in vdd 0 sg13g2_buf_1
 Xrel_buffer rel rel_in vdd 0 sg13g2_buf_1
 Xbit_en_buffer bit_en vdd vdd 0 sg13g2_buf_2
 
-* wordline driver, kit buffers in place of the row driver
-Xwordline_first wordline_mid wlen vdd 0 sg13g2_buf_1
-Xwordline_last wl15 wordline_mid vdd 0 sg13g2_buf_4
-Xwordline_idle wl_idle vdd vdd 0 sg13g2_inv_2
+* row decoder, row 15 selected
+Xwlen_buffer wlen wlen_in vdd 0 sg13g2_buf_4
+Xaddress_buffer address vdd vdd 0 sg13g2_buf_2
+Xdecoder address address address address wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
 
 * rest of row 15 and its 48 um wire
 Xrow1 vdd vdd wl15 row1_q row1_qb vdd 0 bitcell
@@ -47,8 +48,8 @@ Xrow15 vdd vdd wl15 row15_q row15_qb vdd 0 bitcell
 Cwordline_wire wl15 0 7f
 
 * column under test, read from its far row
-Xcol bl blb wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle
-+ wl_idle wl_idle wl_idle wl15 pre_n nsel d rel bit_en sae q vdd 0 column
+Xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11
++ wl12 wl13 wl14 wl15 pre_n nsel d rel bit_en sae q vdd 0 column
 
 * output pin load
 Xq_buffer q_out q vdd 0 sg13g2_buf_2

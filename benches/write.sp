@@ -49,10 +49,9 @@ Xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl1
 .nodeset v(xcol.xcell0.q)={vdd} v(xcol.xcell1.q)={vdd} v(xcol.xcell2.q)={vdd} v(xcol.xcell3.q)={vdd} v(xcol.xcell4.q)={vdd} v(xcol.xcell5.q)={vdd} v(xcol.xcell6.q)={vdd} v(xcol.xcell7.q)={vdd} v(xcol.xcell8.q)={vdd} v(xcol.xcell9.q)={vdd} v(xcol.xcell10.q)={vdd} v(xcol.xcell11.q)={vdd} v(xcol.xcell12.q)={vdd} v(xcol.xcell13.q)={vdd} v(xcol.xcell14.q)={vdd} v(xcol.xcell15.q)={vdd}
 .nodeset v(xcol.xcell0.qb)=0 v(xcol.xcell1.qb)=0 v(xcol.xcell2.qb)=0 v(xcol.xcell3.qb)=0 v(xcol.xcell4.qb)=0 v(xcol.xcell5.qb)=0 v(xcol.xcell6.qb)=0 v(xcol.xcell7.qb)=0 v(xcol.xcell8.qb)=0 v(xcol.xcell9.qb)=0 v(xcol.xcell10.qb)=0 v(xcol.xcell11.qb)=0 v(xcol.xcell12.qb)=0 v(xcol.xcell13.qb)=0 v(xcol.xcell14.qb)=0 v(xcol.xcell15.qb)=0
 
-* bit-line and boost capacitance, from a small-signal probe at the operating point
-Iprobe_bl 0 bl dc 0 ac 1
+* boost capacitance, from a small-signal probe of a lone capacitor
 Iprobe_cb 0 cbp dc 0 ac 1
-XCprobe cbp 0 cap_cmim w=1.45u l=1.45u
+XCprobe cbp 0 cap_cmim w=1.15u l=1.15u
 Rprobe_cb cbp 0 1g
 
 
@@ -84,22 +83,21 @@ Cbit_en bit_en 0 7f
 Xcell bl blb wl q qb vdd vss bitcell
 Xpre bl blb pre_n vdd vss precharge
 Xdriver bl blb vss vss rel vdd vss write_driver
-XCb bl bit_en cap_cmim w=1.45u l=1.45u
-XCbb blb bit_en cap_cmim w=1.45u l=1.45u
+XCb bl bit_en cap_cmim w=1.15u l=1.15u
+XCbb blb bit_en cap_cmim w=1.15u l=1.15u
 Cbl bl vss 11f
 Cblb blb vss 11f
 .ends
 
 .control
 ac lin 1 1g 1g
-let c_node = imag(1/v(bl)) / (2 * pi * 1e9)
-let c_boost = imag(1/v(cbp)) / (2 * pi * 1e9)
-let c_bl_ff = (c_node - c_boost) * 1e15
-let ratio = c_boost / c_node
-print c_bl_ff ratio
+let c_boost_ff = imag(1/v(cbp)) / (2 * pi * 1e9) * 1e15
+set wr_singlescale
+set wr_vecnames
+wrdata boost_cap.dat c_boost_ff
 
 save v(vdd) v(wl15) v(bl) v(blb) v(bit_en) v(xcol.xdriver.pass) v(xcol.xcell0.q) v(xcol.xcell0.qb) v(xcol.xcell1.q) v(xcol.xcell1.qb) v(xcol.xcell2.q) v(xcol.xcell2.qb) v(xcol.xcell3.q) v(xcol.xcell3.qb) v(xcol.xcell4.q) v(xcol.xcell4.qb) v(xcol.xcell5.q) v(xcol.xcell5.qb) v(xcol.xcell6.q) v(xcol.xcell6.qb) v(xcol.xcell7.q) v(xcol.xcell7.qb) v(xcol.xcell8.q) v(xcol.xcell8.qb) v(xcol.xcell9.q) v(xcol.xcell9.qb) v(xcol.xcell10.q) v(xcol.xcell10.qb) v(xcol.xcell11.q) v(xcol.xcell11.qb) v(xcol.xcell12.q) v(xcol.xcell12.qb) v(xcol.xcell13.q) v(xcol.xcell13.qb) v(xcol.xcell14.q) v(xcol.xcell14.qb) v(xcol.xcell15.q) v(xcol.xcell15.qb)
-tran 5p 15.2n
+tran 20p 15.2n
 let supply = v(vdd)
 let wl = v(wl15)
 let q = v(xcol.xcell15.q)
@@ -138,8 +136,6 @@ let u13q = v(xcol.xcell13.q)
 let u13qb = v(xcol.xcell13.qb)
 let u14q = v(xcol.xcell14.q)
 let u14qb = v(xcol.xcell14.qb)
-set wr_singlescale
-set wr_vecnames
 wrdata write.dat supply wl q qb bl blb bit_en pg u0q u0qb u1q u1qb u2q u2qb u3q u3qb u4q u4qb u5q u5qb u6q u6qb u7q u7qb u8q u8qb u9q u9qb u10q u10qb u11q u11qb u12q u12qb u13q u13qb u14q u14qb
 .endc
 .end

@@ -10,7 +10,7 @@ class WaveformError(Exception):
     pass
 
 
-def read(path, columns=()):
+def read(path, columns=(), points=2):
     """Columns by name from a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
@@ -27,8 +27,8 @@ def read(path, columns=()):
         if len(words) != len(names) or not all(map(_is_number, words)):
             raise WaveformError(f"{path}:{number}: garbled line {line.strip()[:60]!r}")
         rows.append([float(word) for word in words])
-    if len(rows) < 2:
-        raise WaveformError(f"{path}: fewer than two points")
+    if len(rows) < points:
+        raise WaveformError(f"{path}: fewer than {points} points")
     data = np.array(rows)
     table = {name: data[:, index] for index, name in enumerate(names)}
     if "time" in table and np.any(np.diff(table["time"]) < 0):

@@ -38,6 +38,17 @@ def release(data, wordline, stop, supply):
     return edge - wordline, edge_start - gate_off, edge - gate_half, float(np.interp(gate_half, time, low))
 
 
+def coupling(data, wordline, stop, supply):
+    """Share of the BIT_EN swing that reaches the low bit line, over the edge from 90 % to 10 %."""
+    time = data["time"]
+    start = first_crossing(time, data["bit_en"], 0.9 * supply, False, wordline, stop)
+    end = first_crossing(time, data["bit_en"], 0.1 * supply, False, wordline, stop)
+    if start is None or end is None:
+        raise WaveformError("the boost edge does not cross 90 % and 10 %")
+    low = np.minimum(data["bl"], data["blb"])
+    return float(np.interp(start, time, low) - np.interp(end, time, low)) / (0.8 * supply)
+
+
 def disturb(data, supply):
     """(largest dip of an unselected cell's high node, number of unselected cells that flipped)."""
     cells = sorted({name[:-1] for name in data if name.startswith("u") and name.endswith("q") and name[:-1] + "qb" in data})
@@ -54,7 +65,8 @@ def disturb(data, supply):
     return max(dips), flips
 
 
-def measure(data):
+def measure(data, boost_ff=None):
+    """Figures of one write bench run; boost_ff is one boost capacitor, which turns the coupling into C_BL."""
     time, supply = data["time"], float(np.median(data["supply"]))
     half = supply / 2
     rises = crossings(time, data["wl"], half, True)
@@ -76,6 +88,10 @@ def measure(data):
     if assisted is not None:
         delay, lead, gap, level = release(data, wordline, bounds[ASSISTED + 1], supply)
         figures |= {"bit_en_delay_ns": delay * 1e9, "release_lead_ps": lead * 1e12, "release_gap_ps": gap * 1e12, "bl_at_release_mv": level * 1e3}
+        ratio = coupling(data, wordline, bounds[ASSISTED + 1], supply)
+        figures["ratio"] = ratio
+        if boost_ff is not None:
+            figures["c_bl_ff"] = boost_ff * (1 - ratio) / ratio
 
     dip, flips = disturb(data, supply)
     figures["dip_mv"], figures["flips"] = dip * 1e3, flips
@@ -93,7 +109,8 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         data = read(folder / "write.dat", ["time", "supply", "wl", "q", "qb", "bl", "blb", "bit_en", "pg"])
-        figures = measure(data)
+        boost = read(folder / "boost_cap.dat", ["c_boost_ff"], points=1)["c_boost_ff"]
+        figures = measure(data, float(boost[0]))
     except WaveformError as error:
         print(f"error: {error}")
         return 1

@@ -28,8 +28,11 @@ Xdriver BL BLB D NSEL REL VDD VSS write_driver
 Xsense BL BLB SAE Q VDD VSS sense_amp
 
 * boost capacitors, top plate on the bit line
-XCb BL BIT_EN cap_cmim w=1.45u l=1.45u
-XCbb BLB BIT_EN cap_cmim w=1.45u l=1.45u
+* At 1.15 um square, just above the 1.14 um minimum, the coupling is about 0.11 of the BIT_EN swing. The pass gates' own
+* release kick adds about 50 mV below ground, so a larger capacitor would pass -300 mV
+* at 1.32 V with the MIM at wcs.
+XCb BL BIT_EN cap_cmim w=1.15u l=1.15u
+XCbb BLB BIT_EN cap_cmim w=1.15u l=1.15u
 
 * bit-line wire, 40 um of Metal2 each
 Cwire_bl BL VSS 5.6f

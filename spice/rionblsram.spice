@@ -1,4 +1,8 @@
 * rionblsram 16x16 macro
+
+.include column.spice
+.include row_decoder.spice
+
 .subckt rionblsram A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + NSEL0 NSEL1 NSEL2 NSEL3 NSEL4 NSEL5 NSEL6 NSEL7 NSEL8 NSEL9 NSEL10 NSEL11 NSEL12 NSEL13 NSEL14 NSEL15
 + WE ASSIST WLEN PRE_N SAE Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS

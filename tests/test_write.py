@@ -15,7 +15,7 @@ SCRIPT = Path(__file__).resolve().parent.parent / "measure" / "write.py"
 
 def figures(name, **options):
     path = synthetic.write_case(CASES / name, **options)
-    return write.measure(read(path))
+    return write.measure(read(path), 3.0)
 
 
 def test_known_answers():
@@ -32,6 +32,8 @@ def test_known_answers():
     assert found["flips"] == 0
     assert found["write_fail"] == 0
     assert found["stress_v"] == pytest.approx(1.15, abs=0.01)
+    assert found["ratio"] == pytest.approx(0.15, abs=0.005)
+    assert found["c_bl_ff"] == pytest.approx(17.0, abs=0.6)
 
 
 def test_worst_dip_in_either_order():

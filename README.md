@@ -1,0 +1,82 @@
+# rionblsram
+
+rionblsram is a 16 word by 16 bit single-port 6T SRAM hard macro on IHP SG13G2, for the packet buffer of a low-power 2.4 GHz radio SoC whose digital rail droops to 1.0 V. It uses sg13_lv devices alone and one supply of 1.0 to 1.32 V, over -40 to 85 C. Writes use a transient negative bit-line assist. Half-way through the write wordline the write driver lets go of the bit lines, and a falling BIT_EN edge couples the low bit line below ground through one MIM capacitor per bit line, so no negative supply is needed.
+
+```
+            A[3:0]  WLEN WE ASSIST           D[15:0] NSEL[15:0] PRE_N SAE
+               |      |   |   |                   |         |       |    |
+   +-----------v------v-+ |   |   +---------------v---------v-------v----v---+
+   | predecoder 2x(2:4) | |   |   |  16 columns, each:                       |
+   | 16 row_driver      |=WL[15:0]=>  16 bitcell (rows 15..0)                |
+   +--------------------+ |   |   |  precharge (PMOS precharge-EQ + keeper)  |
+   +--------------------v-v---v-+ |  write_driver (NSEL pass gates)          |
+   | boost_generator:           | |  2 cap_cmim (BL, BLB) to BIT_EN          |
+   | replica row -> delay chain |=BIT_EN,REL=> sense_amp, SR output latch    |
+   | -> set/reset -> BIT_EN drv | +-------------------------------------+----+
+   +----------------------------+                                       Q[15:0]
+```
+
+A word is one row, so a write reaches every column whose NSEL bit is set. The boost generator's replica wordline is a 17th row driver with the load of a real row, so its far end rises with the selected wordline's far end. It starts an inverter delay chain whose tap drives REL, which turns off the write drivers' pass gates, and one stage later the BIT_EN driver into the 32 boost capacitors.
+
+## Results
+
+Every figure below comes from the schematic (xschem leaf cells and hand-written SPICE levels with estimated wire loads). No block has been drawn or extracted yet. Figures marked *nominal* are single runs without mismatch from `signoff sim signoff/rionblsram.toml BENCH --corner C --samples 0`; the worst of 40 mismatch samples at every corner comes from `signoff run signoff/rionblsram.toml`, whose table is left in `build/signoff/rionblsram/spec/table.md`.
+
+RESULTS_TABLE
+
+The sense-amplifier offset is untrimmed. The write time with the assist disabled is printed beside each result and gates nothing. At the present sizes the bit cell writes within about 0.1 ns of the wordline at every nominal corner, well before the boost edge, so the assist's margin is not yet used by the write time. The undershoot it gives is shown in the undershoot row.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| A[3:0] | in | Row address, valid before WLEN rises |
+| D[15:0] | in | Write data |
+| NSEL[15:0] | in | Per-bit write enable, high to write that bit |
+| WE | in | Write cycle; arms the boost generator |
+| ASSIST | in | 1 turns the transient negative bit-line assist on; 0 gives a conventional write |
+| WLEN | in | Wordline window |
+| PRE_N | in | Precharge and equalize, active low; returns BIT_EN high and REL low |
+| SAE | in | Sense enable |
+| Q[15:0] | out | Read data, held until the next SAE |
+| VDD, VSS | supply | One supply, 1.0 to 1.32 V |
+
+## Timing
+
+The sequencer in `rtl/sequencer.sv` runs from a 625 MHz clock, so one period is the 1.6 ns wordline window. An operation takes three periods, 4.8 ns. Times count from the clock edge that raises WLEN.
+
+| Time | Write (WE=1) | Read (WE=0) |
+|---|---|---|
+| -0.8 ns | PRE_N high; A, D, NSEL, WE, ASSIST set | PRE_N high, A set |
+| 0 | WLEN high; the wordline rises 0.1 to 0.2 ns later | same |
+| wordline + 0.8 ns | REL turns the pass gates off and BIT_EN falls, about 30 ps later | |
+| 1.6 ns | WLEN and NSEL low | WLEN low, SAE high |
+| 2.4 ns | PRE_N low, WE low; BIT_EN returns high and REL low | SAE low, PRE_N low; the output latch holds Q |
+| 4.0 ns | PRE_N high for the next operation | same |
+
+With ASSIST low the delay chain is not started, the write driver holds the bit line until NSEL falls, and BIT_EN stays high. Q can be read at any time between SAE falling and the next SAE rising. A write does not disturb Q, because the output latch's set and reset inputs are gated by SAE.
+
+The sequencer takes one request at a time on its user side (`request_valid`, `request_write`, `request_address`, `request_data`, `request_mask`, `request_assist`) and raises `request_ready` when it is idle or in the last period of an operation, so operations can follow each other every 4.8 ns.
+
+## Getting started
+
+The tools are those of the machine: ngspice, xschem, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs. Two commands do all the set-up and the work:
+
+```
+make macro    # the 16x16 macro writes and reads back a checkerboard and its inverse at tt
+make test     # the measurement tests, then the whole sign-off, then the open items
+```
+
+`make test` is what continuous integration runs (`.ci/run`). Its sign-off step is `signoff run signoff/rionblsram.toml`, which simulates every bench at its corners and mismatch samples and holds each figure to the specification. The last line of its output is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`, which `make test` prints at the end.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | Leaf cells: bitcell, precharge, write_driver, sense_amp, predecoder, row_driver, boost_generator |
+| `spice/` | Hand-written levels: column, row_decoder, rionblsram |
+| `rtl/` | The sequencer, synthesisable SystemVerilog |
+| `benches/` | ngspice decks, one per group of rows, and the stimulus of the macro bench |
+| `measure/` | Measurement scripts run after the decks, with their tests in `tests/` |
+| `signoff/` | The sign-off configuration, the locked limits and the open items |
+| `doc/` | Design review, design failures and the CPU budget |
