@@ -136,7 +136,7 @@ Xload15 qn15 q15 vpin 0 sg13g2_inv_1
 
 .control
 save i(vdd) v(xmacro.xcol0.xcell5.q) v(xmacro.xcol1.xcell5.q)
-tran 5p 6.4n
+tran 20p 6.4n
 meas tran charge integ i(vdd) from=1.2n to=6.0n
 let write_energy_pj = -charge * @vdd[dc] * 1e12
 print write_energy_pj

@@ -125,9 +125,9 @@ Xload15 qn15 q15 vpin 0 sg13g2_inv_1
 
 .control
 save i(vdd)
-tran 50p 20n
+tran 0.5n 12n
 * Idle current is taken after the start-up transient has died away.
-meas tran supply_current avg i(vdd) from=10n to=20n
+meas tran supply_current avg i(vdd) from=8n to=12n
 let leakage_na = -supply_current / 256 * 1e9
 print leakage_na
 .endc
