@@ -108,25 +108,26 @@ let supply = v(vdd)
 let low = 0.1 * supply[0]
 let half = 0.5 * supply[0]
 let high = 0.9 * supply[0]
-let t1 = 1.2e-9
 let t2 = 6e-9
 
-* wordline and boost edge, assisted write
-meas tran t_wl trig v(wlen) val=$&half rise=1 targ v(wl15) val=$&half rise=1
-meas tran t_replica trig v(wl15) val=$&half rise=1 targ v(xboost.rwl) val=$&half rise=1
-meas tran t_bit_en trig v(wl15) val=$&half rise=1 targ v(bit_en) val=$&half td=$&t1 fall=1
-meas tran t_fall trig v(bit_en) val=$&high td=$&t1 fall=1 targ v(bit_en) val=$&low td=$&t1 fall=1
-meas tran t_window trig v(bit_en) val=$&half td=$&t1 fall=1 targ v(wlen) val=$&half fall=1
+* edges of the assisted write
+meas tran t_wlen_rise when v(wlen)=$&half rise=1
+meas tran t_wl_rise when v(wl15)=$&half rise=1
+meas tran t_replica_rise when v(xboost.rwl)=$&half rise=1
+meas tran t_boost_start when v(bit_en)=$&high td=$&t_wl_rise fall=1
+meas tran t_boost_half when v(bit_en)=$&half td=$&t_wl_rise fall=1
+meas tran t_boost_end when v(bit_en)=$&low td=$&t_wl_rise fall=1
+meas tran t_wlen_fall when v(wlen)=$&half fall=1
+meas tran bit_en_sag min v(bit_en) from=0 to=$&t_wl_rise
 
 * release at the far column
-meas tran t_pass_half when v(xslice15.xdriver.pass)=$&half td=$&t1 fall=1
-meas tran t_pass_off when v(xslice15.xdriver.pass)=0.3 td=$&t1 fall=1
-meas tran t_boost_half when v(bit_en)=$&half td=$&t1 fall=1
-meas tran t_boost_start when v(bit_en)=$&high td=$&t1 fall=1
+meas tran t_pass_half when v(xslice15.xdriver.pass)=$&half td=$&t_wl_rise fall=1
+meas tran t_pass_off when v(xslice15.xdriver.pass)=0.3 td=$&t_wl_rise fall=1
 
-* return in precharge
-meas tran t_reset trig v(pre_n) val=$&half fall=1 targ v(bit_en) val=$&high td=$&t1 rise=1
-meas tran t_rel_reset trig v(pre_n) val=$&half fall=1 targ v(rel) val=$&low td=$&t1 fall=1
+* return in precharge, checked when the next PRE_N rises
+meas tran t_pre_fall when v(pre_n)=$&half fall=1
+meas tran t_bit_en_back when v(bit_en)=$&high td=$&t_pre_fall rise=1
+meas tran t_rel_back when v(rel)=$&low td=$&t_pre_fall fall=1
 meas tran bit_en_next find v(bit_en) at=5.2n
 meas tran rel_next find v(rel) at=5.2n
 
@@ -142,19 +143,21 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
 end
 
 * report
-let t_wl_ns = t_wl * 1e9
-let replica_skew_ps = t_replica * 1e12
-let bit_en_delay_ns = t_bit_en * 1e9
-let bit_en_fall_ps = t_fall * 1e12
-let window_margin_ns = t_window * 1e9
+let t_wl_ns = (t_wl_rise - t_wlen_rise) * 1e9
+let replica_skew_ps = (t_replica_rise - t_wl_rise) * 1e12
+let bit_en_delay_ns = (t_boost_half - t_wl_rise) * 1e9
+let bit_en_fall_ps = (t_boost_end - t_boost_start) * 1e12
+let window_margin_ns = (t_wlen_fall - t_boost_half) * 1e9
 let release_gap_ps = (t_boost_half - t_pass_half) * 1e12
 let release_lead_ps = (t_boost_start - t_pass_off) * 1e12
-let bit_en_reset_ns = t_reset * 1e9
-let rel_reset_ns = t_rel_reset * 1e9
+let bit_en_sag_mv = (supply[0] - bit_en_sag) * 1e3
+let bit_en_reset_ns = (t_bit_en_back - t_pre_fall) * 1e9
+let rel_reset_ns = (t_rel_back - t_pre_fall) * 1e9
 let returned = (bit_en_next gt high) & (rel_next lt low)
 let false_boosts = (bit_en_min_idle lt half) + (rel_max_idle gt half)
 let wl_unselected_mv = wl_unselected * 1e3
 print t_wl_ns replica_skew_ps bit_en_delay_ns bit_en_fall_ps window_margin_ns
-print release_gap_ps release_lead_ps bit_en_reset_ns rel_reset_ns returned false_boosts wl_unselected_mv
+print release_gap_ps release_lead_ps bit_en_sag_mv bit_en_reset_ns rel_reset_ns
+print returned false_boosts wl_unselected_mv
 .endc
 .end

@@ -62,3 +62,19 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - serious
      - Both set-reset inputs of the output latch are gated with SAE, so the latch nodes reach it only while SAE is high.
      - read bench: ``hold_errors`` counts Q after a following write of the opposite word
+
+Cases that held
+---------------
+
+These cases were worked through the plan and found to hold. They are kept so that a later change can be checked against them.
+
+- The keeper does not fight the write driver. In a masked column both bit lines fall by the coupling ratio times VDD when BIT_EN falls, and the keeper restores the higher one, so a masked column neither flips nor goes negative. The write bench carries 15 masked columns on the selected row.
+- Precharge recovers a boosted bit line well before the next read.
+- The delay chain's spread at 0.9 V stays inside the 1.6 ns wordline window.
+- Forward bias of the bit-line drain junctions at -0.3 V draws only nanoamps.
+- A MIM capacitor near the kit's minimum size is legal and matches to under 1 %.
+- The BIT_EN edge of 60 ps at ss needs an NMOS driver near 15 um.
+- Read SNM sigma of 18 to 24 mV leaves margin over 80 mV at the worst of 40 samples with 150 mV nominal.
+- Sense-amplifier offset sigma is near 15 mV for a 1 um by 0.13 um latch pair.
+- Write energy was estimated at about 1.6 pJ. The first schematic gives 2.52 pJ, of which the boost generator takes 1.2 pJ, so this case no longer holds and the row is open.
+- Standby leakage could be neither confirmed nor ruled out by reading. The leakage bench gives 9.8 nA per bit at ff 85 C 1.32 V, so the row is open.

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waveform import WaveformError, read  # noqa: E402
+from waveform import WaveformError, crossings, read  # noqa: E402
 
 ROWS = 16
 BITS = 16
@@ -24,23 +24,14 @@ def expected_words():
     return [(0xAAAA if row % 2 else 0x5555) ^ inverse for inverse in (0, 0xFFFF) for row in range(ROWS)]
 
 
-def rising_crossings(time, signal, level):
-    """Times at which the signal rises through the level, interpolated."""
-    index = np.nonzero((signal[:-1] <= level) & (signal[1:] > level))[0]
-    before, after = signal[index], signal[index + 1]
-    return time[index] + (level - before) * (time[index + 1] - time[index]) / (after - before)
-
-
 def sample_reads(table):
     """Each read's Q levels, taken just before the next operation's SAE would rise."""
     time = table["time"]
-    if np.any(np.diff(time) < 0):
-        raise WaveformError("time runs backwards")
     supply = float(np.median(table["v(vdd)"]))
     if supply <= 0:
         raise WaveformError(f"the supply reads {supply:g} V")
 
-    starts = rising_crossings(time, table["v(sae)"], supply / 2)
+    starts = crossings(time, table["v(sae)"], supply / 2)
     if len(starts) > READS:
         raise WaveformError(f"{len(starts)} SAE pulses, but the pattern has {READS} reads")
 
