@@ -5,17 +5,17 @@ V {}
 S {}
 E {}
 T {Boost generator} 0 -900 0 0 0.5 0.5 {}
-T {arm: WE and ASSIST} -100 -760 0 0 0.3 0.3 {}
+T {arm on WE and ASSIST} -100 -760 0 0 0.3 0.3 {}
 T {replica predecoded line, sized as the PA gate and driver} -100 -360 0 0 0.3 0.3 {}
 T {replica row, sized as row_driver} -100 440 0 0 0.3 0.3 {}
 T {delay chain} 2140 -760 0 0 0.3 0.3 {}
-T {set-reset gate, reset dominant: FIRE_N = !((TAP | FIRE) & PRE_N)} 2140 -160 0 0 0.3 0.3 {}
+T {reset-dominant set-reset gate, FIRE_N = !((TAP | FIRE) & PRE_N)} 2140 -160 0 0 0.3 0.3 {}
 T {release path, one stage shorter than the boost path} 2140 440 0 0 0.3 0.3 {}
 T {boost path} 2140 1040 0 0 0.3 0.3 {}
 T {static, set 0.8 ns before WLEN} 40 -690 0 0 0.2 0.2 {}
 T {drives one replica gate input} 600 -690 0 0 0.2 0.2 {}
-T {as the PA gate: 1.5 um} 40 -290 0 0 0.2 0.2 {}
-T {as the PA gate: 4 um, WLEN on top} 40 -130 0 0 0.2 0.2 {}
+T {1.5 um as in the PA gate} 40 -290 0 0 0.2 0.2 {}
+T {4 um as in the PA gate, WLEN on top} 40 -130 0 0 0.2 0.2 {}
 T {as the PA driver} 600 -290 0 0 0.2 0.2 {}
 T {three more row NAND inputs, as on a PA line} 1160 -290 0 0 0.2 0.2 {}
 T {40 um predecoded line, estimate} 1160 20 0 0 0.2 0.2 {}
@@ -23,20 +23,20 @@ T {as row_driver, PB input tied high} 40 510 0 0 0.2 0.2 {}
 T {as row_driver} 600 510 0 0 0.2 0.2 {}
 T {32 access gates of a row, half with both ends high} 1160 510 0 0 0.2 0.2 {}
 T {48 um wordline, estimate} 1160 820 0 0 0.2 0.2 {}
-T {small, keeps the replica load exact} 2280 -690 0 0 0.2 0.2 {}
+T {small, adds little to the replica load} 2280 -690 0 0 0.2 0.2 {}
 T {long channel, slows less than logic at ss -40 C} 2560 -690 0 0 0.2 0.2 {}
 T {sharpens the slow chain edge} 3120 -690 0 0 0.2 0.2 {}
-T {set input, 2 um pulls FIRE_N down} 2280 -90 0 0 0.2 0.2 {}
-T {minimum, hold only} 2560 -90 0 0 0.2 0.2 {}
+T {set input, 2 um n pulls FIRE_N down} 2280 -90 0 0 0.2 0.2 {}
+T {feedback, 0.3 um n only holds FIRE_N low} 2560 -90 0 0 0.2 0.2 {}
 T {reset input} 2840 -90 0 0 0.2 0.2 {}
-T {minimum keeper} 3120 -90 0 0 0.2 0.2 {}
+T {small feedback inverter} 3120 -90 0 0 0.2 0.2 {}
 T {first release stage, 2 um n for the reset} 2280 510 0 0 0.2 0.2 {}
 T {drives the REL driver gate} 2560 510 0 0 0.2 0.2 {}
 T {16 write-driver NOR inputs and 48 um of wire} 2840 510 0 0 0.2 0.2 {}
-T {0.17 um: holds the release gap 20 to 40 ps from ff to ss} 2280 1110 0 0 0.2 0.2 {}
+T {0.17 um channel holds the release gap 20 to 40 ps from ff to ss} 2280 1110 0 0 0.2 0.2 {}
 T {predriver, 3 um p for the reset} 2560 1110 0 0 0.2 0.2 {}
 T {sharp BIT_EN_N rise into the driver} 2840 1110 0 0 0.2 0.2 {}
-T {56 um: 32 ps fall at ss 1.0 V into 32 MIMs; 16 um p restores it in precharge} 3120 1110 0 0 0.2 0.2 {}
+T {56 um n gives a 32 ps fall at ss 1.0 V into 32 MIMs, 16 um p restores it in precharge} 3120 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=Marm_we_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=WE}
