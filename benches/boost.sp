@@ -9,7 +9,7 @@ rionblsram boost generator and row decoder bench
 Vdd vdd 0 {vdd}
 Vpin vpin 0 {vdd}
 
-* pin sources, each op: PRE_N and WE at -0.8 ns, WLEN 0 to 1.6 ns, PRE_N and WE low at 2.4 ns
+* pin sources, timed from each WLEN rise
 Vwlen_in wlen_in 0 pwl(0 0 {t1} 0 {t1+tedge} {vdd} {t1+1.6n} {vdd} {t1+1.6n+tedge} 0
 + {t2} 0 {t2+tedge} {vdd} {t2+1.6n} {vdd} {t2+1.6n+tedge} 0 {t3} 0 {t3+tedge} {vdd} {t3+1.6n} {vdd} {t3+1.6n+tedge} 0)
 Vpre_in pre_in 0 pwl(0 0 {t1-0.8n} 0 {t1-0.8n+tedge} {vdd} {t1+2.4n} {vdd} {t1+2.4n+tedge} 0
@@ -118,6 +118,7 @@ meas tran t_boost_start when v(bit_en)=$&high td=$&t_wl_rise fall=1
 meas tran t_boost_half when v(bit_en)=$&half td=$&t_wl_rise fall=1
 meas tran t_boost_end when v(bit_en)=$&low td=$&t_wl_rise fall=1
 meas tran t_wlen_fall when v(wlen)=$&half fall=1
+meas tran t_wl_fall when v(wl15)=$&half fall=1
 meas tran bit_en_sag min v(bit_en) from=0 to=$&t_wl_rise
 
 * release at the far column
@@ -148,6 +149,7 @@ let replica_skew_ps = (t_replica_rise - t_wl_rise) * 1e12
 let bit_en_delay_ns = (t_boost_half - t_wl_rise) * 1e9
 let bit_en_fall_ps = (t_boost_end - t_boost_start) * 1e12
 let window_margin_ns = (t_wlen_fall - t_boost_half) * 1e9
+let wl_fall_ns = (t_wl_fall - t_wlen_fall) * 1e9
 let release_gap_ps = (t_boost_half - t_pass_half) * 1e12
 let release_lead_ps = (t_boost_start - t_pass_off) * 1e12
 let bit_en_sag_mv = (supply[0] - bit_en_sag) * 1e3
@@ -156,7 +158,7 @@ let rel_reset_ns = (t_rel_back - t_pre_fall) * 1e9
 let returned = (bit_en_next gt high) & (rel_next lt low)
 let false_boosts = (bit_en_min_idle lt half) + (rel_max_idle gt half)
 let wl_unselected_mv = wl_unselected * 1e3
-print t_wl_ns replica_skew_ps bit_en_delay_ns bit_en_fall_ps window_margin_ns
+print t_wl_ns wl_fall_ns replica_skew_ps bit_en_delay_ns bit_en_fall_ps window_margin_ns
 print release_gap_ps release_lead_ps bit_en_sag_mv bit_en_reset_ns rel_reset_ns
 print returned false_boosts wl_unselected_mv
 .endc

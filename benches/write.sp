@@ -3,8 +3,8 @@ rionblsram write bench
 .include ../spice/column.spice
 .include ../spice/row_decoder.spice
 
-* operation starts (WLEN rise); assisted write of 0, assisted restore, unassisted write of 0
-.param t1=2n t2=6.8n t3=11.6n tedge=50p
+* operation starts (WLEN rise): assisted write of 0, then the same cell written back to 1 with the assist off
+.param t1=2n t2=6.8n tedge=50p
 
 * supplies, macro and pin drivers apart
 Vdd vdd 0 {vdd}
@@ -12,18 +12,15 @@ Vpin vpin 0 {vdd}
 
 * pin sources into kit buffers
 Vwlen_in wlen_in 0 pwl(0 0 {t1} 0 {t1+tedge} {vdd} {t1+1.6n} {vdd} {t1+1.6n+tedge} 0
-+ {t2} 0 {t2+tedge} {vdd} {t2+1.6n} {vdd} {t2+1.6n+tedge} 0 {t3} 0 {t3+tedge} {vdd} {t3+1.6n} {vdd} {t3+1.6n+tedge} 0)
++ {t2} 0 {t2+tedge} {vdd} {t2+1.6n} {vdd} {t2+1.6n+tedge} 0)
 Vpre_in pre_in 0 pwl(0 0 {t1-0.8n} 0 {t1-0.8n+tedge} {vdd} {t1+2.4n} {vdd} {t1+2.4n+tedge} 0
-+ {t2-0.8n} 0 {t2-0.8n+tedge} {vdd} {t2+2.4n} {vdd} {t2+2.4n+tedge} 0
-+ {t3-0.8n} 0 {t3-0.8n+tedge} {vdd} {t3+2.4n} {vdd} {t3+2.4n+tedge} 0)
++ {t2-0.8n} 0 {t2-0.8n+tedge} {vdd} {t2+2.4n} {vdd} {t2+2.4n+tedge} 0)
 Vwe_in we_in 0 pwl(0 0 {t1-0.8n} 0 {t1-0.8n+tedge} {vdd} {t1+2.4n} {vdd} {t1+2.4n+tedge} 0
-+ {t2-0.8n} 0 {t2-0.8n+tedge} {vdd} {t2+2.4n} {vdd} {t2+2.4n+tedge} 0
-+ {t3-0.8n} 0 {t3-0.8n+tedge} {vdd} {t3+2.4n} {vdd} {t3+2.4n+tedge} 0)
++ {t2-0.8n} 0 {t2-0.8n+tedge} {vdd} {t2+2.4n} {vdd} {t2+2.4n+tedge} 0)
 Vnsel_in nsel_in 0 pwl(0 0 {t1-0.8n} 0 {t1-0.8n+tedge} {vdd} {t1+1.6n} {vdd} {t1+1.6n+tedge} 0
-+ {t2-0.8n} 0 {t2-0.8n+tedge} {vdd} {t2+1.6n} {vdd} {t2+1.6n+tedge} 0
-+ {t3-0.8n} 0 {t3-0.8n+tedge} {vdd} {t3+1.6n} {vdd} {t3+1.6n+tedge} 0)
-Vassist_in assist_in 0 pwl(0 {vdd} {t3-0.8n} {vdd} {t3-0.8n+tedge} 0)
-Vd_in d_in 0 pwl(0 0 {t2-0.8n} 0 {t2-0.8n+tedge} {vdd} {t3-0.8n} {vdd} {t3-0.8n+tedge} 0)
++ {t2-0.8n} 0 {t2-0.8n+tedge} {vdd} {t2+1.6n} {vdd} {t2+1.6n+tedge} 0)
+Vassist_in assist_in 0 pwl(0 {vdd} {t2-0.8n} {vdd} {t2-0.8n+tedge} 0)
+Vd_in d_in 0 pwl(0 0 {t2-0.8n} 0 {t2-0.8n+tedge} {vdd})
 Xbuf_wlen wlen wlen_in vpin 0 sg13g2_buf_4
 Xbuf_pre pre_n pre_in vpin 0 sg13g2_buf_4
 Xbuf_we we we_in vpin 0 sg13g2_buf_4
@@ -97,7 +94,7 @@ set wr_vecnames
 wrdata boost_cap.dat c_boost_ff
 
 save v(vdd) v(wl15) v(bl) v(blb) v(bit_en) v(xcol.xdriver.pass) v(xcol.xcell0.q) v(xcol.xcell0.qb) v(xcol.xcell1.q) v(xcol.xcell1.qb) v(xcol.xcell2.q) v(xcol.xcell2.qb) v(xcol.xcell3.q) v(xcol.xcell3.qb) v(xcol.xcell4.q) v(xcol.xcell4.qb) v(xcol.xcell5.q) v(xcol.xcell5.qb) v(xcol.xcell6.q) v(xcol.xcell6.qb) v(xcol.xcell7.q) v(xcol.xcell7.qb) v(xcol.xcell8.q) v(xcol.xcell8.qb) v(xcol.xcell9.q) v(xcol.xcell9.qb) v(xcol.xcell10.q) v(xcol.xcell10.qb) v(xcol.xcell11.q) v(xcol.xcell11.qb) v(xcol.xcell12.q) v(xcol.xcell12.qb) v(xcol.xcell13.q) v(xcol.xcell13.qb) v(xcol.xcell14.q) v(xcol.xcell14.qb) v(xcol.xcell15.q) v(xcol.xcell15.qb)
-tran 20p 15.2n
+tran 20p 10n
 let supply = v(vdd)
 let wl = v(wl15)
 let q = v(xcol.xcell15.q)

@@ -9,8 +9,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from waveform import WaveformError, crossings, first_crossing, read, window  # noqa: E402
 
-# operations of the write bench, in order
-ASSISTED, RESTORE, UNASSISTED = 0, 1, 2
+# operations of the write bench, in order: the far cell written to 0 with the assist, then back to 1 without it
+ASSISTED, UNASSISTED = 0, 1
 
 
 def write_time(data, start, stop, half):
@@ -70,17 +70,16 @@ def measure(data, boost_ff=None):
     time, supply = data["time"], float(np.median(data["supply"]))
     half = supply / 2
     rises = crossings(time, data["wl"], half, True)
-    if len(rises) < 3:
-        raise WaveformError(f"the write bench needs three wordline pulses, and the waveform holds {len(rises)}")
-    bounds = rises[:3] + [time[-1]]
+    if len(rises) < 2:
+        raise WaveformError(f"the write bench needs two wordline pulses, and the waveform holds {len(rises)}")
+    bounds = rises[:2] + [time[-1]]
     figures = {}
 
     wordline, assisted = write_time(data, bounds[ASSISTED], bounds[ASSISTED + 1], half)
-    _, restored = write_time(data, bounds[RESTORE], bounds[RESTORE + 1], half)
     _, unassisted = write_time(data, bounds[UNASSISTED], bounds[UNASSISTED + 1], half)
     figures["write_time_ns"] = assisted * 1e9 if assisted is not None else float("nan")
     figures["write_time_noassist_ns"] = unassisted * 1e9 if unassisted is not None else float("nan")
-    figures["write_fail"] = int(assisted is None or restored is None)
+    figures["write_fail"] = int(assisted is None)
 
     inside = window(time, bounds[ASSISTED], bounds[ASSISTED + 1])
     low = np.minimum(data["bl"], data["blb"])

@@ -59,9 +59,9 @@ def test_stalled_write_fails():
 
 
 def test_truncated_waveform_fails(tmp_path):
-    print("write: a run cut after two operations")
+    print("write: a run cut after the first operation")
     with pytest.raises(WaveformError):
-        figures("write_short.dat", pulses=2)
+        figures("write_short.dat", pulses=1)
 
 
 def test_missing_and_garbled_files(tmp_path):

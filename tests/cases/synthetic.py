@@ -19,9 +19,9 @@ def write_wrdata(path, columns):
     return path
 
 
-# write bench: three operations of 4.8 ns, wordline far end at 50 % at these times
-WORDLINE = (1.0e-9, 5.8e-9, 10.6e-9)
-WRITE_TIMES = (0.9e-9, 0.5e-9, 1.1e-9)
+# write bench: two operations of 4.8 ns, wordline far end at 50 % at these times
+WORDLINE = (1.0e-9, 5.8e-9)
+WRITE_TIMES = (0.9e-9, 1.1e-9)
 BIT_EN_DELAY = 0.8e-9
 RELEASE_GAP = 30e-12
 UNDERSHOOT = -0.150
@@ -29,19 +29,19 @@ DIPS = (0.030, 0.050)
 SUPPLY = 1.0
 
 
-def write_case(path, dips=DIPS, undershoot_on="bl", flip_second=False, stall=False, pulses=3):
-    """A write bench waveform: assisted write of 0, restore to 1, unassisted write of 0."""
-    time = np.arange(0.0, 15.0e-9, 5e-12)
+def write_case(path, dips=DIPS, undershoot_on="bl", flip_second=False, stall=False, pulses=2):
+    """A write bench waveform: assisted write of 0, then an unassisted write back to 1."""
+    time = np.arange(0.0, 10.0e-9, 5e-12)
     wl = np.zeros_like(time)
     for start in WORDLINE[:pulses]:
         wl += ramp(time, start, 50e-12, 0, SUPPLY) - ramp(time, start + 1.6e-9, 50e-12, 0, SUPPLY)
 
-    # storage nodes: 1 -> 0, 0 -> 1, 1 -> 0
+    # storage nodes: 1 -> 0, 0 -> 1
     q = np.full_like(time, SUPPLY)
     for number, (start, delay) in enumerate(zip(WORDLINE, WRITE_TIMES)):
         if stall and number == 0:
             continue
-        target = (0.0, SUPPLY, 0.0)[number]
+        target = (0.0, SUPPLY)[number]
         q = np.where(time >= start + delay - 100e-12, ramp(time, start + delay, 200e-12, q[np.searchsorted(time, start)], target), q)
     qb = SUPPLY - q
 
@@ -63,7 +63,7 @@ def write_case(path, dips=DIPS, undershoot_on="bl", flip_second=False, stall=Fal
         if flip_second and number == 2:
             cell_q = SUPPLY - ramp(time, edge, 40e-12, 0, SUPPLY)
         columns[f"u{number}q"], columns[f"u{number}qb"] = cell_q, SUPPLY - cell_q
-    keep = time < (WORDLINE[pulses - 1] + 4.4e-9 if pulses < 3 else 1)
+    keep = time < (WORDLINE[pulses - 1] + 4.4e-9 if pulses < 2 else 1)
     return write_wrdata(path, {name: values[keep] for name, values in columns.items()})
 
 
