@@ -12,8 +12,8 @@ Every run is one ngspice thread. The seconds below are measured on this project'
      - cpu-s
    * - write
      - 440 (5 corners x 2 supplies x 40, and 40 at 0.9 V)
-     - 22 to 36
-     - about 14,000
+     - 20 to 29
+     - about 11,000
    * - read
      - 200
      - 9 to 15
@@ -41,7 +41,7 @@ Every run is one ngspice thread. The seconds below are measured on this project'
    * - total
      -
      -
-     - about 34,000, some 70 minutes on 8 cores
+     - about 31,000, some 65 minutes on 8 cores
 
 The macro bench runs at a reltol of 1e-3, since it judges only the words read back. That halves its Newton iterations against the configuration's 1e-4, which the column benches keep for their timing figures: on the write bench the looser tolerance moved the boost edge by 4 % and the undershoot by 5 %, too much for those rows.
 

@@ -17,3 +17,18 @@ Hand-written levels without their children
 ------------------------------------------
 
 The macro deck included ``rionblsram.spice`` alone, and ngspice stopped on the unknown subcircuit ``row_decoder``. The top level now includes the column and row decoder files that it instantiates.
+
+Undershoot past -300 mV on the worst sample at ss 1.32 V
+---------------------------------------------------------
+
+With the 1.15 um capacitor and the larger REL driver, the worst of 40 samples at ss 1.32 V -40 C with the MIM at wcs reached -302.1 mV, against -299.6 mV or better in the other 39 (schematic, ``signoff run signoff/rionblsram.toml``). The cause is the same release kick as above, which grows with the supply and with a faster pass-gate edge. The capacitor is at the kit's minimum size, so the fix has to shrink the kick itself, for example with a narrower pass gate or a pass-gate edge that ends while the driver still conducts. The row stays open until then.
+
+Release lead negative in some samples
+-------------------------------------
+
+The release lead (pass-gate gates at 0.3 V to BIT_EN at 90 %) was negative in 6 of 40 samples at ss 1.0 V -40 C on the boost generator's own bench, and -0.45 ps on the worst write-bench sample there. The gap between REL and BIT_EN is the difference of two path delays of about 200 ps each, so its sigma is about 6 ps. The stages that set the gap (the first BIT_EN stage, the first REL stage and the set-reset gate) are to be upsized for matching and the gap retuned.
+
+BIT_EN after WLEN at 0.9 V
+--------------------------
+
+At ss 0.9 V -40 C the boost edge comes 0.125 ns after WLEN falls, although the wordline itself stays high 0.76 ns longer (boost generator bench, no mismatch). About 0.35 ns of fixed logic after the delay chain roughly doubles at 0.9 V, and a flatter, longer-channel chain gained only 20 ps. A delay element that varies less with the corner is needed for the 0.9 V stretch row.
