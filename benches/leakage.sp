@@ -57,6 +57,9 @@ Xload13 qn13 q13 vpin 0 sg13g2_inv_1
 Xload14 qn14 q14 vpin 0 sg13g2_inv_1
 Xload15 qn15 q15 vpin 0 sg13g2_inv_1
 
+* output latches hold 0, so that none starts metastable and draws crowbar current
+.ic v(q0)=0 v(xmacro.xcol0.xsense.q_n)={vdd} v(q1)=0 v(xmacro.xcol1.xsense.q_n)={vdd} v(q2)=0 v(xmacro.xcol2.xsense.q_n)={vdd} v(q3)=0 v(xmacro.xcol3.xsense.q_n)={vdd} v(q4)=0 v(xmacro.xcol4.xsense.q_n)={vdd} v(q5)=0 v(xmacro.xcol5.xsense.q_n)={vdd} v(q6)=0 v(xmacro.xcol6.xsense.q_n)={vdd} v(q7)=0 v(xmacro.xcol7.xsense.q_n)={vdd} v(q8)=0 v(xmacro.xcol8.xsense.q_n)={vdd} v(q9)=0 v(xmacro.xcol9.xsense.q_n)={vdd} v(q10)=0 v(xmacro.xcol10.xsense.q_n)={vdd} v(q11)=0 v(xmacro.xcol11.xsense.q_n)={vdd} v(q12)=0 v(xmacro.xcol12.xsense.q_n)={vdd} v(q13)=0 v(xmacro.xcol13.xsense.q_n)={vdd} v(q14)=0 v(xmacro.xcol14.xsense.q_n)={vdd} v(q15)=0 v(xmacro.xcol15.xsense.q_n)={vdd}
+
 * checkerboard in every cell
 .ic v(xmacro.xcol0.xcell0.q)={0} v(xmacro.xcol1.xcell0.q)={vdd} v(xmacro.xcol2.xcell0.q)={0} v(xmacro.xcol3.xcell0.q)={vdd} v(xmacro.xcol4.xcell0.q)={0} v(xmacro.xcol5.xcell0.q)={vdd} v(xmacro.xcol6.xcell0.q)={0} v(xmacro.xcol7.xcell0.q)={vdd} v(xmacro.xcol8.xcell0.q)={0} v(xmacro.xcol9.xcell0.q)={vdd} v(xmacro.xcol10.xcell0.q)={0} v(xmacro.xcol11.xcell0.q)={vdd} v(xmacro.xcol12.xcell0.q)={0} v(xmacro.xcol13.xcell0.q)={vdd} v(xmacro.xcol14.xcell0.q)={0} v(xmacro.xcol15.xcell0.q)={vdd}
 .ic v(xmacro.xcol0.xcell1.q)={vdd} v(xmacro.xcol1.xcell1.q)={0} v(xmacro.xcol2.xcell1.q)={vdd} v(xmacro.xcol3.xcell1.q)={0} v(xmacro.xcol4.xcell1.q)={vdd} v(xmacro.xcol5.xcell1.q)={0} v(xmacro.xcol6.xcell1.q)={vdd} v(xmacro.xcol7.xcell1.q)={0} v(xmacro.xcol8.xcell1.q)={vdd} v(xmacro.xcol9.xcell1.q)={0} v(xmacro.xcol10.xcell1.q)={vdd} v(xmacro.xcol11.xcell1.q)={0} v(xmacro.xcol12.xcell1.q)={vdd} v(xmacro.xcol13.xcell1.q)={0} v(xmacro.xcol14.xcell1.q)={vdd} v(xmacro.xcol15.xcell1.q)={0}

@@ -32,3 +32,8 @@ BIT_EN after WLEN at 0.9 V
 --------------------------
 
 At ss 0.9 V -40 C the boost edge comes 0.125 ns after WLEN falls, although the wordline itself stays high 0.76 ns longer (boost generator bench, no mismatch). About 0.35 ns of fixed logic after the delay chain roughly doubles at 0.9 V, and a flatter, longer-channel chain gained only 20 ps. A delay element that varies less with the corner is needed for the 0.9 V stretch row.
+
+Metastable output latches in the leakage bench
+----------------------------------------------
+
+The first leakage bench set only the bit cells' states. In 34 of 40 samples at ff 85 C 1.32 V the operating point left one to fifteen sense-amplifier output latches at mid-rail, each drawing about 80 uA of crowbar current, and the bench printed up to 5,088 nA per bit (schematic, ``signoff run signoff/rionblsram.toml``). With every output latch's nodes set as well, the same sample gives 10.9 nA per bit. The energy bench sets them too.

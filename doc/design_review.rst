@@ -63,6 +63,14 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - Both set-reset inputs of the output latch are gated with SAE, so the latch nodes reach it only while SAE is high.
      - read bench: ``hold_errors`` counts Q after a following write of the opposite word
 
+The covering runs so far are schematic runs of ``signoff run signoff/rionblsram.toml`` (40 samples at each corner) and single runs of the boost generator's own bench. Their figures against each case:
+
+- R1: the release lead is positive in every write-bench sample but one at ss 1.0 V -40 C (-0.45 ps), and the release gap spans 14 to 48 ps over all corners and supplies, so neither budget is met yet.
+- R2: the low bit line sits at -58 to -75 mV when the pass gates reach 50 %, since the pass gates' own release kick outweighs the erosion. The crossing run at sf with MIM bcs has not been made.
+- R6: the boost edge comes 0.78 to 0.82 ns after the wordline at tt 1.0 V and 0.92 to 0.97 ns at ss 1.0 V -40 C.
+- R7: the effective coupling over the BIT_EN edge is 0.10 to 0.13 and C_BL 15 to 19 fF. The undershoot at ss 1.32 V reaches -302 mV on one sample.
+- R8: the largest device voltage in the column reaches 1.62 V at ss 1.32 V.
+
 Cases that held
 ---------------
 

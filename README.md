@@ -20,9 +20,24 @@ A word is one row, so a write reaches every column whose NSEL bit is set. The bo
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf cells and hand-written SPICE levels with estimated wire loads). No block has been drawn or extracted yet. Figures marked *nominal* are single runs without mismatch from `signoff sim signoff/rionblsram.toml BENCH --corner C --samples 0`; the worst of 40 mismatch samples at every corner comes from `signoff run signoff/rionblsram.toml`, whose table is left in `build/signoff/rionblsram/spec/table.md`.
+Every figure below comes from the schematic (xschem leaf cells and hand-written SPICE levels with estimated wire loads). No block has been drawn or extracted yet, and the real-number model is not built, so no figure comes from either. Each corner runs at its own temperature and passives: tt 27 C, ss -40 C with passives wcs, ff 85 C with passives bcs, sf -40 C and fs 85 C. A whole `signoff run signoff/rionblsram.toml` leaves its table in `build/signoff/rionblsram/spec/table.md`.
 
-RESULTS_TABLE
+| Figure | Limit | tt | ss | ff | sf | fs | Source |
+|---|---|---|---|---|---|---|---|
+| Far bit-line undershoot, 1.0 V, range of 40 (mV) | -300 to -80 | -213 to -191 | -228 to -204 | -200 to -184 | -218 to -195 | -208 to -190 | schematic, run A |
+| Far bit-line undershoot, 1.32 V, range of 40 (mV) | -300 to -80 | -285 to -266 | **-302** to -280 (39 of 40) | -262 to -248 | -291 to -269 | -275 to -260 | schematic, run A |
+| Write time, 1.0 V, worst of 40 (ns) | 1.3 | 0.080 | 0.112 | 0.063 | 0.101 | 0.071 | schematic, run A |
+| Write time with the assist off, 1.0 V, nominal (ns) | printed only | 0.071 | | | | | schematic, run B |
+| Read access, 1.0 V, worst of 40 (ns) | 3.5 | 1.757 | 1.862 | 1.676 | 1.749 | 1.760 | schematic, run A |
+| Read SNM, 1.0 V, worst of 40 (mV) | 80 | 171.7 | 191.1 | 148.6 | 201.8 | 141.5 | schematic, run A |
+| Unselected-cell dip, ff 85 C 1.32 V, worst of 40 (mV) | 250 | | | 13.4 | | | schematic, run A |
+| Unselected cells flipped, ff 85 C 1.32 V | 0 | | | 0 | | | schematic, run A |
+| Sense-amplifier offset, untrimmed, sigma of 40 (mV) | printed only | 15.4 | | | | | schematic, run A |
+| Write energy per word, tt 1.2 V (pJ) | 2.5 | **2.68** nominal | | | | | schematic, run B |
+| Standby leakage, ff 85 C 1.32 V (nA per bit) | 2 | | | **9.8** nominal | | | schematic, run B |
+| Checkerboard and inverse, 16x16 macro, wrong bits | 0 | 0 | FUNCTION_SS | 0 | 0 | 0 | schematic, run C |
+
+Figures in bold miss their limit and stand in `signoff/pending`. Run A is `signoff run signoff/rionblsram.toml`, the whole sign-off, on the project as it stood before the last changes to its write and energy benches: the write bench then ran a third operation, and in one ss 1.32 V sample its operating point failed, which the present bench, without nodesets, converges. Neither change touches the figures of the assisted write. Run B is `signoff sim signoff/rionblsram.toml BENCH --corner C --samples 0` on the present project. Run C is the macro bench alone, `signoff sim signoff/rionblsram.toml macro --corner C --samples 0`, at tt on the present project and at the other corners on its state before the boost generator's last resizing and before the bench stored the cells' initial states.
 
 The sense-amplifier offset is untrimmed. The write time with the assist disabled is printed beside each result and gates nothing. At the present sizes the bit cell writes within about 0.1 ns of the wordline at every nominal corner, well before the boost edge, so the assist's margin is not yet used by the write time. The undershoot it gives is shown in the undershoot row.
 
