@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - The macro bench costs three times its budget, 1,400 to 2,300 s a run.
      - serious
      - The macro is budgeted at 1,800 s a run; its seconds per simulated nanosecond are measured at tt and ss before tuning.
-     - CPU table in this folder's ``cpu.rst``
+     - the CPU budget's table, from the first whole sign-off run
    * - R5
      - The worst disturb lies outside the locked fast corner: ff 85 C 1.32 V with MIM wcs gives the deepest undershoot.
      - serious
