@@ -36,4 +36,4 @@ At ss 0.9 V -40 C the boost edge comes 0.125 ns after WLEN falls, although the w
 Metastable output latches in the leakage bench
 ----------------------------------------------
 
-The first leakage bench set only the bit cells' states. In 34 of 40 samples at ff 85 C 1.32 V the operating point left one to fifteen sense-amplifier output latches at mid-rail, each drawing about 80 uA of crowbar current, and the bench printed up to 5,088 nA per bit (schematic, ``signoff run signoff/rionblsram.toml``). With every output latch's nodes set as well, the same sample gives 10.9 nA per bit. The energy bench sets them too.
+The first leakage bench set only the bit cells' states. In 34 of 40 samples at ff 85 C 1.32 V the operating point left one to fifteen sense-amplifier output latches at mid-rail, each drawing about 80 uA of crowbar current, and the bench printed up to 5,088 nA per bit (schematic, ``signoff run signoff/rionblsram.toml``). With every output latch's nodes set as well, the same sample gives 10.9 nA per bit. The energy bench sets them too, which narrowed its 40 samples from 2.67 to 2.84 pJ down to 2.66 to 2.69 pJ.

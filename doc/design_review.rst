@@ -84,5 +84,5 @@ These cases were worked through the plan and found to hold. They are kept so tha
 - The BIT_EN edge of 60 ps at ss needs an NMOS driver near 15 um.
 - Read SNM sigma of 18 to 24 mV leaves margin over 80 mV at the worst of 40 samples with 150 mV nominal.
 - Sense-amplifier offset sigma is near 15 mV for a 1 um by 0.13 um latch pair.
-- Write energy was estimated at about 1.6 pJ. The schematic gives 2.68 pJ without mismatch, of which the boost generator takes about 1.2 pJ, so this case no longer holds and the row is open.
-- Standby leakage could be neither confirmed nor ruled out by reading. The leakage bench gives 10.5 nA per bit at ff 85 C 1.32 V, so the row is open.
+- Write energy was estimated at about 1.6 pJ. The schematic gives 2.66 to 2.69 pJ over 40 samples, of which the boost generator takes about 1.2 pJ, so this case no longer holds and the row is open.
+- Standby leakage could be neither confirmed nor ruled out by reading. The leakage bench gives 10.6 to 11.1 nA per bit over 40 samples at ff 85 C 1.32 V, so the row is open.

@@ -28,9 +28,9 @@ Xdriver BL BLB D NSEL REL VDD VSS write_driver
 Xsense BL BLB SAE Q VDD VSS sense_amp
 
 * boost capacitors, top plate on the bit line
-* At 1.15 um square, just above the 1.14 um minimum, the coupling is about 0.11 of the BIT_EN swing. The pass gates' own
-* release kick adds about 50 mV below ground, so a larger capacitor would pass -300 mV
-* at 1.32 V with the MIM at wcs.
+* Kept at 1.15 um square, just above the kit's 1.14 um minimum: the coupling is about 0.11
+* of the BIT_EN swing, and the pass gates' own release kick adds 55 to 75 mV below ground,
+* so the worst sample at ss 1.32 V with the MIM at wcs already reaches -302 mV.
 XCb BL BIT_EN cap_cmim w=1.15u l=1.15u
 XCbb BLB BIT_EN cap_cmim w=1.15u l=1.15u
 

@@ -33,11 +33,11 @@ Every figure below comes from the schematic (xschem leaf cells and hand-written 
 | Unselected-cell dip, ff 85 C 1.32 V, worst of 40 (mV) | 250 | | | 13.4 | | | schematic, run A |
 | Unselected cells flipped, ff 85 C 1.32 V | 0 | | | 0 | | | schematic, run A |
 | Sense-amplifier offset, untrimmed, sigma of 40 (mV) | printed only | 15.4 | | | | | schematic, run A |
-| Write energy per word, tt 1.2 V, worst of 40 (pJ) | 2.5 | **2.84** (2.68 nominal, run B) | | | | | schematic, run A |
-| Standby leakage, ff 85 C 1.32 V, nominal (nA per bit) | 2 | | | **10.5** | | | schematic, run B |
+| Write energy per word, tt 1.2 V, worst of 40 (pJ) | 2.5 | **2.69** | | | | | schematic, run C |
+| Standby leakage, ff 85 C 1.32 V, worst of 40 (nA per bit) | 2 | | | **11.1** | | | schematic, run C |
 | Checkerboard and inverse, 16x16 macro, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | schematic, run A |
 
-Figures in bold miss their limit and stand in `signoff/pending`. Run A is `signoff run signoff/rionblsram.toml`, the whole sign-off, on the project as it stood before the last changes to its write, energy and leakage benches. The write bench then ran a third operation, and in one ss 1.32 V sample its operating point failed, which the present bench, without nodesets, converges; neither change touches the figures of the assisted write. The leakage bench then left some output latches metastable, so its figures from run A are not given. Run A took 87 minutes and ended in SIGNOFF FAIL, on the failed operating point and on the undershoot row, which was not yet on the list of open items. Run B is `signoff sim signoff/rionblsram.toml BENCH --corner C --samples 0` on the present project.
+Figures in bold miss their limit and stand in `signoff/pending`. Run A is `signoff run signoff/rionblsram.toml`, the whole sign-off, on the project as it stood before the last changes to its write, energy and leakage benches. The write bench then ran a third operation, and in one ss 1.32 V sample its operating point failed, which the present bench, without nodesets, converges; neither change touches the figures of the assisted write. The leakage bench then left some output latches metastable, so its figures from run A are not given. Run A took 87 minutes and ended in SIGNOFF FAIL, on the failed operating point and on the undershoot row, which was not yet on the list of open items. Run B is `signoff sim signoff/rionblsram.toml BENCH --corner C --samples 0` on the present project, and run C the same with its 40 samples. In run A the energy bench also left output latches metastable, which spread its figure from 2.67 to 2.84 pJ.
 
 The sense-amplifier offset is untrimmed. The write time with the assist disabled is printed beside each result and gates nothing. At the present sizes the bit cell writes within about 0.1 ns of the wordline at every nominal corner, well before the boost edge, so the assist's margin is not yet used by the write time. The undershoot it gives is shown in the undershoot row.
 
