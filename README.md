@@ -25,7 +25,7 @@ Every figure below comes from the schematic (xschem leaf cells and hand-written 
 | Figure | Limit | tt | ss | ff | sf | fs | Source |
 |---|---|---|---|---|---|---|---|
 | Far bit-line undershoot, 1.0 V, range of 40 (mV) | -300 to -80 | -213 to -191 | -228 to -204 | -200 to -184 | -218 to -195 | -208 to -190 | schematic, run A |
-| Far bit-line undershoot, 1.32 V, range of 40 (mV) | -300 to -80 | -285 to -266 | **-302** to -280 (39 of 40) | -262 to -248 | -291 to -269 | -275 to -260 | schematic, run A |
+| Far bit-line undershoot, 1.32 V, range of 40 (mV) | -300 to -80 | -285 to -266 | **-302** to -280 (run C) | -262 to -248 | -291 to -269 | -275 to -260 | schematic, run A |
 | Write time, 1.0 V, worst of 40 (ns) | 1.3 | 0.080 | 0.112 | 0.063 | 0.101 | 0.071 | schematic, run A |
 | Write time with the assist off, 1.0 V, nominal (ns) | printed only | 0.071 | | | | | schematic, run B |
 | Read access, 1.0 V, worst of 40 (ns) | 3.5 | 1.757 | 1.862 | 1.676 | 1.749 | 1.760 | schematic, run A |
