@@ -47,7 +47,7 @@ Xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl1
 
 * boost capacitance, from a small-signal probe of a lone capacitor
 Iprobe_cb 0 cbp dc 0 ac 1
-XCprobe cbp 0 cap_cmim w=1.15u l=1.15u
+XCprobe cbp 0 cap_cmim w={boost_side} l={boost_side}
 Rprobe_cb cbp 0 1g
 
 
@@ -79,8 +79,8 @@ Cbit_en bit_en 0 7f
 Xcell bl blb wl q qb vdd vss bitcell
 Xpre bl blb pre_n vdd vss precharge
 Xdriver bl blb vss vss rel vdd vss write_driver
-XCb bl bit_en cap_cmim w=1.15u l=1.15u
-XCbb blb bit_en cap_cmim w=1.15u l=1.15u
+XCb bl bit_en cap_cmim w={boost_side} l={boost_side}
+XCbb blb bit_en cap_cmim w={boost_side} l={boost_side}
 Cbl bl vss 11f
 Cblb blb vss 11f
 .ends

@@ -1,5 +1,8 @@
 * rionblsram column
 
+* boost capacitor side, shared with the write bench's copies of it
+.param boost_side=1.15u
+
 .subckt column BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + PRE_N NSEL D REL BIT_EN SAE Q VDD VSS
 
@@ -31,8 +34,8 @@ Xsense BL BLB SAE Q VDD VSS sense_amp
 * Kept at 1.15 um square, just above the kit's 1.14 um minimum: the coupling is about 0.11
 * of the BIT_EN swing, and the pass gates' own release kick adds 55 to 75 mV below ground,
 * so the worst sample at ss 1.32 V with the MIM at wcs already reaches -302 mV.
-XCb BL BIT_EN cap_cmim w=1.15u l=1.15u
-XCbb BLB BIT_EN cap_cmim w=1.15u l=1.15u
+XCb BL BIT_EN cap_cmim w={boost_side} l={boost_side}
+XCbb BLB BIT_EN cap_cmim w={boost_side} l={boost_side}
 
 * bit-line wire, 40 um of Metal2 each
 Cwire_bl BL VSS 5.6f
