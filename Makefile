@@ -1,6 +1,6 @@
 # rionblsram build
 
-CELLS := bitcell precharge write_driver sense_amp predecoder row_driver boost_generator
+CELLS := bitcell precharge write_driver sense_amp predecoder row_driver boost_generator array_footer power_switch
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
@@ -9,7 +9,12 @@ PYTHON ?= python3
 
 all: netlists rtl
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/column.spice
+
+# the column with its leaf cells, one file for its own configuration
+COLUMN_CELLS := bitcell precharge write_driver sense_amp array_footer
+build/netlist/column.spice: spice/column.spice $(COLUMN_CELLS:%=build/netlist/%.spice)
+	cat $(COLUMN_CELLS:%=build/netlist/%.spice) spice/column.spice > $@
 
 build/netlist/%.spice: xschem/%.sch | build/netlist
 	mkdir -p $(HOME)/.xschem

@@ -39,12 +39,12 @@ Xbuf_d0 d0 0 vpin 0 sg13g2_buf_2
 Xdecoder a0 a1 a2 a3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
 
 * boost generator
-Xboost wlen we assist pre_n rel bit_en vdd 0 boost_generator
+Xboost wlen we assist pre_n rel bit_en rwl vdd 0 boost_generator
 
 * Each column is cut down to its row-15 cell and its periphery, with the other 15 cells
 * and the Metal2 wire left as a fixed 11 fF on each bit line.
 .subckt column_slice wl pre_n d nsel rel bit_en vdd vss
-Xcell bl blb wl q qb vdd vss bitcell
+Xcell bl blb wl q qb vdd vss vss bitcell
 Xprecharge bl blb pre_n vdd vss precharge
 Xdriver bl blb d nsel rel vdd vss write_driver
 XCb bl bit_en cap_cmim w=1.45u l=1.45u
@@ -99,7 +99,7 @@ Cbit_en bit_en 0 7f
 
 .control
 set num_threads=1
-save v(vdd) v(wlen) v(pre_n) v(wl15) v(bit_en) v(rel) v(xslice15.xdriver.pass) v(xboost.rwl)
+save v(vdd) v(wlen) v(pre_n) v(wl15) v(bit_en) v(rel) v(xslice15.xdriver.pass) v(rwl)
 + v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14)
 tran 2p 14.2n
 
@@ -113,7 +113,7 @@ let t2 = 6e-9
 * edges of the assisted write
 meas tran t_wlen_rise when v(wlen)=$&half rise=1
 meas tran t_wl_rise when v(wl15)=$&half rise=1
-meas tran t_replica_rise when v(xboost.rwl)=$&half rise=1
+meas tran t_replica_rise when v(rwl)=$&half rise=1
 meas tran t_boost_start when v(bit_en)=$&high td=$&t_wl_rise fall=1
 meas tran t_boost_half when v(bit_en)=$&half td=$&t_wl_rise fall=1
 meas tran t_boost_end when v(bit_en)=$&low td=$&t_wl_rise fall=1

@@ -14,6 +14,7 @@ Xbuf_we we 0 vpin 0 sg13g2_buf_4
 Xbuf_nsel nsel 0 vpin 0 sg13g2_buf_4
 Xbuf_assist assist high_in vpin 0 sg13g2_buf_4
 Xbuf_sae sae 0 vpin 0 sg13g2_buf_4
+Xbuf_stby stby high_in vpin 0 sg13g2_buf_4
 Xbuf_a0 a0 0 vpin 0 sg13g2_buf_4
 Xbuf_a1 a1 0 vpin 0 sg13g2_buf_4
 Xbuf_a2 a2 0 vpin 0 sg13g2_buf_4
@@ -37,7 +38,7 @@ Xbuf_d15 d15 0 vpin 0 sg13g2_buf_4
 
 Xmacro a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + nsel nsel nsel nsel nsel nsel nsel nsel nsel nsel nsel nsel nsel nsel nsel nsel
-+ we assist wlen pre_n sae q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 rionblsram
++ we assist wlen pre_n sae stby q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 rionblsram
 
 * output loads, one kit inverter each
 Xload0 qn0 q0 vpin 0 sg13g2_inv_1

@@ -94,12 +94,13 @@ Xbuffer_wlen wlen bridge_wlen vdd 0 sg13g2_buf_4
 * size PRE_N and SAE for all 16 columns
 Xbuffer_pre_n pre_n bridge_pre_n vdd 0 sg13g2_buf_8
 Xbuffer_sae sae bridge_sae vdd 0 sg13g2_buf_8
+Xbuffer_stby stby 0 vdd 0 sg13g2_buf_2
 
 * place the macro
 Xmacro a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + nsel0 nsel1 nsel2 nsel3 nsel4 nsel5 nsel6 nsel7 nsel8 nsel9 nsel10 nsel11 nsel12 nsel13 nsel14 nsel15
-+ we assist wlen pre_n sae
++ we assist wlen pre_n sae stby
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + vdd 0 rionblsram
 

@@ -30,26 +30,26 @@ Xaddress_buffer address vdd vdd 0 sg13g2_buf_2
 Xdecoder address address address address wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
 
 * rest of row 15 and its 48 um wire
-Xrow1 vdd vdd wl15 row1_q row1_qb vdd 0 bitcell
-Xrow2 vdd vdd wl15 row2_q row2_qb vdd 0 bitcell
-Xrow3 vdd vdd wl15 row3_q row3_qb vdd 0 bitcell
-Xrow4 vdd vdd wl15 row4_q row4_qb vdd 0 bitcell
-Xrow5 vdd vdd wl15 row5_q row5_qb vdd 0 bitcell
-Xrow6 vdd vdd wl15 row6_q row6_qb vdd 0 bitcell
-Xrow7 vdd vdd wl15 row7_q row7_qb vdd 0 bitcell
-Xrow8 vdd vdd wl15 row8_q row8_qb vdd 0 bitcell
-Xrow9 vdd vdd wl15 row9_q row9_qb vdd 0 bitcell
-Xrow10 vdd vdd wl15 row10_q row10_qb vdd 0 bitcell
-Xrow11 vdd vdd wl15 row11_q row11_qb vdd 0 bitcell
-Xrow12 vdd vdd wl15 row12_q row12_qb vdd 0 bitcell
-Xrow13 vdd vdd wl15 row13_q row13_qb vdd 0 bitcell
-Xrow14 vdd vdd wl15 row14_q row14_qb vdd 0 bitcell
-Xrow15 vdd vdd wl15 row15_q row15_qb vdd 0 bitcell
+Xrow1 vdd vdd wl15 row1_q row1_qb vdd 0 0 bitcell
+Xrow2 vdd vdd wl15 row2_q row2_qb vdd 0 0 bitcell
+Xrow3 vdd vdd wl15 row3_q row3_qb vdd 0 0 bitcell
+Xrow4 vdd vdd wl15 row4_q row4_qb vdd 0 0 bitcell
+Xrow5 vdd vdd wl15 row5_q row5_qb vdd 0 0 bitcell
+Xrow6 vdd vdd wl15 row6_q row6_qb vdd 0 0 bitcell
+Xrow7 vdd vdd wl15 row7_q row7_qb vdd 0 0 bitcell
+Xrow8 vdd vdd wl15 row8_q row8_qb vdd 0 0 bitcell
+Xrow9 vdd vdd wl15 row9_q row9_qb vdd 0 0 bitcell
+Xrow10 vdd vdd wl15 row10_q row10_qb vdd 0 0 bitcell
+Xrow11 vdd vdd wl15 row11_q row11_qb vdd 0 0 bitcell
+Xrow12 vdd vdd wl15 row12_q row12_qb vdd 0 0 bitcell
+Xrow13 vdd vdd wl15 row13_q row13_qb vdd 0 0 bitcell
+Xrow14 vdd vdd wl15 row14_q row14_qb vdd 0 0 bitcell
+Xrow15 vdd vdd wl15 row15_q row15_qb vdd 0 0 bitcell
 Cwordline_wire wl15 0 7f
 
 * column under test, read from its far row
 Xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11
-+ wl12 wl13 wl14 wl15 pre_n nsel d rel bit_en sae q vdd 0 column
++ wl12 wl13 wl14 wl15 pre_n nsel d rel bit_en sae q vdd vdd vdd 0 column
 
 * output pin load
 Xq_buffer q_out q vdd 0 sg13g2_buf_2

@@ -2,7 +2,7 @@ rionblsram read SNM bench
 
 * read condition, bit lines held at the precharge level
 Vdd vdd 0 {vdd}
-Xcell vdd vdd vdd q qb vdd 0 bitcell
+Xcell vdd vdd vdd q qb vdd 0 0 bitcell
 
 * storage-node forcing, one node at a time
 Vq fq 0 0

@@ -33,10 +33,10 @@ Xbuf_sae sae 0 vpin 0 sg13g2_buf_4
 Xdecoder vpin vpin vpin vpin wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
 
 * boost generator
-Xboost wlen we assist pre_n rel bit_en vdd 0 boost_generator
+Xboost wlen we assist pre_n rel bit_en rwl vdd 0 boost_generator
 
 * the written column
-Xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n nsel d rel bit_en sae q vdd 0 column
+Xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n nsel d rel bit_en sae q vdd vdd vdd 0 column
 
 * every cell of the column holds 1, so the unselected cells' high nodes face the bit line that goes low
 * Initial conditions alone: with nodesets on the same nodes as well, the operating point of one
@@ -76,7 +76,7 @@ Cbit_en bit_en 0 7f
 * A masked column reduced to its row-15 cell and periphery. The 15 cells left out and
 * the Metal2 wire are a fixed 11 fF on each bit line.
 .subckt neighbour wl pre_n rel bit_en vdd vss
-Xcell bl blb wl q qb vdd vss bitcell
+Xcell bl blb wl q qb vdd vss vss bitcell
 Xpre bl blb pre_n vdd vss precharge
 Xdriver bl blb vss vss rel vdd vss write_driver
 XCb bl bit_en cap_cmim w={boost_side} l={boost_side}

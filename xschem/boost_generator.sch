@@ -309,5 +309,6 @@ C {ipin.sym} -500 -740 0 0 {name=p3 lab=ASSIST}
 C {ipin.sym} -500 -710 0 0 {name=p4 lab=PRE_N}
 C {opin.sym} -500 -680 0 0 {name=p5 lab=REL}
 C {opin.sym} -500 -650 0 0 {name=p6 lab=BIT_EN}
-C {iopin.sym} -500 -620 0 0 {name=p7 lab=VDD}
-C {iopin.sym} -500 -590 0 0 {name=p8 lab=VSS}
+C {opin.sym} -500 -620 0 0 {name=p9 lab=RWL}
+C {iopin.sym} -500 -590 0 0 {name=p7 lab=VDD}
+C {iopin.sym} -500 -560 0 0 {name=p8 lab=VSS}
