@@ -15,7 +15,12 @@ def read(path, columns=(), points=2):
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"{path}: no such waveform")
-    lines = path.read_text(errors="replace").split("\n")
+    text = path.read_text(errors="replace")
+
+    # refuse a file cut inside its last line
+    if not text.endswith("\n"):
+        raise WaveformError(f"{path}: ends inside a line, so the file was cut")
+    lines = text.split("\n")
     names = [name.lower() for name in lines[0].split()]
     if not names or any(_is_number(name) for name in names):
         raise WaveformError(f"{path}: the first line names no vectors")
@@ -31,8 +36,8 @@ def read(path, columns=(), points=2):
         raise WaveformError(f"{path}: fewer than {points} points")
     data = np.array(rows)
     table = {name: data[:, index] for index, name in enumerate(names)}
-    if "time" in table and np.any(np.diff(table["time"]) < 0):
-        raise WaveformError(f"{path}: time runs backwards")
+    if "time" in table and np.any(np.diff(table["time"]) <= 0):
+        raise WaveformError(f"{path}: time does not increase")
     for name in columns:
         if name.lower() not in table:
             raise WaveformError(f"{path}: no vector {name}")

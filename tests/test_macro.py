@@ -48,7 +48,8 @@ def waveform(bit_changes=None, end=END):
         q[bit] = sorted(q[bit] + [(time, level)])
 
     signals = {"v(sae)": ramp_points(sae, 0.0)} | {f"v(q{bit})": ramp_points(q[bit], 0.0) for bit in range(16)}
-    grid = np.unique(np.concatenate([[time for time, _ in points] for points in signals.values()] + [[end]]))
+    # round to the written precision, so that no two rows share a time stamp
+    grid = np.unique(np.round(np.concatenate([[time for time, _ in points] for points in signals.values()] + [[end]]), 15))
     grid = grid[grid <= end]
     columns = {"time": grid, "v(vdd)": np.full(grid.shape, SUPPLY)}
     for name, points in signals.items():
