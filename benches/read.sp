@@ -5,15 +5,21 @@ rionblsram column read bench
 
 Vdd vdd 0 {vdd}
 
+* periphery supply behind the header, macro awake
+Vstby stby_in 0 0
+Xstby_buffer stby stby_in vdd 0 sg13g2_buf_1
+Xswitch stby wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 0 rel stby_n vddp vdd 0 power_switch
+
 * read row 15, write 1, read it again, write 0, with WLEN rising every 4.8 ns from 2.0 ns
+* D is held opposite to each value read, so that the idle pass gate leaks onto the bit line that must stay high.
 Vpre_n pre_n_in 0 PWL(0 0 1.175n 0 1.225n {vdd} 4.375n {vdd} 4.425n 0 5.975n 0 6.025n {vdd}
 + 9.175n {vdd} 9.225n 0 10.775n 0 10.825n {vdd} 13.975n {vdd} 14.025n 0 15.575n 0 15.625n {vdd}
 + 18.775n {vdd} 18.825n 0 20.375n 0 20.425n {vdd})
 Vwlen wlen_in 0 PWL(0 0 1.975n 0 2.025n {vdd} 3.575n {vdd} 3.625n 0 6.775n 0 6.825n {vdd} 8.375n {vdd} 8.425n 0
 + 11.575n 0 11.625n {vdd} 13.175n {vdd} 13.225n 0 16.375n 0 16.425n {vdd} 17.975n {vdd} 18.025n 0)
-Vsae sae_in 0 PWL(0 0 3.575n 0 3.625n {vdd} 4.375n {vdd} 4.425n 0 13.175n 0 13.225n {vdd} 14.375n {vdd} 14.425n 0)
+Vsae sae_in 0 PWL(0 0 3.575n 0 3.625n {vdd} 4.375n {vdd} 4.425n 0 13.175n 0 13.225n {vdd} 13.975n {vdd} 14.025n 0)
 Vnsel nsel_in 0 PWL(0 0 5.975n 0 6.025n {vdd} 8.375n {vdd} 8.425n 0 15.575n 0 15.625n {vdd} 17.975n {vdd} 18.025n 0)
-Vd d_in 0 PWL(0 0 5.975n 0 6.025n {vdd} 15.575n {vdd} 15.625n 0)
+Vd d_in 0 PWL(0 {vdd} 10.775n {vdd} 10.825n 0)
 Vrel rel_in 0 0
 
 * pin buffers
@@ -27,7 +33,7 @@ Xbit_en_buffer bit_en vdd vdd 0 sg13g2_buf_2
 * row decoder, row 15 selected
 Xwlen_buffer wlen wlen_in vdd 0 sg13g2_buf_4
 Xaddress_buffer address vdd vdd 0 sg13g2_buf_2
-Xdecoder address address address address wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
+Xdecoder address address address address wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp 0 row_decoder
 
 * rest of row 15 and its 48 um wire
 Xrow1 vdd vdd wl15 row1_q row1_qb vdd 0 0 bitcell
@@ -49,7 +55,7 @@ Cwordline_wire wl15 0 7f
 
 * column under test, read from its far row
 Xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11
-+ wl12 wl13 wl14 wl15 pre_n nsel d rel bit_en sae q vdd vdd vdd 0 column
++ wl12 wl13 wl14 wl15 pre_n nsel d rel bit_en sae q stby_n vdd vddp 0 column
 
 * output pin load
 Xq_buffer q_out q vdd 0 sg13g2_buf_2
@@ -67,8 +73,8 @@ Xq_buffer q_out q vdd 0 sg13g2_buf_2
 
 .control
 set num_threads=1
-save vdd wl15 sae pre_n nsel q bl blb xcol.xcell15.q
-tran 1p 21n 0 10p
+save vdd vddp wl15 sae pre_n nsel q bl blb xcol.xcell15.q
+tran 5p 21n 0 25p
 let supply = v(vdd)
 let wl = v(wl15)
 let cell = v(xcol.xcell15.q)
