@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists rtl macro test clean
+.PHONY: all netlists rtl macro test crossings clean
 
 all: netlists rtl
 
@@ -33,6 +33,13 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/rionblsram.toml -j $(shell nproc)
 	@echo "signoff/pending:"; cat signoff/pending
+
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI.
+# Leakage matters only hot, so it runs at the two fast, hot crossings.
+CROSSINGS := ss_cold_bcs,sf_cold_bcs,ff_hot_wcs,ff_hot_low
+crossings: all
+	signoff sim crossings/rionblsram.toml snm write read --corner $(CROSSINGS) -j $(shell nproc) --out build/signoff/crossings
+	signoff sim crossings/rionblsram.toml leakage --corner ff_hot_wcs,ff_hot_low -j $(shell nproc) --out build/signoff/crossings_leakage
 
 clean:
 	rm -rf build
