@@ -25,26 +25,26 @@ adriver [sequencer_reset sequencer_clock]
 + sequencer_d7 sequencer_d6 sequencer_d5 sequencer_d4 sequencer_d3 sequencer_d2 sequencer_d1 sequencer_d0
 + sequencer_nsel15 sequencer_nsel14 sequencer_nsel13 sequencer_nsel12 sequencer_nsel11 sequencer_nsel10 sequencer_nsel9 sequencer_nsel8
 + sequencer_nsel7 sequencer_nsel6 sequencer_nsel5 sequencer_nsel4 sequencer_nsel3 sequencer_nsel2 sequencer_nsel1 sequencer_nsel0
-+ sequencer_we sequencer_assist sequencer_wlen sequencer_pre_n sequencer_sae] driver
++ sequencer_we sequencer_assist sequencer_wlen sequencer_precharge sequencer_sae sequencer_awake] driver
 * signoff replaces $ROOT with the project root. For a run by hand, write the
 * path in lower case, since ngspice lowers it and Icarus then hangs on a missing file.
 .model driver d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/macro_driver.vvp"] delay=10p
 
-* Hold unknown outputs low, so that the operating point finds the macro idle
-* before the first clock edges reset the sequencer.
+* Hold unknown outputs low. PRE_N and STBY come inverted, so that the operating point
+* finds the macro in standby before the first clock edges reset the sequencer.
 apins
 + [sequencer_a3 sequencer_a2 sequencer_a1 sequencer_a0
 + sequencer_d15 sequencer_d14 sequencer_d13 sequencer_d12 sequencer_d11 sequencer_d10 sequencer_d9 sequencer_d8
 + sequencer_d7 sequencer_d6 sequencer_d5 sequencer_d4 sequencer_d3 sequencer_d2 sequencer_d1 sequencer_d0
 + sequencer_nsel15 sequencer_nsel14 sequencer_nsel13 sequencer_nsel12 sequencer_nsel11 sequencer_nsel10 sequencer_nsel9 sequencer_nsel8
 + sequencer_nsel7 sequencer_nsel6 sequencer_nsel5 sequencer_nsel4 sequencer_nsel3 sequencer_nsel2 sequencer_nsel1 sequencer_nsel0
-+ sequencer_we sequencer_assist sequencer_wlen sequencer_pre_n sequencer_sae]
++ sequencer_we sequencer_assist sequencer_wlen sequencer_precharge sequencer_sae sequencer_awake]
 + [bridge_a3 bridge_a2 bridge_a1 bridge_a0
 + bridge_d15 bridge_d14 bridge_d13 bridge_d12 bridge_d11 bridge_d10 bridge_d9 bridge_d8
 + bridge_d7 bridge_d6 bridge_d5 bridge_d4 bridge_d3 bridge_d2 bridge_d1 bridge_d0
 + bridge_nsel15 bridge_nsel14 bridge_nsel13 bridge_nsel12 bridge_nsel11 bridge_nsel10 bridge_nsel9 bridge_nsel8
 + bridge_nsel7 bridge_nsel6 bridge_nsel5 bridge_nsel4 bridge_nsel3 bridge_nsel2 bridge_nsel1 bridge_nsel0
-+ bridge_we bridge_assist bridge_wlen bridge_pre_n bridge_sae] pin_bridge
++ bridge_we bridge_assist bridge_wlen bridge_precharge bridge_sae bridge_awake] pin_bridge
 .model pin_bridge dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p)
 
 * drive the pins through kit buffers
@@ -92,9 +92,9 @@ Xbuffer_assist assist bridge_assist vdd 0 sg13g2_buf_2
 Xbuffer_wlen wlen bridge_wlen vdd 0 sg13g2_buf_4
 
 * size PRE_N and SAE for all 16 columns
-Xbuffer_pre_n pre_n bridge_pre_n vdd 0 sg13g2_buf_8
+Xbuffer_pre_n pre_n bridge_precharge vdd 0 sg13g2_inv_8
 Xbuffer_sae sae bridge_sae vdd 0 sg13g2_buf_8
-Xbuffer_stby stby 0 vdd 0 sg13g2_buf_2
+Xbuffer_stby stby bridge_awake vdd 0 sg13g2_inv_2
 
 * place the macro
 Xmacro a0 a1 a2 a3
@@ -122,23 +122,27 @@ Xload_q13 load_q13 q13 vdd 0 sg13g2_inv_1
 Xload_q14 load_q14 q14 vdd 0 sg13g2_inv_1
 Xload_q15 load_q15 q15 vdd 0 sg13g2_inv_1
 
-* every cell starts at 0, so that the operating point holds no metastable cell
-.ic v(xmacro.xcol0.xcell0.q)=0 v(xmacro.xcol0.xcell0.qb)={vdd} v(xmacro.xcol1.xcell0.q)=0 v(xmacro.xcol1.xcell0.qb)={vdd} v(xmacro.xcol2.xcell0.q)=0 v(xmacro.xcol2.xcell0.qb)={vdd} v(xmacro.xcol3.xcell0.q)=0 v(xmacro.xcol3.xcell0.qb)={vdd} v(xmacro.xcol4.xcell0.q)=0 v(xmacro.xcol4.xcell0.qb)={vdd} v(xmacro.xcol5.xcell0.q)=0 v(xmacro.xcol5.xcell0.qb)={vdd} v(xmacro.xcol6.xcell0.q)=0 v(xmacro.xcol6.xcell0.qb)={vdd} v(xmacro.xcol7.xcell0.q)=0 v(xmacro.xcol7.xcell0.qb)={vdd} v(xmacro.xcol8.xcell0.q)=0 v(xmacro.xcol8.xcell0.qb)={vdd} v(xmacro.xcol9.xcell0.q)=0 v(xmacro.xcol9.xcell0.qb)={vdd} v(xmacro.xcol10.xcell0.q)=0 v(xmacro.xcol10.xcell0.qb)={vdd} v(xmacro.xcol11.xcell0.q)=0 v(xmacro.xcol11.xcell0.qb)={vdd} v(xmacro.xcol12.xcell0.q)=0 v(xmacro.xcol12.xcell0.qb)={vdd} v(xmacro.xcol13.xcell0.q)=0 v(xmacro.xcol13.xcell0.qb)={vdd} v(xmacro.xcol14.xcell0.q)=0 v(xmacro.xcol14.xcell0.qb)={vdd} v(xmacro.xcol15.xcell0.q)=0 v(xmacro.xcol15.xcell0.qb)={vdd}
-.ic v(xmacro.xcol0.xcell1.q)=0 v(xmacro.xcol0.xcell1.qb)={vdd} v(xmacro.xcol1.xcell1.q)=0 v(xmacro.xcol1.xcell1.qb)={vdd} v(xmacro.xcol2.xcell1.q)=0 v(xmacro.xcol2.xcell1.qb)={vdd} v(xmacro.xcol3.xcell1.q)=0 v(xmacro.xcol3.xcell1.qb)={vdd} v(xmacro.xcol4.xcell1.q)=0 v(xmacro.xcol4.xcell1.qb)={vdd} v(xmacro.xcol5.xcell1.q)=0 v(xmacro.xcol5.xcell1.qb)={vdd} v(xmacro.xcol6.xcell1.q)=0 v(xmacro.xcol6.xcell1.qb)={vdd} v(xmacro.xcol7.xcell1.q)=0 v(xmacro.xcol7.xcell1.qb)={vdd} v(xmacro.xcol8.xcell1.q)=0 v(xmacro.xcol8.xcell1.qb)={vdd} v(xmacro.xcol9.xcell1.q)=0 v(xmacro.xcol9.xcell1.qb)={vdd} v(xmacro.xcol10.xcell1.q)=0 v(xmacro.xcol10.xcell1.qb)={vdd} v(xmacro.xcol11.xcell1.q)=0 v(xmacro.xcol11.xcell1.qb)={vdd} v(xmacro.xcol12.xcell1.q)=0 v(xmacro.xcol12.xcell1.qb)={vdd} v(xmacro.xcol13.xcell1.q)=0 v(xmacro.xcol13.xcell1.qb)={vdd} v(xmacro.xcol14.xcell1.q)=0 v(xmacro.xcol14.xcell1.qb)={vdd} v(xmacro.xcol15.xcell1.q)=0 v(xmacro.xcol15.xcell1.qb)={vdd}
-.ic v(xmacro.xcol0.xcell2.q)=0 v(xmacro.xcol0.xcell2.qb)={vdd} v(xmacro.xcol1.xcell2.q)=0 v(xmacro.xcol1.xcell2.qb)={vdd} v(xmacro.xcol2.xcell2.q)=0 v(xmacro.xcol2.xcell2.qb)={vdd} v(xmacro.xcol3.xcell2.q)=0 v(xmacro.xcol3.xcell2.qb)={vdd} v(xmacro.xcol4.xcell2.q)=0 v(xmacro.xcol4.xcell2.qb)={vdd} v(xmacro.xcol5.xcell2.q)=0 v(xmacro.xcol5.xcell2.qb)={vdd} v(xmacro.xcol6.xcell2.q)=0 v(xmacro.xcol6.xcell2.qb)={vdd} v(xmacro.xcol7.xcell2.q)=0 v(xmacro.xcol7.xcell2.qb)={vdd} v(xmacro.xcol8.xcell2.q)=0 v(xmacro.xcol8.xcell2.qb)={vdd} v(xmacro.xcol9.xcell2.q)=0 v(xmacro.xcol9.xcell2.qb)={vdd} v(xmacro.xcol10.xcell2.q)=0 v(xmacro.xcol10.xcell2.qb)={vdd} v(xmacro.xcol11.xcell2.q)=0 v(xmacro.xcol11.xcell2.qb)={vdd} v(xmacro.xcol12.xcell2.q)=0 v(xmacro.xcol12.xcell2.qb)={vdd} v(xmacro.xcol13.xcell2.q)=0 v(xmacro.xcol13.xcell2.qb)={vdd} v(xmacro.xcol14.xcell2.q)=0 v(xmacro.xcol14.xcell2.qb)={vdd} v(xmacro.xcol15.xcell2.q)=0 v(xmacro.xcol15.xcell2.qb)={vdd}
-.ic v(xmacro.xcol0.xcell3.q)=0 v(xmacro.xcol0.xcell3.qb)={vdd} v(xmacro.xcol1.xcell3.q)=0 v(xmacro.xcol1.xcell3.qb)={vdd} v(xmacro.xcol2.xcell3.q)=0 v(xmacro.xcol2.xcell3.qb)={vdd} v(xmacro.xcol3.xcell3.q)=0 v(xmacro.xcol3.xcell3.qb)={vdd} v(xmacro.xcol4.xcell3.q)=0 v(xmacro.xcol4.xcell3.qb)={vdd} v(xmacro.xcol5.xcell3.q)=0 v(xmacro.xcol5.xcell3.qb)={vdd} v(xmacro.xcol6.xcell3.q)=0 v(xmacro.xcol6.xcell3.qb)={vdd} v(xmacro.xcol7.xcell3.q)=0 v(xmacro.xcol7.xcell3.qb)={vdd} v(xmacro.xcol8.xcell3.q)=0 v(xmacro.xcol8.xcell3.qb)={vdd} v(xmacro.xcol9.xcell3.q)=0 v(xmacro.xcol9.xcell3.qb)={vdd} v(xmacro.xcol10.xcell3.q)=0 v(xmacro.xcol10.xcell3.qb)={vdd} v(xmacro.xcol11.xcell3.q)=0 v(xmacro.xcol11.xcell3.qb)={vdd} v(xmacro.xcol12.xcell3.q)=0 v(xmacro.xcol12.xcell3.qb)={vdd} v(xmacro.xcol13.xcell3.q)=0 v(xmacro.xcol13.xcell3.qb)={vdd} v(xmacro.xcol14.xcell3.q)=0 v(xmacro.xcol14.xcell3.qb)={vdd} v(xmacro.xcol15.xcell3.q)=0 v(xmacro.xcol15.xcell3.qb)={vdd}
-.ic v(xmacro.xcol0.xcell4.q)=0 v(xmacro.xcol0.xcell4.qb)={vdd} v(xmacro.xcol1.xcell4.q)=0 v(xmacro.xcol1.xcell4.qb)={vdd} v(xmacro.xcol2.xcell4.q)=0 v(xmacro.xcol2.xcell4.qb)={vdd} v(xmacro.xcol3.xcell4.q)=0 v(xmacro.xcol3.xcell4.qb)={vdd} v(xmacro.xcol4.xcell4.q)=0 v(xmacro.xcol4.xcell4.qb)={vdd} v(xmacro.xcol5.xcell4.q)=0 v(xmacro.xcol5.xcell4.qb)={vdd} v(xmacro.xcol6.xcell4.q)=0 v(xmacro.xcol6.xcell4.qb)={vdd} v(xmacro.xcol7.xcell4.q)=0 v(xmacro.xcol7.xcell4.qb)={vdd} v(xmacro.xcol8.xcell4.q)=0 v(xmacro.xcol8.xcell4.qb)={vdd} v(xmacro.xcol9.xcell4.q)=0 v(xmacro.xcol9.xcell4.qb)={vdd} v(xmacro.xcol10.xcell4.q)=0 v(xmacro.xcol10.xcell4.qb)={vdd} v(xmacro.xcol11.xcell4.q)=0 v(xmacro.xcol11.xcell4.qb)={vdd} v(xmacro.xcol12.xcell4.q)=0 v(xmacro.xcol12.xcell4.qb)={vdd} v(xmacro.xcol13.xcell4.q)=0 v(xmacro.xcol13.xcell4.qb)={vdd} v(xmacro.xcol14.xcell4.q)=0 v(xmacro.xcol14.xcell4.qb)={vdd} v(xmacro.xcol15.xcell4.q)=0 v(xmacro.xcol15.xcell4.qb)={vdd}
-.ic v(xmacro.xcol0.xcell5.q)=0 v(xmacro.xcol0.xcell5.qb)={vdd} v(xmacro.xcol1.xcell5.q)=0 v(xmacro.xcol1.xcell5.qb)={vdd} v(xmacro.xcol2.xcell5.q)=0 v(xmacro.xcol2.xcell5.qb)={vdd} v(xmacro.xcol3.xcell5.q)=0 v(xmacro.xcol3.xcell5.qb)={vdd} v(xmacro.xcol4.xcell5.q)=0 v(xmacro.xcol4.xcell5.qb)={vdd} v(xmacro.xcol5.xcell5.q)=0 v(xmacro.xcol5.xcell5.qb)={vdd} v(xmacro.xcol6.xcell5.q)=0 v(xmacro.xcol6.xcell5.qb)={vdd} v(xmacro.xcol7.xcell5.q)=0 v(xmacro.xcol7.xcell5.qb)={vdd} v(xmacro.xcol8.xcell5.q)=0 v(xmacro.xcol8.xcell5.qb)={vdd} v(xmacro.xcol9.xcell5.q)=0 v(xmacro.xcol9.xcell5.qb)={vdd} v(xmacro.xcol10.xcell5.q)=0 v(xmacro.xcol10.xcell5.qb)={vdd} v(xmacro.xcol11.xcell5.q)=0 v(xmacro.xcol11.xcell5.qb)={vdd} v(xmacro.xcol12.xcell5.q)=0 v(xmacro.xcol12.xcell5.qb)={vdd} v(xmacro.xcol13.xcell5.q)=0 v(xmacro.xcol13.xcell5.qb)={vdd} v(xmacro.xcol14.xcell5.q)=0 v(xmacro.xcol14.xcell5.qb)={vdd} v(xmacro.xcol15.xcell5.q)=0 v(xmacro.xcol15.xcell5.qb)={vdd}
-.ic v(xmacro.xcol0.xcell6.q)=0 v(xmacro.xcol0.xcell6.qb)={vdd} v(xmacro.xcol1.xcell6.q)=0 v(xmacro.xcol1.xcell6.qb)={vdd} v(xmacro.xcol2.xcell6.q)=0 v(xmacro.xcol2.xcell6.qb)={vdd} v(xmacro.xcol3.xcell6.q)=0 v(xmacro.xcol3.xcell6.qb)={vdd} v(xmacro.xcol4.xcell6.q)=0 v(xmacro.xcol4.xcell6.qb)={vdd} v(xmacro.xcol5.xcell6.q)=0 v(xmacro.xcol5.xcell6.qb)={vdd} v(xmacro.xcol6.xcell6.q)=0 v(xmacro.xcol6.xcell6.qb)={vdd} v(xmacro.xcol7.xcell6.q)=0 v(xmacro.xcol7.xcell6.qb)={vdd} v(xmacro.xcol8.xcell6.q)=0 v(xmacro.xcol8.xcell6.qb)={vdd} v(xmacro.xcol9.xcell6.q)=0 v(xmacro.xcol9.xcell6.qb)={vdd} v(xmacro.xcol10.xcell6.q)=0 v(xmacro.xcol10.xcell6.qb)={vdd} v(xmacro.xcol11.xcell6.q)=0 v(xmacro.xcol11.xcell6.qb)={vdd} v(xmacro.xcol12.xcell6.q)=0 v(xmacro.xcol12.xcell6.qb)={vdd} v(xmacro.xcol13.xcell6.q)=0 v(xmacro.xcol13.xcell6.qb)={vdd} v(xmacro.xcol14.xcell6.q)=0 v(xmacro.xcol14.xcell6.qb)={vdd} v(xmacro.xcol15.xcell6.q)=0 v(xmacro.xcol15.xcell6.qb)={vdd}
-.ic v(xmacro.xcol0.xcell7.q)=0 v(xmacro.xcol0.xcell7.qb)={vdd} v(xmacro.xcol1.xcell7.q)=0 v(xmacro.xcol1.xcell7.qb)={vdd} v(xmacro.xcol2.xcell7.q)=0 v(xmacro.xcol2.xcell7.qb)={vdd} v(xmacro.xcol3.xcell7.q)=0 v(xmacro.xcol3.xcell7.qb)={vdd} v(xmacro.xcol4.xcell7.q)=0 v(xmacro.xcol4.xcell7.qb)={vdd} v(xmacro.xcol5.xcell7.q)=0 v(xmacro.xcol5.xcell7.qb)={vdd} v(xmacro.xcol6.xcell7.q)=0 v(xmacro.xcol6.xcell7.qb)={vdd} v(xmacro.xcol7.xcell7.q)=0 v(xmacro.xcol7.xcell7.qb)={vdd} v(xmacro.xcol8.xcell7.q)=0 v(xmacro.xcol8.xcell7.qb)={vdd} v(xmacro.xcol9.xcell7.q)=0 v(xmacro.xcol9.xcell7.qb)={vdd} v(xmacro.xcol10.xcell7.q)=0 v(xmacro.xcol10.xcell7.qb)={vdd} v(xmacro.xcol11.xcell7.q)=0 v(xmacro.xcol11.xcell7.qb)={vdd} v(xmacro.xcol12.xcell7.q)=0 v(xmacro.xcol12.xcell7.qb)={vdd} v(xmacro.xcol13.xcell7.q)=0 v(xmacro.xcol13.xcell7.qb)={vdd} v(xmacro.xcol14.xcell7.q)=0 v(xmacro.xcol14.xcell7.qb)={vdd} v(xmacro.xcol15.xcell7.q)=0 v(xmacro.xcol15.xcell7.qb)={vdd}
-.ic v(xmacro.xcol0.xcell8.q)=0 v(xmacro.xcol0.xcell8.qb)={vdd} v(xmacro.xcol1.xcell8.q)=0 v(xmacro.xcol1.xcell8.qb)={vdd} v(xmacro.xcol2.xcell8.q)=0 v(xmacro.xcol2.xcell8.qb)={vdd} v(xmacro.xcol3.xcell8.q)=0 v(xmacro.xcol3.xcell8.qb)={vdd} v(xmacro.xcol4.xcell8.q)=0 v(xmacro.xcol4.xcell8.qb)={vdd} v(xmacro.xcol5.xcell8.q)=0 v(xmacro.xcol5.xcell8.qb)={vdd} v(xmacro.xcol6.xcell8.q)=0 v(xmacro.xcol6.xcell8.qb)={vdd} v(xmacro.xcol7.xcell8.q)=0 v(xmacro.xcol7.xcell8.qb)={vdd} v(xmacro.xcol8.xcell8.q)=0 v(xmacro.xcol8.xcell8.qb)={vdd} v(xmacro.xcol9.xcell8.q)=0 v(xmacro.xcol9.xcell8.qb)={vdd} v(xmacro.xcol10.xcell8.q)=0 v(xmacro.xcol10.xcell8.qb)={vdd} v(xmacro.xcol11.xcell8.q)=0 v(xmacro.xcol11.xcell8.qb)={vdd} v(xmacro.xcol12.xcell8.q)=0 v(xmacro.xcol12.xcell8.qb)={vdd} v(xmacro.xcol13.xcell8.q)=0 v(xmacro.xcol13.xcell8.qb)={vdd} v(xmacro.xcol14.xcell8.q)=0 v(xmacro.xcol14.xcell8.qb)={vdd} v(xmacro.xcol15.xcell8.q)=0 v(xmacro.xcol15.xcell8.qb)={vdd}
-.ic v(xmacro.xcol0.xcell9.q)=0 v(xmacro.xcol0.xcell9.qb)={vdd} v(xmacro.xcol1.xcell9.q)=0 v(xmacro.xcol1.xcell9.qb)={vdd} v(xmacro.xcol2.xcell9.q)=0 v(xmacro.xcol2.xcell9.qb)={vdd} v(xmacro.xcol3.xcell9.q)=0 v(xmacro.xcol3.xcell9.qb)={vdd} v(xmacro.xcol4.xcell9.q)=0 v(xmacro.xcol4.xcell9.qb)={vdd} v(xmacro.xcol5.xcell9.q)=0 v(xmacro.xcol5.xcell9.qb)={vdd} v(xmacro.xcol6.xcell9.q)=0 v(xmacro.xcol6.xcell9.qb)={vdd} v(xmacro.xcol7.xcell9.q)=0 v(xmacro.xcol7.xcell9.qb)={vdd} v(xmacro.xcol8.xcell9.q)=0 v(xmacro.xcol8.xcell9.qb)={vdd} v(xmacro.xcol9.xcell9.q)=0 v(xmacro.xcol9.xcell9.qb)={vdd} v(xmacro.xcol10.xcell9.q)=0 v(xmacro.xcol10.xcell9.qb)={vdd} v(xmacro.xcol11.xcell9.q)=0 v(xmacro.xcol11.xcell9.qb)={vdd} v(xmacro.xcol12.xcell9.q)=0 v(xmacro.xcol12.xcell9.qb)={vdd} v(xmacro.xcol13.xcell9.q)=0 v(xmacro.xcol13.xcell9.qb)={vdd} v(xmacro.xcol14.xcell9.q)=0 v(xmacro.xcol14.xcell9.qb)={vdd} v(xmacro.xcol15.xcell9.q)=0 v(xmacro.xcol15.xcell9.qb)={vdd}
-.ic v(xmacro.xcol0.xcell10.q)=0 v(xmacro.xcol0.xcell10.qb)={vdd} v(xmacro.xcol1.xcell10.q)=0 v(xmacro.xcol1.xcell10.qb)={vdd} v(xmacro.xcol2.xcell10.q)=0 v(xmacro.xcol2.xcell10.qb)={vdd} v(xmacro.xcol3.xcell10.q)=0 v(xmacro.xcol3.xcell10.qb)={vdd} v(xmacro.xcol4.xcell10.q)=0 v(xmacro.xcol4.xcell10.qb)={vdd} v(xmacro.xcol5.xcell10.q)=0 v(xmacro.xcol5.xcell10.qb)={vdd} v(xmacro.xcol6.xcell10.q)=0 v(xmacro.xcol6.xcell10.qb)={vdd} v(xmacro.xcol7.xcell10.q)=0 v(xmacro.xcol7.xcell10.qb)={vdd} v(xmacro.xcol8.xcell10.q)=0 v(xmacro.xcol8.xcell10.qb)={vdd} v(xmacro.xcol9.xcell10.q)=0 v(xmacro.xcol9.xcell10.qb)={vdd} v(xmacro.xcol10.xcell10.q)=0 v(xmacro.xcol10.xcell10.qb)={vdd} v(xmacro.xcol11.xcell10.q)=0 v(xmacro.xcol11.xcell10.qb)={vdd} v(xmacro.xcol12.xcell10.q)=0 v(xmacro.xcol12.xcell10.qb)={vdd} v(xmacro.xcol13.xcell10.q)=0 v(xmacro.xcol13.xcell10.qb)={vdd} v(xmacro.xcol14.xcell10.q)=0 v(xmacro.xcol14.xcell10.qb)={vdd} v(xmacro.xcol15.xcell10.q)=0 v(xmacro.xcol15.xcell10.qb)={vdd}
-.ic v(xmacro.xcol0.xcell11.q)=0 v(xmacro.xcol0.xcell11.qb)={vdd} v(xmacro.xcol1.xcell11.q)=0 v(xmacro.xcol1.xcell11.qb)={vdd} v(xmacro.xcol2.xcell11.q)=0 v(xmacro.xcol2.xcell11.qb)={vdd} v(xmacro.xcol3.xcell11.q)=0 v(xmacro.xcol3.xcell11.qb)={vdd} v(xmacro.xcol4.xcell11.q)=0 v(xmacro.xcol4.xcell11.qb)={vdd} v(xmacro.xcol5.xcell11.q)=0 v(xmacro.xcol5.xcell11.qb)={vdd} v(xmacro.xcol6.xcell11.q)=0 v(xmacro.xcol6.xcell11.qb)={vdd} v(xmacro.xcol7.xcell11.q)=0 v(xmacro.xcol7.xcell11.qb)={vdd} v(xmacro.xcol8.xcell11.q)=0 v(xmacro.xcol8.xcell11.qb)={vdd} v(xmacro.xcol9.xcell11.q)=0 v(xmacro.xcol9.xcell11.qb)={vdd} v(xmacro.xcol10.xcell11.q)=0 v(xmacro.xcol10.xcell11.qb)={vdd} v(xmacro.xcol11.xcell11.q)=0 v(xmacro.xcol11.xcell11.qb)={vdd} v(xmacro.xcol12.xcell11.q)=0 v(xmacro.xcol12.xcell11.qb)={vdd} v(xmacro.xcol13.xcell11.q)=0 v(xmacro.xcol13.xcell11.qb)={vdd} v(xmacro.xcol14.xcell11.q)=0 v(xmacro.xcol14.xcell11.qb)={vdd} v(xmacro.xcol15.xcell11.q)=0 v(xmacro.xcol15.xcell11.qb)={vdd}
-.ic v(xmacro.xcol0.xcell12.q)=0 v(xmacro.xcol0.xcell12.qb)={vdd} v(xmacro.xcol1.xcell12.q)=0 v(xmacro.xcol1.xcell12.qb)={vdd} v(xmacro.xcol2.xcell12.q)=0 v(xmacro.xcol2.xcell12.qb)={vdd} v(xmacro.xcol3.xcell12.q)=0 v(xmacro.xcol3.xcell12.qb)={vdd} v(xmacro.xcol4.xcell12.q)=0 v(xmacro.xcol4.xcell12.qb)={vdd} v(xmacro.xcol5.xcell12.q)=0 v(xmacro.xcol5.xcell12.qb)={vdd} v(xmacro.xcol6.xcell12.q)=0 v(xmacro.xcol6.xcell12.qb)={vdd} v(xmacro.xcol7.xcell12.q)=0 v(xmacro.xcol7.xcell12.qb)={vdd} v(xmacro.xcol8.xcell12.q)=0 v(xmacro.xcol8.xcell12.qb)={vdd} v(xmacro.xcol9.xcell12.q)=0 v(xmacro.xcol9.xcell12.qb)={vdd} v(xmacro.xcol10.xcell12.q)=0 v(xmacro.xcol10.xcell12.qb)={vdd} v(xmacro.xcol11.xcell12.q)=0 v(xmacro.xcol11.xcell12.qb)={vdd} v(xmacro.xcol12.xcell12.q)=0 v(xmacro.xcol12.xcell12.qb)={vdd} v(xmacro.xcol13.xcell12.q)=0 v(xmacro.xcol13.xcell12.qb)={vdd} v(xmacro.xcol14.xcell12.q)=0 v(xmacro.xcol14.xcell12.qb)={vdd} v(xmacro.xcol15.xcell12.q)=0 v(xmacro.xcol15.xcell12.qb)={vdd}
-.ic v(xmacro.xcol0.xcell13.q)=0 v(xmacro.xcol0.xcell13.qb)={vdd} v(xmacro.xcol1.xcell13.q)=0 v(xmacro.xcol1.xcell13.qb)={vdd} v(xmacro.xcol2.xcell13.q)=0 v(xmacro.xcol2.xcell13.qb)={vdd} v(xmacro.xcol3.xcell13.q)=0 v(xmacro.xcol3.xcell13.qb)={vdd} v(xmacro.xcol4.xcell13.q)=0 v(xmacro.xcol4.xcell13.qb)={vdd} v(xmacro.xcol5.xcell13.q)=0 v(xmacro.xcol5.xcell13.qb)={vdd} v(xmacro.xcol6.xcell13.q)=0 v(xmacro.xcol6.xcell13.qb)={vdd} v(xmacro.xcol7.xcell13.q)=0 v(xmacro.xcol7.xcell13.qb)={vdd} v(xmacro.xcol8.xcell13.q)=0 v(xmacro.xcol8.xcell13.qb)={vdd} v(xmacro.xcol9.xcell13.q)=0 v(xmacro.xcol9.xcell13.qb)={vdd} v(xmacro.xcol10.xcell13.q)=0 v(xmacro.xcol10.xcell13.qb)={vdd} v(xmacro.xcol11.xcell13.q)=0 v(xmacro.xcol11.xcell13.qb)={vdd} v(xmacro.xcol12.xcell13.q)=0 v(xmacro.xcol12.xcell13.qb)={vdd} v(xmacro.xcol13.xcell13.q)=0 v(xmacro.xcol13.xcell13.qb)={vdd} v(xmacro.xcol14.xcell13.q)=0 v(xmacro.xcol14.xcell13.qb)={vdd} v(xmacro.xcol15.xcell13.q)=0 v(xmacro.xcol15.xcell13.qb)={vdd}
-.ic v(xmacro.xcol0.xcell14.q)=0 v(xmacro.xcol0.xcell14.qb)={vdd} v(xmacro.xcol1.xcell14.q)=0 v(xmacro.xcol1.xcell14.qb)={vdd} v(xmacro.xcol2.xcell14.q)=0 v(xmacro.xcol2.xcell14.qb)={vdd} v(xmacro.xcol3.xcell14.q)=0 v(xmacro.xcol3.xcell14.qb)={vdd} v(xmacro.xcol4.xcell14.q)=0 v(xmacro.xcol4.xcell14.qb)={vdd} v(xmacro.xcol5.xcell14.q)=0 v(xmacro.xcol5.xcell14.qb)={vdd} v(xmacro.xcol6.xcell14.q)=0 v(xmacro.xcol6.xcell14.qb)={vdd} v(xmacro.xcol7.xcell14.q)=0 v(xmacro.xcol7.xcell14.qb)={vdd} v(xmacro.xcol8.xcell14.q)=0 v(xmacro.xcol8.xcell14.qb)={vdd} v(xmacro.xcol9.xcell14.q)=0 v(xmacro.xcol9.xcell14.qb)={vdd} v(xmacro.xcol10.xcell14.q)=0 v(xmacro.xcol10.xcell14.qb)={vdd} v(xmacro.xcol11.xcell14.q)=0 v(xmacro.xcol11.xcell14.qb)={vdd} v(xmacro.xcol12.xcell14.q)=0 v(xmacro.xcol12.xcell14.qb)={vdd} v(xmacro.xcol13.xcell14.q)=0 v(xmacro.xcol13.xcell14.qb)={vdd} v(xmacro.xcol14.xcell14.q)=0 v(xmacro.xcol14.xcell14.qb)={vdd} v(xmacro.xcol15.xcell14.q)=0 v(xmacro.xcol15.xcell14.qb)={vdd}
-.ic v(xmacro.xcol0.xcell15.q)=0 v(xmacro.xcol0.xcell15.qb)={vdd} v(xmacro.xcol1.xcell15.q)=0 v(xmacro.xcol1.xcell15.qb)={vdd} v(xmacro.xcol2.xcell15.q)=0 v(xmacro.xcol2.xcell15.qb)={vdd} v(xmacro.xcol3.xcell15.q)=0 v(xmacro.xcol3.xcell15.qb)={vdd} v(xmacro.xcol4.xcell15.q)=0 v(xmacro.xcol4.xcell15.qb)={vdd} v(xmacro.xcol5.xcell15.q)=0 v(xmacro.xcol5.xcell15.qb)={vdd} v(xmacro.xcol6.xcell15.q)=0 v(xmacro.xcol6.xcell15.qb)={vdd} v(xmacro.xcol7.xcell15.q)=0 v(xmacro.xcol7.xcell15.qb)={vdd} v(xmacro.xcol8.xcell15.q)=0 v(xmacro.xcol8.xcell15.qb)={vdd} v(xmacro.xcol9.xcell15.q)=0 v(xmacro.xcol9.xcell15.qb)={vdd} v(xmacro.xcol10.xcell15.q)=0 v(xmacro.xcol10.xcell15.qb)={vdd} v(xmacro.xcol11.xcell15.q)=0 v(xmacro.xcol11.xcell15.qb)={vdd} v(xmacro.xcol12.xcell15.q)=0 v(xmacro.xcol12.xcell15.qb)={vdd} v(xmacro.xcol13.xcell15.q)=0 v(xmacro.xcol13.xcell15.qb)={vdd} v(xmacro.xcol14.xcell15.q)=0 v(xmacro.xcol14.xcell15.qb)={vdd} v(xmacro.xcol15.xcell15.q)=0 v(xmacro.xcol15.xcell15.qb)={vdd}
+* Start in standby from a collapsed state: VDDP discharged, VSSA raised, every cell
+* holding 0. Only the high nodes are held, since the low ones sit on VSSA.
+.ic v(xmacro.xcol0.xcell0.qb)={vdd} v(xmacro.xcol1.xcell0.qb)={vdd} v(xmacro.xcol2.xcell0.qb)={vdd} v(xmacro.xcol3.xcell0.qb)={vdd} v(xmacro.xcol4.xcell0.qb)={vdd} v(xmacro.xcol5.xcell0.qb)={vdd} v(xmacro.xcol6.xcell0.qb)={vdd} v(xmacro.xcol7.xcell0.qb)={vdd} v(xmacro.xcol8.xcell0.qb)={vdd} v(xmacro.xcol9.xcell0.qb)={vdd} v(xmacro.xcol10.xcell0.qb)={vdd} v(xmacro.xcol11.xcell0.qb)={vdd} v(xmacro.xcol12.xcell0.qb)={vdd} v(xmacro.xcol13.xcell0.qb)={vdd} v(xmacro.xcol14.xcell0.qb)={vdd} v(xmacro.xcol15.xcell0.qb)={vdd}
+.ic v(xmacro.xcol0.xcell1.qb)={vdd} v(xmacro.xcol1.xcell1.qb)={vdd} v(xmacro.xcol2.xcell1.qb)={vdd} v(xmacro.xcol3.xcell1.qb)={vdd} v(xmacro.xcol4.xcell1.qb)={vdd} v(xmacro.xcol5.xcell1.qb)={vdd} v(xmacro.xcol6.xcell1.qb)={vdd} v(xmacro.xcol7.xcell1.qb)={vdd} v(xmacro.xcol8.xcell1.qb)={vdd} v(xmacro.xcol9.xcell1.qb)={vdd} v(xmacro.xcol10.xcell1.qb)={vdd} v(xmacro.xcol11.xcell1.qb)={vdd} v(xmacro.xcol12.xcell1.qb)={vdd} v(xmacro.xcol13.xcell1.qb)={vdd} v(xmacro.xcol14.xcell1.qb)={vdd} v(xmacro.xcol15.xcell1.qb)={vdd}
+.ic v(xmacro.xcol0.xcell2.qb)={vdd} v(xmacro.xcol1.xcell2.qb)={vdd} v(xmacro.xcol2.xcell2.qb)={vdd} v(xmacro.xcol3.xcell2.qb)={vdd} v(xmacro.xcol4.xcell2.qb)={vdd} v(xmacro.xcol5.xcell2.qb)={vdd} v(xmacro.xcol6.xcell2.qb)={vdd} v(xmacro.xcol7.xcell2.qb)={vdd} v(xmacro.xcol8.xcell2.qb)={vdd} v(xmacro.xcol9.xcell2.qb)={vdd} v(xmacro.xcol10.xcell2.qb)={vdd} v(xmacro.xcol11.xcell2.qb)={vdd} v(xmacro.xcol12.xcell2.qb)={vdd} v(xmacro.xcol13.xcell2.qb)={vdd} v(xmacro.xcol14.xcell2.qb)={vdd} v(xmacro.xcol15.xcell2.qb)={vdd}
+.ic v(xmacro.xcol0.xcell3.qb)={vdd} v(xmacro.xcol1.xcell3.qb)={vdd} v(xmacro.xcol2.xcell3.qb)={vdd} v(xmacro.xcol3.xcell3.qb)={vdd} v(xmacro.xcol4.xcell3.qb)={vdd} v(xmacro.xcol5.xcell3.qb)={vdd} v(xmacro.xcol6.xcell3.qb)={vdd} v(xmacro.xcol7.xcell3.qb)={vdd} v(xmacro.xcol8.xcell3.qb)={vdd} v(xmacro.xcol9.xcell3.qb)={vdd} v(xmacro.xcol10.xcell3.qb)={vdd} v(xmacro.xcol11.xcell3.qb)={vdd} v(xmacro.xcol12.xcell3.qb)={vdd} v(xmacro.xcol13.xcell3.qb)={vdd} v(xmacro.xcol14.xcell3.qb)={vdd} v(xmacro.xcol15.xcell3.qb)={vdd}
+.ic v(xmacro.xcol0.xcell4.qb)={vdd} v(xmacro.xcol1.xcell4.qb)={vdd} v(xmacro.xcol2.xcell4.qb)={vdd} v(xmacro.xcol3.xcell4.qb)={vdd} v(xmacro.xcol4.xcell4.qb)={vdd} v(xmacro.xcol5.xcell4.qb)={vdd} v(xmacro.xcol6.xcell4.qb)={vdd} v(xmacro.xcol7.xcell4.qb)={vdd} v(xmacro.xcol8.xcell4.qb)={vdd} v(xmacro.xcol9.xcell4.qb)={vdd} v(xmacro.xcol10.xcell4.qb)={vdd} v(xmacro.xcol11.xcell4.qb)={vdd} v(xmacro.xcol12.xcell4.qb)={vdd} v(xmacro.xcol13.xcell4.qb)={vdd} v(xmacro.xcol14.xcell4.qb)={vdd} v(xmacro.xcol15.xcell4.qb)={vdd}
+.ic v(xmacro.xcol0.xcell5.qb)={vdd} v(xmacro.xcol1.xcell5.qb)={vdd} v(xmacro.xcol2.xcell5.qb)={vdd} v(xmacro.xcol3.xcell5.qb)={vdd} v(xmacro.xcol4.xcell5.qb)={vdd} v(xmacro.xcol5.xcell5.qb)={vdd} v(xmacro.xcol6.xcell5.qb)={vdd} v(xmacro.xcol7.xcell5.qb)={vdd} v(xmacro.xcol8.xcell5.qb)={vdd} v(xmacro.xcol9.xcell5.qb)={vdd} v(xmacro.xcol10.xcell5.qb)={vdd} v(xmacro.xcol11.xcell5.qb)={vdd} v(xmacro.xcol12.xcell5.qb)={vdd} v(xmacro.xcol13.xcell5.qb)={vdd} v(xmacro.xcol14.xcell5.qb)={vdd} v(xmacro.xcol15.xcell5.qb)={vdd}
+.ic v(xmacro.xcol0.xcell6.qb)={vdd} v(xmacro.xcol1.xcell6.qb)={vdd} v(xmacro.xcol2.xcell6.qb)={vdd} v(xmacro.xcol3.xcell6.qb)={vdd} v(xmacro.xcol4.xcell6.qb)={vdd} v(xmacro.xcol5.xcell6.qb)={vdd} v(xmacro.xcol6.xcell6.qb)={vdd} v(xmacro.xcol7.xcell6.qb)={vdd} v(xmacro.xcol8.xcell6.qb)={vdd} v(xmacro.xcol9.xcell6.qb)={vdd} v(xmacro.xcol10.xcell6.qb)={vdd} v(xmacro.xcol11.xcell6.qb)={vdd} v(xmacro.xcol12.xcell6.qb)={vdd} v(xmacro.xcol13.xcell6.qb)={vdd} v(xmacro.xcol14.xcell6.qb)={vdd} v(xmacro.xcol15.xcell6.qb)={vdd}
+.ic v(xmacro.xcol0.xcell7.qb)={vdd} v(xmacro.xcol1.xcell7.qb)={vdd} v(xmacro.xcol2.xcell7.qb)={vdd} v(xmacro.xcol3.xcell7.qb)={vdd} v(xmacro.xcol4.xcell7.qb)={vdd} v(xmacro.xcol5.xcell7.qb)={vdd} v(xmacro.xcol6.xcell7.qb)={vdd} v(xmacro.xcol7.xcell7.qb)={vdd} v(xmacro.xcol8.xcell7.qb)={vdd} v(xmacro.xcol9.xcell7.qb)={vdd} v(xmacro.xcol10.xcell7.qb)={vdd} v(xmacro.xcol11.xcell7.qb)={vdd} v(xmacro.xcol12.xcell7.qb)={vdd} v(xmacro.xcol13.xcell7.qb)={vdd} v(xmacro.xcol14.xcell7.qb)={vdd} v(xmacro.xcol15.xcell7.qb)={vdd}
+.ic v(xmacro.xcol0.xcell8.qb)={vdd} v(xmacro.xcol1.xcell8.qb)={vdd} v(xmacro.xcol2.xcell8.qb)={vdd} v(xmacro.xcol3.xcell8.qb)={vdd} v(xmacro.xcol4.xcell8.qb)={vdd} v(xmacro.xcol5.xcell8.qb)={vdd} v(xmacro.xcol6.xcell8.qb)={vdd} v(xmacro.xcol7.xcell8.qb)={vdd} v(xmacro.xcol8.xcell8.qb)={vdd} v(xmacro.xcol9.xcell8.qb)={vdd} v(xmacro.xcol10.xcell8.qb)={vdd} v(xmacro.xcol11.xcell8.qb)={vdd} v(xmacro.xcol12.xcell8.qb)={vdd} v(xmacro.xcol13.xcell8.qb)={vdd} v(xmacro.xcol14.xcell8.qb)={vdd} v(xmacro.xcol15.xcell8.qb)={vdd}
+.ic v(xmacro.xcol0.xcell9.qb)={vdd} v(xmacro.xcol1.xcell9.qb)={vdd} v(xmacro.xcol2.xcell9.qb)={vdd} v(xmacro.xcol3.xcell9.qb)={vdd} v(xmacro.xcol4.xcell9.qb)={vdd} v(xmacro.xcol5.xcell9.qb)={vdd} v(xmacro.xcol6.xcell9.qb)={vdd} v(xmacro.xcol7.xcell9.qb)={vdd} v(xmacro.xcol8.xcell9.qb)={vdd} v(xmacro.xcol9.xcell9.qb)={vdd} v(xmacro.xcol10.xcell9.qb)={vdd} v(xmacro.xcol11.xcell9.qb)={vdd} v(xmacro.xcol12.xcell9.qb)={vdd} v(xmacro.xcol13.xcell9.qb)={vdd} v(xmacro.xcol14.xcell9.qb)={vdd} v(xmacro.xcol15.xcell9.qb)={vdd}
+.ic v(xmacro.xcol0.xcell10.qb)={vdd} v(xmacro.xcol1.xcell10.qb)={vdd} v(xmacro.xcol2.xcell10.qb)={vdd} v(xmacro.xcol3.xcell10.qb)={vdd} v(xmacro.xcol4.xcell10.qb)={vdd} v(xmacro.xcol5.xcell10.qb)={vdd} v(xmacro.xcol6.xcell10.qb)={vdd} v(xmacro.xcol7.xcell10.qb)={vdd} v(xmacro.xcol8.xcell10.qb)={vdd} v(xmacro.xcol9.xcell10.qb)={vdd} v(xmacro.xcol10.xcell10.qb)={vdd} v(xmacro.xcol11.xcell10.qb)={vdd} v(xmacro.xcol12.xcell10.qb)={vdd} v(xmacro.xcol13.xcell10.qb)={vdd} v(xmacro.xcol14.xcell10.qb)={vdd} v(xmacro.xcol15.xcell10.qb)={vdd}
+.ic v(xmacro.xcol0.xcell11.qb)={vdd} v(xmacro.xcol1.xcell11.qb)={vdd} v(xmacro.xcol2.xcell11.qb)={vdd} v(xmacro.xcol3.xcell11.qb)={vdd} v(xmacro.xcol4.xcell11.qb)={vdd} v(xmacro.xcol5.xcell11.qb)={vdd} v(xmacro.xcol6.xcell11.qb)={vdd} v(xmacro.xcol7.xcell11.qb)={vdd} v(xmacro.xcol8.xcell11.qb)={vdd} v(xmacro.xcol9.xcell11.qb)={vdd} v(xmacro.xcol10.xcell11.qb)={vdd} v(xmacro.xcol11.xcell11.qb)={vdd} v(xmacro.xcol12.xcell11.qb)={vdd} v(xmacro.xcol13.xcell11.qb)={vdd} v(xmacro.xcol14.xcell11.qb)={vdd} v(xmacro.xcol15.xcell11.qb)={vdd}
+.ic v(xmacro.xcol0.xcell12.qb)={vdd} v(xmacro.xcol1.xcell12.qb)={vdd} v(xmacro.xcol2.xcell12.qb)={vdd} v(xmacro.xcol3.xcell12.qb)={vdd} v(xmacro.xcol4.xcell12.qb)={vdd} v(xmacro.xcol5.xcell12.qb)={vdd} v(xmacro.xcol6.xcell12.qb)={vdd} v(xmacro.xcol7.xcell12.qb)={vdd} v(xmacro.xcol8.xcell12.qb)={vdd} v(xmacro.xcol9.xcell12.qb)={vdd} v(xmacro.xcol10.xcell12.qb)={vdd} v(xmacro.xcol11.xcell12.qb)={vdd} v(xmacro.xcol12.xcell12.qb)={vdd} v(xmacro.xcol13.xcell12.qb)={vdd} v(xmacro.xcol14.xcell12.qb)={vdd} v(xmacro.xcol15.xcell12.qb)={vdd}
+.ic v(xmacro.xcol0.xcell13.qb)={vdd} v(xmacro.xcol1.xcell13.qb)={vdd} v(xmacro.xcol2.xcell13.qb)={vdd} v(xmacro.xcol3.xcell13.qb)={vdd} v(xmacro.xcol4.xcell13.qb)={vdd} v(xmacro.xcol5.xcell13.qb)={vdd} v(xmacro.xcol6.xcell13.qb)={vdd} v(xmacro.xcol7.xcell13.qb)={vdd} v(xmacro.xcol8.xcell13.qb)={vdd} v(xmacro.xcol9.xcell13.qb)={vdd} v(xmacro.xcol10.xcell13.qb)={vdd} v(xmacro.xcol11.xcell13.qb)={vdd} v(xmacro.xcol12.xcell13.qb)={vdd} v(xmacro.xcol13.xcell13.qb)={vdd} v(xmacro.xcol14.xcell13.qb)={vdd} v(xmacro.xcol15.xcell13.qb)={vdd}
+.ic v(xmacro.xcol0.xcell14.qb)={vdd} v(xmacro.xcol1.xcell14.qb)={vdd} v(xmacro.xcol2.xcell14.qb)={vdd} v(xmacro.xcol3.xcell14.qb)={vdd} v(xmacro.xcol4.xcell14.qb)={vdd} v(xmacro.xcol5.xcell14.qb)={vdd} v(xmacro.xcol6.xcell14.qb)={vdd} v(xmacro.xcol7.xcell14.qb)={vdd} v(xmacro.xcol8.xcell14.qb)={vdd} v(xmacro.xcol9.xcell14.qb)={vdd} v(xmacro.xcol10.xcell14.qb)={vdd} v(xmacro.xcol11.xcell14.qb)={vdd} v(xmacro.xcol12.xcell14.qb)={vdd} v(xmacro.xcol13.xcell14.qb)={vdd} v(xmacro.xcol14.xcell14.qb)={vdd} v(xmacro.xcol15.xcell14.qb)={vdd}
+.ic v(xmacro.xcol0.xcell15.qb)={vdd} v(xmacro.xcol1.xcell15.qb)={vdd} v(xmacro.xcol2.xcell15.qb)={vdd} v(xmacro.xcol3.xcell15.qb)={vdd} v(xmacro.xcol4.xcell15.qb)={vdd} v(xmacro.xcol5.xcell15.qb)={vdd} v(xmacro.xcol6.xcell15.qb)={vdd} v(xmacro.xcol7.xcell15.qb)={vdd} v(xmacro.xcol8.xcell15.qb)={vdd} v(xmacro.xcol9.xcell15.qb)={vdd} v(xmacro.xcol10.xcell15.qb)={vdd} v(xmacro.xcol11.xcell15.qb)={vdd} v(xmacro.xcol12.xcell15.qb)={vdd} v(xmacro.xcol13.xcell15.qb)={vdd} v(xmacro.xcol14.xcell15.qb)={vdd} v(xmacro.xcol15.xcell15.qb)={vdd}
+.ic v(xmacro.vddp)=0
+.ic v(xmacro.xcol0.vssa)=0.25 v(xmacro.xcol1.vssa)=0.25 v(xmacro.xcol2.vssa)=0.25 v(xmacro.xcol3.vssa)=0.25 v(xmacro.xcol4.vssa)=0.25 v(xmacro.xcol5.vssa)=0.25 v(xmacro.xcol6.vssa)=0.25 v(xmacro.xcol7.vssa)=0.25
+.ic v(xmacro.xcol8.vssa)=0.25 v(xmacro.xcol9.vssa)=0.25 v(xmacro.xcol10.vssa)=0.25 v(xmacro.xcol11.vssa)=0.25 v(xmacro.xcol12.vssa)=0.25 v(xmacro.xcol13.vssa)=0.25 v(xmacro.xcol14.vssa)=0.25 v(xmacro.xcol15.vssa)=0.25
 
 .control
 set num_threads=1
@@ -148,19 +152,19 @@ set wr_vecnames
 * This bench judges only the words read back, so it runs at a looser tolerance than the
 * column benches, whose timing figures need the configuration's reltol of 1e-4.
 option reltol=1e-3
+option klu
 
-* save the pins alone
-save a0 a1 a2 a3 we assist wlen pre_n sae
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ nsel0 nsel1 nsel2 nsel3 nsel4 nsel5 nsel6 nsel7 nsel8 nsel9 nsel10 nsel11 nsel12 nsel13 nsel14 nsel15
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd
+* save what the measurement reads: Q, the timing pins, and the rails and far bit lines
+save vdd sae pre_n stby q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ xmacro.vddp xmacro.xcol0.vssa xmacro.xcol15.vssa xmacro.bl0 xmacro.blb0 xmacro.bl15 xmacro.blb15
 
-* Stop 1 ns after the last read is sampled, 4.7 ns after its SAE near 308 ns,
+* Stop 1 ns after the last read is sampled, 4.7 ns after its SAE near 322.4 ns,
 * to leave room for slow pin drivers at the slow corner.
-tran 100p 314n
+tran 100p 329n
 
 * write Q for measure/macro.py
-wrdata macro.dat v(vdd) v(sae)
+wrdata macro.dat v(vdd) v(sae) v(pre_n) v(stby)
++ v(xmacro.vddp) v(xmacro.xcol0.vssa) v(xmacro.xcol15.vssa) v(xmacro.bl0) v(xmacro.blb0) v(xmacro.bl15) v(xmacro.blb15)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .endc
 .end

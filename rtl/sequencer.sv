@@ -13,6 +13,7 @@ module sequencer (
     input  logic [15:0] request_data,
     input  logic [15:0] request_mask,
     input  logic        request_assist,
+    input  logic        standby_request,
 
     output logic [3:0]  A,
     output logic [15:0] D,
@@ -21,14 +22,17 @@ module sequencer (
     output logic        ASSIST,
     output logic        WLEN,
     output logic        PRE_N,
-    output logic        SAE
+    output logic        SAE,
+    output logic        STBY
 );
 
-    typedef enum logic [1:0] {
+    typedef enum logic [2:0] {
         IDLE,
         SETUP,
         WORD,
-        SENSE
+        SENSE,
+        STANDBY,
+        WAKE
     } phase_t;
 
     phase_t      phase;
@@ -42,8 +46,9 @@ module sequencer (
     logic        select_open;
     logic [15:0] select;
 
-    // Accept a request in the last period of an operation or when idle
-    assign request_ready = (phase == IDLE) || (phase == SENSE);
+    // Accept a request in the last period of an operation, when idle, or in the
+    // period that wakes the macro, so that PRE_N rises one period after STBY falls.
+    assign request_ready = (phase == IDLE) || (phase == SENSE) || (phase == WAKE);
 
     // Step the phase and hold the accepted request
     always_ff @(posedge clock) begin
@@ -59,8 +64,13 @@ module sequencer (
                 phase <= WORD;
             else if (phase == WORD)
                 phase <= SENSE;
-            else if (request_valid)
+            else if (phase == STANDBY) begin
+                if (request_valid || !standby_request)
+                    phase <= WAKE;
+            end else if (request_valid)
                 phase <= SETUP;
+            else if (standby_request && phase != WAKE)
+                phase <= STANDBY;
             else
                 phase <= IDLE;
 
@@ -87,9 +97,12 @@ module sequencer (
         end
     end
 
-    // Set precharge, write enable and the word on the falling edge
+    // Set precharge, standby, write enable and the word on the falling edge. STBY
+    // and PRE_N rise together one period after the last precharge began, so the
+    // bit lines float in standby, and fall together on the way out.
     always_ff @(negedge clock) begin
         if (reset) begin
+            STBY   <= 1'b0;
             PRE_N  <= 1'b0;
             WE     <= 1'b0;
             select <= '0;
@@ -97,7 +110,8 @@ module sequencer (
             D      <= '0;
             ASSIST <= 1'b0;
         end else begin
-            PRE_N  <= (phase == SETUP) || (phase == WORD);
+            STBY   <= (phase == STANDBY);
+            PRE_N  <= (phase == SETUP) || (phase == WORD) || (phase == STANDBY);
             WE     <= write && ((phase == SETUP) || (phase == WORD));
             select <= (write && ((phase == SETUP) || (phase == WORD))) ? mask : '0;
 

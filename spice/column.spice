@@ -1,7 +1,7 @@
 * rionblsram column
 
 * boost capacitor side, shared with the write bench's copies of it
-.param boost_side=1.15u
+.param boost_side=1.22u
 
 .subckt column BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + PRE_N NSEL D REL BIT_EN SAE Q STBY_N VDD VDDP VSS
@@ -29,15 +29,16 @@ Xcell15 BL BLB WL15 xcell15.q xcell15.qb VDD VSSA VSS bitcell
 Xfooter VSSA STBY_N VSS array_footer
 
 * periphery
-* Precharge and keeper stay on VDD, the write driver and the sense amplifier run from the switched VDDP.
+* Precharge, keeper and the sense latch's pull-ups stay on VDD. The write driver and the sense
+* amplifier's output logic run from the switched VDDP.
 Xprecharge BL BLB PRE_N VDD VSS precharge
 Xdriver BL BLB D NSEL REL VDDP VSS write_driver
 Xsense BL BLB SAE Q VDD VDDP VSS sense_amp
 
 * boost capacitors, top plate on the bit line
-* Kept at 1.15 um square, just above the kit's 1.14 um minimum: the coupling is about 0.11
-* of the BIT_EN swing, and the pass gates' own release kick adds 55 to 75 mV below ground,
-* so the worst sample at ss 1.32 V with the MIM at wcs already reaches -302 mV.
+* 1.22 um square, about 2.4 fF against a bit line near 14 fF. The write driver's turn-off kick
+* (about 30 mV at 1.0 V and 40 mV at 1.32 V) adds to the coupling, so a larger capacitor would
+* bring the worst sample at ss 1.32 V with the MIM at wcs within 20 mV of the -300 mV floor.
 XCb BL BIT_EN cap_cmim w={boost_side} l={boost_side}
 XCbb BLB BIT_EN cap_cmim w={boost_side} l={boost_side}
 

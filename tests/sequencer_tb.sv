@@ -24,6 +24,7 @@ module sequencer_tb;
     logic [15:0] request_data = '0;
     logic [15:0] request_mask = '0;
     logic        request_assist = 1'b0;
+    logic        standby_request = 1'b0;
 
     logic [3:0]  A;
     logic [15:0] D;
@@ -33,10 +34,11 @@ module sequencer_tb;
     logic        WLEN;
     logic        PRE_N;
     logic        SAE;
+    logic        STBY;
 
     int          failures = 0;
     int          checks = 0;
-    logic [8:0]  unknown = '0;
+    logic [9:0]  unknown = '0;
     bit          watching = 1'b0;
     longint      last_accept = -1;
 
@@ -50,6 +52,7 @@ module sequencer_tb;
         .request_data    (request_data),
         .request_mask    (request_mask),
         .request_assist  (request_assist),
+        .standby_request (standby_request),
         .A               (A),
         .D               (D),
         .NSEL            (NSEL),
@@ -57,7 +60,8 @@ module sequencer_tb;
         .ASSIST          (ASSIST),
         .WLEN            (WLEN),
         .PRE_N           (PRE_N),
-        .SAE             (SAE)
+        .SAE             (SAE),
+        .STBY            (STBY)
     );
 
     always #(HALF) clock = ~clock;
@@ -71,8 +75,9 @@ module sequencer_tb;
         end
     endtask
 
-    // Compare every control output at once
+    // Compare every control output at once; STBY is low outside standby
     task automatic expect_controls(string where, logic pre_n, logic wlen, logic we, logic [15:0] nsel, logic sae);
+        expect_value(where, "STBY", STBY, 1'b0);
         expect_value(where, "PRE_N", PRE_N, pre_n);
         expect_value(where, "WLEN", WLEN, wlen);
         expect_value(where, "WE", WE, we);
@@ -161,13 +166,75 @@ module sequencer_tb;
     endtask
 
     // Flag any output that is unknown after reset
-    always @(clock or A or D or NSEL or WE or ASSIST or WLEN or PRE_N or SAE or request_ready) begin
+    always @(clock or A or D or NSEL or WE or ASSIST or WLEN or PRE_N or SAE or STBY or request_ready) begin
         if (watching) begin
             #0;
             unknown |= {$isunknown(A), $isunknown(D), $isunknown(NSEL), $isunknown(WE), $isunknown(ASSIST),
-                        $isunknown(WLEN), $isunknown(PRE_N), $isunknown(SAE), $isunknown(request_ready)};
+                        $isunknown(WLEN), $isunknown(PRE_N), $isunknown(SAE), $isunknown(STBY),
+                        $isunknown(request_ready)};
         end
     end
+
+    // Record the edges of PRE_N and STBY
+    longint pre_n_rose = -1;
+    longint pre_n_fell = -1;
+    longint stby_rose = -1;
+    longint stby_fell = -1;
+    int     standby_entries = 0;
+    int     standby_exits = 0;
+
+    always @(posedge PRE_N) pre_n_rose = $time;
+    always @(negedge PRE_N) pre_n_fell = $time;
+
+    // Enter standby only with PRE_N, after a whole period of precharge
+    always @(posedge STBY) begin
+        stby_rose = $time;
+        standby_entries++;
+        #1;
+        expect_value($sformatf("standby entry at %0t ps", stby_rose), "PRE_N rise", 16'(pre_n_rose == stby_rose), 16'h0001);
+        expect_value($sformatf("standby entry at %0t ps", stby_rose), "precharge before it", 16'(stby_rose - pre_n_fell >= PERIOD), 16'h0001);
+    end
+
+    // Leave standby only with PRE_N
+    always @(negedge STBY) begin
+        if (stby_rose >= 0 && stby_rose > stby_fell) begin
+            stby_fell = $time;
+            standby_exits++;
+            #1;
+            expect_value($sformatf("standby exit at %0t ps", stby_fell), "PRE_N fall", 16'(pre_n_fell == stby_fell), 16'h0001);
+        end
+    end
+
+    // Hold PRE_N low for a period after standby before an operation raises it
+    always @(posedge PRE_N) begin
+        #1;
+        if (!STBY && stby_fell >= 0)
+            expect_value($sformatf("PRE_N rise at %0t ps", pre_n_rose), "wake-up period", 16'($time - 1 - stby_fell >= PERIOD), 16'h0001);
+    end
+
+    // Keep the array quiet in standby
+    always @(clock) begin
+        if (watching && STBY === 1'b1) begin
+            #1;
+            if (STBY === 1'b1) begin
+                expect_value($sformatf("standby at %0t ps", $time), "WLEN", WLEN, 1'b0);
+                expect_value($sformatf("standby at %0t ps", $time), "WE", WE, 1'b0);
+                expect_value($sformatf("standby at %0t ps", $time), "NSEL", NSEL, 16'h0000);
+                expect_value($sformatf("standby at %0t ps", $time), "SAE", SAE, 1'b0);
+                expect_value($sformatf("standby at %0t ps", $time), "PRE_N", PRE_N, 1'b1);
+            end
+        end
+    end
+
+    // Check STBY and PRE_N 1 ps either side of an edge at the given time
+    task automatic expect_standby_edge(string where, longint moment, logic level);
+        #(moment - 1 - $time);
+        expect_value($sformatf("%s, before", where), "STBY", STBY, !level);
+        expect_value($sformatf("%s, before", where), "PRE_N", PRE_N, !level);
+        #2;
+        expect_value($sformatf("%s, after", where), "STBY", STBY, level);
+        expect_value($sformatf("%s, after", where), "PRE_N", PRE_N, level);
+    endtask
 
     initial begin
         $display("sequencer_tb: reset");
@@ -194,6 +261,43 @@ module sequencer_tb;
         issue({1'b1, 4'd15, 16'hC3C3, 16'h8001, 1'b1});
         issue({1'b0, 4'd9, 16'hFFFF, 16'hFFFF, 1'b1});
         pause(6);
+
+        $display("sequencer_tb: standby after a write, woken by a read");
+        standby_request = 1'b1;
+        issue({1'b1, 4'd2, 16'h0F0F, 16'hFFFF, 1'b1});
+        expect_standby_edge("standby entry after a write", last_accept + 3 * PERIOD + HALF, 1'b1);
+        pause(4);
+        expect_value("in standby", "request_ready", request_ready, 1'b0);
+        issue({1'b0, 4'd2, 16'h0000, 16'h0000, 1'b0});
+        expect_value("read out of standby", "STBY fall", 16'(stby_fell == last_accept - HALF), 16'h0001);
+
+        $display("sequencer_tb: standby again after the read, then withdrawn");
+        expect_standby_edge("standby entry after a read", last_accept + 3 * PERIOD + HALF, 1'b1);
+        pause(3);
+        standby_request = 1'b0;
+        pause(3);
+        expect_controls("standby withdrawn", 1'b0, 1'b0, 1'b0, 16'h0000, 1'b0);
+        expect_value("standby withdrawn", "request_ready", request_ready, 1'b1);
+
+        $display("sequencer_tb: standby held off by pending operations");
+        standby_request = 1'b1;
+        issue({1'b1, 4'd4, 16'h3C3C, 16'hF00F, 1'b1});
+        issue({1'b0, 4'd4, 16'h0000, 16'h0000, 1'b0});
+        expect_standby_edge("standby entry after back-to-back operations", last_accept + 3 * PERIOD + HALF, 1'b1);
+        pause(2);
+
+        $display("sequencer_tb: reset in standby");
+        reset = 1'b1;
+        @(posedge clock);
+        @(negedge clock);
+        #1;
+        expect_controls("reset in standby", 1'b0, 1'b0, 1'b0, 16'h0000, 1'b0);
+        standby_request = 1'b0;
+        reset = 1'b0;
+        last_accept = -1;
+        pause(2);
+        expect_value("standby", "entries", 16'(standby_entries), 16'd3);
+        expect_value("standby", "exits", 16'(standby_exits), 16'd3);
 
         $display("sequencer_tb: reset during the wordline");
         request_valid   = 1'b1;

@@ -8,17 +8,17 @@ T {Periphery power switch} 0 -700 0 0 0.5 0.5 {}
 T {STBY buffer on VDD} -100 -600 0 0 0.3 0.3 {}
 T {header and VDDP decoupling} 700 -600 0 0 0.3 0.3 {}
 T {standby clamps} -100 -100 0 0 0.3 0.3 {}
-T {drives the footers} 40 -530 0 0 0.2 0.2 {}
-T {drives 0.5 pF of header gate} 320 -530 0 0 0.2 0.2 {}
-T {0.25 um long leaks half of 0.13 um, 150 um for a 30 mV droop} 740 -530 0 0 0.2 0.2 {}
+T {drives 48 um of footer gates and the header driver on wake-up, 0.18 um long to leak a third in standby} 40 -530 0 0 0.2 0.2 {}
+T {16 um for the wake-up at ss -40 C, the largest standby leaker after the header} 320 -530 0 0 0.2 0.2 {}
+T {0.25 um long leaks a sixth of 0.13 um, 180 um brings VDDP within 20 mV 1.13 ns after STBY falls at ss 1.0 V -40 C} 740 -530 0 0 0.2 0.2 {}
 T {about 3 pF of gate on VDDP} 1040 -530 0 0 0.2 0.2 {}
 T {minimum, only holds a floating line low} 40 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -460 0 0 {name=Mstby_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -460 0 0 {name=Mstby_p l=0.18u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -490 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -460 0 0 {name=l2 lab=STBY}
 C {lab_pin.sym} 20 -430 0 0 {name=l3 lab=STBY_N}
 C {lab_pin.sym} 20 -460 0 0 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -320 0 0 {name=Mstby_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -320 0 0 {name=Mstby_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -350 0 0 {name=l5 lab=STBY_N}
 C {lab_pin.sym} -20 -320 0 0 {name=l6 lab=STBY}
 C {lab_pin.sym} 20 -290 0 0 {name=l7 lab=VSS}
@@ -28,12 +28,12 @@ C {lab_pin.sym} 320 -490 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 280 -460 0 0 {name=l10 lab=STBY_N}
 C {lab_pin.sym} 320 -430 0 0 {name=l11 lab=HEADER_OFF}
 C {lab_pin.sym} 320 -460 0 0 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -320 0 0 {name=Mgate_n l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -320 0 0 {name=Mgate_n l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -350 0 0 {name=l13 lab=HEADER_OFF}
 C {lab_pin.sym} 280 -320 0 0 {name=l14 lab=STBY_N}
 C {lab_pin.sym} 320 -290 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 320 -320 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -460 0 0 {name=Mheader l=0.25u w=150u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -460 0 0 {name=Mheader l=0.25u w=180u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -490 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 680 -460 0 0 {name=l18 lab=HEADER_OFF}
 C {lab_pin.sym} 720 -430 0 0 {name=l19 lab=VDDP}

@@ -5,11 +5,12 @@ V {}
 S {}
 E {}
 T {Latch sense amplifier with SAE-gated output latch} 0 -420 0 0 0.5 0.5 {}
-T {sources on the switched VDDP, every n-well on VDD so that a bit line never forward-biases one} 0 -360 0 0 0.2 0.2 {}
+T {output logic on the switched VDDP, every n-well on VDD so that a bit line never forward-biases one} 0 -360 0 0 0.2 0.2 {}
 T {tracks the bit line within 20 ps} -160 -180 0 0 0.2 0.2 {}
 T {tracks the bit line within 20 ps} 220 -180 0 0 0.2 0.2 {}
 T {half the NMOS, restores the winning node} -160 30 0 0 0.2 0.2 {}
 T {half the NMOS, restores the winning node} 220 30 0 0 0.2 0.2 {}
+T {latch pull-ups on VDD: on the collapsed VDDP they would drain the floating bit lines through the open isolation devices in standby} -160 -20 0 0 0.2 0.2 {}
 T {1 um pair for 15 mV offset sigma} -160 330 0 0 0.2 0.2 {}
 T {1 um pair for 15 mV offset sigma} 220 330 0 0 0.2 0.2 {}
 T {latch resolves a read in about 50 ps} 60 490 0 0 0.2 0.2 {}
@@ -44,12 +45,12 @@ C {lab_pin.sym} 280 -100 0 0 {name=l6 lab=SAE}
 C {lab_pin.sym} 320 -70 0 0 {name=l7 lab=SENSE_B}
 C {lab_pin.sym} 320 -100 0 0 {name=l8 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=Mlatch_p_bl l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 70 0 0 {name=l9 lab=VDDP}
+C {lab_pin.sym} 20 70 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} -20 100 0 0 {name=l10 lab=SENSE_B}
 C {lab_pin.sym} 20 130 0 0 {name=l11 lab=SENSE}
 C {lab_pin.sym} 20 100 0 0 {name=l12 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 0 {name=Mlatch_p_blb l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 70 0 0 {name=l13 lab=VDDP}
+C {lab_pin.sym} 320 70 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 280 100 0 0 {name=l14 lab=SENSE}
 C {lab_pin.sym} 320 130 0 0 {name=l15 lab=SENSE_B}
 C {lab_pin.sym} 320 100 0 0 {name=l16 lab=VDD}
