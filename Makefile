@@ -7,14 +7,15 @@ PYTHON ?= python3
 
 .PHONY: all netlists rtl macro test crossings clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS) build/netlist/column.spice
 
-# the column with its leaf cells, one file for its own configuration
+# The column with its leaf cells, for its own configuration. The estimated bit-line wire loads
+# are left out, since the drawn column's extraction supplies them.
 COLUMN_CELLS := bitcell precharge write_driver sense_amp array_footer
 build/netlist/column.spice: spice/column.spice $(COLUMN_CELLS:%=build/netlist/%.spice)
-	cat $(COLUMN_CELLS:%=build/netlist/%.spice) spice/column.spice > $@
+	{ cat $(COLUMN_CELLS:%=build/netlist/%.spice); grep -v '^Cwire_' spice/column.spice; } > $@
 
 build/netlist/%.spice: xschem/%.sch | build/netlist
 	mkdir -p $(HOME)/.xschem
@@ -31,6 +32,7 @@ macro: all
 test: all
 	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q pytest
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/column.toml -j $(shell nproc)
 	signoff run signoff/rionblsram.toml -j $(shell nproc)
 	@echo "signoff/pending:"; cat signoff/pending
 
@@ -53,3 +55,14 @@ build/rtl/sequencer_tb.vvp: tests/sequencer_tb.sv rtl/sequencer.sv
 build/rtl/%.vvp:
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# drawn column, from the Magic script
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout
+layout: build/layout/column.gds
+
+build/layout/column.gds: layout/column.tcl layout/bitcell.tcl layout/util.tcl spice/column.spice
+	mkdir -p build/layout
+	rm -f $@
+	COLUMN_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl
+	test -s $@

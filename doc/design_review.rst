@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and hand calculation against the kit's model cards and stdcell Liberty. A second reading of the plan and the specification added case S1. The table keeps each failing case, the fix that the design now carries, and the bench or run that covers it. Where a run is named, its figures are in the README's results table.
+The plan was reviewed before any circuit was drawn, by reading and hand calculation against the kit's model cards and stdcell Liberty. A second reading of the plan and the specification added case S1. The first landing was then reviewed by reading its netlists and by single runs, which added cases D1 to D10, and the standby mode that D1 calls for was reviewed again (D11 to D15). The table keeps each failing case, the fix that the design now carries, and the bench or run that covers it. Where a run is named, its figures are in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -62,6 +62,81 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - serious
      - Both set-reset inputs of the output latch are gated with SAE, so the latch nodes reach it only while SAE is high.
      - read bench: ``hold_errors`` counts Q after a following write of the opposite word
+   * - D1
+     - Standby leakage cannot reach 2 nA per bit by sizing alone: at ff 85 C 1.32 V the cells, write drivers, boost generator, row decoder and sense amplifiers add to 10.5 nA per bit.
+     - serious
+     - A standby mode. STBY source-biases the array through a footer in each column and a header cuts the periphery from VDD, with clamps on the wordlines, the replica wordline and REL.
+     - leakage bench from the settled standby state, with the array's and the periphery's shares; snm bench ``hold_mv`` at every corner; macro bench through standby
+   * - D2
+     - The energy bench held A and D constant, while the sequencer changes them inside every operation.
+     - serious
+     - The energy bench writes the opposite word to another row first, so that A and every D bit switch inside the window.
+     - energy bench
+   * - D3
+     - The write driver was sized for a stalled cell that never occurs, and the 3 um pass gates' turn-off kick took ss 1.32 V past -300 mV.
+     - serious
+     - Drive NMOS 2 um and pass gates near 1 um, release kick at most 40 mV at 1.32 V, boost capacitor resized.
+     - write bench: ``bl_at_release_mv`` and ``undershoot_mv`` at 1.0 and 1.32 V at every corner
+   * - D4
+     - The boost generator's drivers were four times larger than the timing needs and took about 1.2 pJ a write and most of the periphery's standby leakage.
+     - serious
+     - BIT_EN driver slew-sized to 40 to 60 ps at ss 1.0 V, REL and the predrivers scaled from it, the one-stage offset kept.
+     - boost and write benches: edge, release lead and gap; energy bench
+   * - D5
+     - The write bench loaded REL like a masked word, which hid the load of 15 writing NOR gates.
+     - serious
+     - The neighbour columns write a full word and their selected-row cells are checked. The masked case moves to the macro bench.
+     - write bench: release lead and gap on every sample; macro bench masked write
+   * - D6
+     - At ss 0.9 V -40 C the boost edge came after WLEN fell, and the wordline fell after PRE_N.
+     - moderate
+     - Boost edge inside the wordline window and wordline closed before PRE_N falls down to 0.9 V.
+     - write bench at ss 0.9 V (the stretch row's run)
+   * - D7
+     - The read bench read the easy case, with D equal to the value read, and kept SAE high 0.4 ns past PRE_N in its second read.
+     - moderate
+     - D opposite to the value read, SAE inside its window.
+     - read bench
+   * - D8
+     - The assist bought no write time at the first sizes, and the unassisted write was not compared like for like.
+     - moderate
+     - The snm bench prints the cell's write trip voltage, so that the margin the undershoot adds can be stated.
+     - snm bench: ``write_trip_mv`` at every corner
+   * - D9
+     - A waveform cut inside its last number was read as good data, and repeated time stamps passed.
+     - moderate
+     - The reader refuses a file that does not end with a complete line, and time that does not increase.
+     - tests/test_waveform.py
+   * - D10
+     - CI took 87 minutes and would grow with the extracted column, the model and the flow.
+     - serious
+     - Rows longest run first, cheaper benches (saved nodes, stored-state starts, a coarser read step), and the CPU table kept.
+     - the CPU budget and the CI wall time of each whole run
+   * - D11
+     - Sense-amplifier wells on the collapsed VDDP would be forward-biased by the precharged bit lines.
+     - serious
+     - Every PMOS whose drain touches a bit line or a sense node keeps its n-well on VDD. The latch pull-ups stay on VDD as well.
+     - leakage bench's periphery share
+   * - D12
+     - Paths from precharged bit lines through the pass gates and the sense amplifier's tail go round the header.
+     - serious
+     - The bit lines float in standby (PRE_N high with STBY) and are precharged again in the wake-up period.
+     - leakage bench; macro bench wake-up
+   * - D13
+     - Source bias alone cannot bring the cells to 0.6 nA per bit, because the off pull-up gains only from its lower drain voltage.
+     - serious
+     - The cell's pull-up is 0.18 um long, and the footer holds VSSA with two minimum diodes in series.
+     - leakage bench's array share; ``hold_mv``, ``snm_mv`` and ``write_trip_mv`` at every corner
+   * - D14
+     - The header's droop when REL, BIT_EN and the wordline switch was unbudgeted and unseen by the write rows.
+     - moderate
+     - MOS decoupling on VDDP behind the header, and the header and VDDP load in the write and read benches.
+     - write bench: ``vddp_droop_mv``
+   * - D15
+     - Standby settling takes milliseconds at cold, so a plain standby interval proves nothing.
+     - moderate
+     - The settled state comes from a DC solution with nodesets, checked by a short transient. Wake-up starts from a forced collapsed state.
+     - leakage bench; macro bench from the collapsed state at every corner
 
 The covering runs so far are schematic runs of ``signoff run signoff/rionblsram.toml`` (40 samples at each corner) and single runs of the boost generator's own bench. Their figures against each case:
 
