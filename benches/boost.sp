@@ -1,6 +1,8 @@
 rionblsram boost generator and row decoder bench
 
 .include ../spice/row_decoder.spice
+* for the boost capacitor's size
+.include ../spice/column.spice
 
 * operations start at WLEN rise: assisted write, unassisted write, read
 .param t1=1.2n t2=6n t3=10.8n tedge=50p
@@ -47,8 +49,8 @@ Xboost wlen we assist pre_n rel bit_en rwl vdd 0 boost_generator
 Xcell bl blb wl q qb vdd vss vss bitcell
 Xprecharge bl blb pre_n vdd vss precharge
 Xdriver bl blb d nsel rel vdd vss write_driver
-XCb bl bit_en cap_cmim w=1.45u l=1.45u
-XCbb blb bit_en cap_cmim w=1.45u l=1.45u
+XCb bl bit_en cap_cmim w={boost_side} l={boost_side}
+XCbb blb bit_en cap_cmim w={boost_side} l={boost_side}
 Cbl bl vss 11f
 Cblb blb vss 11f
 .ends

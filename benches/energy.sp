@@ -2,18 +2,26 @@ rionblsram write energy bench
 
 .include ../spice/rionblsram.spice
 
-* one write of 0x5555 to row 5, which holds 0xAAAA; WLEN rises at t1
-.param t1=4n tedge=50p
+* Two writes: 0x5555 to row 10, which holds 0xAAAA, then 0xAAAA to row 5, which holds 0x5555.
+* The second is measured over its whole operation, from PRE_N rising to the next PRE_N rising,
+* so that every address and data bit switches inside the window and every written cell flips.
+.param t1=4n t2=8.8n tedge=50p
 
 * supplies, macro and pin drivers apart
 Vdd vdd 0 {vdd}
 Vpin vpin 0 {vdd}
 
-* pin sources into kit buffers
-Vwlen_in wlen_in 0 pwl(0 0 {t1} 0 {t1+tedge} {vdd} {t1+1.6n} {vdd} {t1+1.6n+tedge} 0)
-Vpre_in pre_in 0 pwl(0 0 {t1-0.8n} 0 {t1-0.8n+tedge} {vdd} {t1+2.4n} {vdd} {t1+2.4n+tedge} 0)
-Vwe_in we_in 0 pwl(0 0 {t1-0.8n} 0 {t1-0.8n+tedge} {vdd} {t1+2.4n} {vdd} {t1+2.4n+tedge} 0)
-Vnsel_in nsel_in 0 pwl(0 0 {t1-0.8n} 0 {t1-0.8n+tedge} {vdd} {t1+1.6n} {vdd} {t1+1.6n+tedge} 0)
+* pin sources into kit buffers, timed from each WLEN rise
+Vwlen_in wlen_in 0 pwl(0 0 {t1} 0 {t1+tedge} {vdd} {t1+1.6n} {vdd} {t1+1.6n+tedge} 0
++ {t2} 0 {t2+tedge} {vdd} {t2+1.6n} {vdd} {t2+1.6n+tedge} 0)
+Vpre_in pre_in 0 pwl(0 0 {t1-0.8n} 0 {t1-0.8n+tedge} {vdd} {t1+2.4n} {vdd} {t1+2.4n+tedge} 0
++ {t2-0.8n} 0 {t2-0.8n+tedge} {vdd} {t2+2.4n} {vdd} {t2+2.4n+tedge} 0)
+Vwe_in we_in 0 pwl(0 0 {t1-0.8n} 0 {t1-0.8n+tedge} {vdd} {t1+2.4n} {vdd} {t1+2.4n+tedge} 0
++ {t2-0.8n} 0 {t2-0.8n+tedge} {vdd} {t2+2.4n} {vdd} {t2+2.4n+tedge} 0)
+Vnsel_in nsel_in 0 pwl(0 0 {t1-0.8n} 0 {t1-0.8n+tedge} {vdd} {t1+1.6n} {vdd} {t1+1.6n+tedge} 0
++ {t2-0.8n} 0 {t2-0.8n+tedge} {vdd} {t2+1.6n} {vdd} {t2+1.6n+tedge} 0)
+Vrise_in rise_in 0 pwl(0 0 {t2-0.8n} 0 {t2-0.8n+tedge} {vdd})
+Vfall_in fall_in 0 pwl(0 {vdd} {t2-0.8n} {vdd} {t2-0.8n+tedge} 0)
 Vhigh_in high_in 0 {vdd}
 Xbuf_wlen wlen wlen_in vpin 0 sg13g2_buf_4
 Xbuf_pre pre_n pre_in vpin 0 sg13g2_buf_4
@@ -23,29 +31,29 @@ Xbuf_assist assist high_in vpin 0 sg13g2_buf_4
 Xbuf_sae sae 0 vpin 0 sg13g2_buf_4
 Xbuf_stby stby 0 vpin 0 sg13g2_buf_4
 
-* address 5
-Xbuf_a0 a0 high_in vpin 0 sg13g2_buf_4
-Xbuf_a1 a1 0 vpin 0 sg13g2_buf_4
-Xbuf_a2 a2 high_in vpin 0 sg13g2_buf_4
-Xbuf_a3 a3 0 vpin 0 sg13g2_buf_4
+* address 10, then 5
+Xbuf_a0 a0 rise_in vpin 0 sg13g2_buf_4
+Xbuf_a1 a1 fall_in vpin 0 sg13g2_buf_4
+Xbuf_a2 a2 rise_in vpin 0 sg13g2_buf_4
+Xbuf_a3 a3 fall_in vpin 0 sg13g2_buf_4
 
-* data 0x5555
-Xbuf_d0 d0 high_in vpin 0 sg13g2_buf_4
-Xbuf_d1 d1 0 vpin 0 sg13g2_buf_4
-Xbuf_d2 d2 high_in vpin 0 sg13g2_buf_4
-Xbuf_d3 d3 0 vpin 0 sg13g2_buf_4
-Xbuf_d4 d4 high_in vpin 0 sg13g2_buf_4
-Xbuf_d5 d5 0 vpin 0 sg13g2_buf_4
-Xbuf_d6 d6 high_in vpin 0 sg13g2_buf_4
-Xbuf_d7 d7 0 vpin 0 sg13g2_buf_4
-Xbuf_d8 d8 high_in vpin 0 sg13g2_buf_4
-Xbuf_d9 d9 0 vpin 0 sg13g2_buf_4
-Xbuf_d10 d10 high_in vpin 0 sg13g2_buf_4
-Xbuf_d11 d11 0 vpin 0 sg13g2_buf_4
-Xbuf_d12 d12 high_in vpin 0 sg13g2_buf_4
-Xbuf_d13 d13 0 vpin 0 sg13g2_buf_4
-Xbuf_d14 d14 high_in vpin 0 sg13g2_buf_4
-Xbuf_d15 d15 0 vpin 0 sg13g2_buf_4
+* data 0x5555, then 0xAAAA
+Xbuf_d0 d0 fall_in vpin 0 sg13g2_buf_4
+Xbuf_d1 d1 rise_in vpin 0 sg13g2_buf_4
+Xbuf_d2 d2 fall_in vpin 0 sg13g2_buf_4
+Xbuf_d3 d3 rise_in vpin 0 sg13g2_buf_4
+Xbuf_d4 d4 fall_in vpin 0 sg13g2_buf_4
+Xbuf_d5 d5 rise_in vpin 0 sg13g2_buf_4
+Xbuf_d6 d6 fall_in vpin 0 sg13g2_buf_4
+Xbuf_d7 d7 rise_in vpin 0 sg13g2_buf_4
+Xbuf_d8 d8 fall_in vpin 0 sg13g2_buf_4
+Xbuf_d9 d9 rise_in vpin 0 sg13g2_buf_4
+Xbuf_d10 d10 fall_in vpin 0 sg13g2_buf_4
+Xbuf_d11 d11 rise_in vpin 0 sg13g2_buf_4
+Xbuf_d12 d12 fall_in vpin 0 sg13g2_buf_4
+Xbuf_d13 d13 rise_in vpin 0 sg13g2_buf_4
+Xbuf_d14 d14 fall_in vpin 0 sg13g2_buf_4
+Xbuf_d15 d15 rise_in vpin 0 sg13g2_buf_4
 
 Xmacro a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + nsel nsel nsel nsel nsel nsel nsel nsel nsel nsel nsel nsel nsel nsel nsel nsel
@@ -107,15 +115,39 @@ Xload15 qn15 q15 vpin 0 sg13g2_inv_1
 .ic v(xmacro.xcol0.xcell15.qb)={0} v(xmacro.xcol1.xcell15.qb)={vdd} v(xmacro.xcol2.xcell15.qb)={0} v(xmacro.xcol3.xcell15.qb)={vdd} v(xmacro.xcol4.xcell15.qb)={0} v(xmacro.xcol5.xcell15.qb)={vdd} v(xmacro.xcol6.xcell15.qb)={0} v(xmacro.xcol7.xcell15.qb)={vdd} v(xmacro.xcol8.xcell15.qb)={0} v(xmacro.xcol9.xcell15.qb)={vdd} v(xmacro.xcol10.xcell15.qb)={0} v(xmacro.xcol11.xcell15.qb)={vdd} v(xmacro.xcol12.xcell15.qb)={0} v(xmacro.xcol13.xcell15.qb)={vdd} v(xmacro.xcol14.xcell15.qb)={0} v(xmacro.xcol15.xcell15.qb)={vdd}
 
 .control
-save i(vdd) v(xmacro.xcol0.xcell5.q) v(xmacro.xcol1.xcell5.q)
+save i(vdd) v(xmacro.xcol0.xcell5.q) v(xmacro.xcol1.xcell5.q) v(xmacro.xcol2.xcell5.q) v(xmacro.xcol3.xcell5.q) v(xmacro.xcol4.xcell5.q) v(xmacro.xcol5.xcell5.q) v(xmacro.xcol6.xcell5.q) v(xmacro.xcol7.xcell5.q) v(xmacro.xcol8.xcell5.q) v(xmacro.xcol9.xcell5.q) v(xmacro.xcol10.xcell5.q) v(xmacro.xcol11.xcell5.q) v(xmacro.xcol12.xcell5.q) v(xmacro.xcol13.xcell5.q) v(xmacro.xcol14.xcell5.q) v(xmacro.xcol15.xcell5.q) v(xmacro.xcol0.xcell10.q) v(xmacro.xcol1.xcell10.q) v(xmacro.xcol2.xcell10.q) v(xmacro.xcol3.xcell10.q) v(xmacro.xcol4.xcell10.q) v(xmacro.xcol5.xcell10.q) v(xmacro.xcol6.xcell10.q) v(xmacro.xcol7.xcell10.q) v(xmacro.xcol8.xcell10.q) v(xmacro.xcol9.xcell10.q) v(xmacro.xcol10.xcell10.q) v(xmacro.xcol11.xcell10.q) v(xmacro.xcol12.xcell10.q) v(xmacro.xcol13.xcell10.q) v(xmacro.xcol14.xcell10.q) v(xmacro.xcol15.xcell10.q)
 * The transient starts from the stored states without an operating point, which would cost
-* more than the whole run. The start-up has died away well before PRE_N rises at t1 - 0.8 ns:
-* against a run from the operating point the energy differs by 0.13 %.
-tran 20p 8.4n uic
-meas tran charge integ i(vdd) from=3.2n to=8.0n
+* more than the whole run. The start-up has died away long before the measured window.
+tran 20p 12.8n uic
+rusage time
+meas tran charge integ i(vdd) from=8.0n to=12.8n
 let write_energy_pj = -charge * @vdd[dc] * 1e12
-print write_energy_pj
-meas tran q_written find v(xmacro.xcol0.xcell5.q) at=8.0n
-meas tran q_kept find v(xmacro.xcol1.xcell5.q) at=8.0n
+
+* count cells of rows 5 and 10 that do not hold their new word, 0xAAAA and 0x5555
+let last = length(time) - 1
+let half = 0.5 * @vdd[dc]
+let write_errors = 0
+let write_errors = write_errors + (v(xmacro.xcol0.xcell5.q)[last] gt half) + (v(xmacro.xcol0.xcell10.q)[last] lt half)
+let write_errors = write_errors + (v(xmacro.xcol1.xcell5.q)[last] lt half) + (v(xmacro.xcol1.xcell10.q)[last] gt half)
+let write_errors = write_errors + (v(xmacro.xcol2.xcell5.q)[last] gt half) + (v(xmacro.xcol2.xcell10.q)[last] lt half)
+let write_errors = write_errors + (v(xmacro.xcol3.xcell5.q)[last] lt half) + (v(xmacro.xcol3.xcell10.q)[last] gt half)
+let write_errors = write_errors + (v(xmacro.xcol4.xcell5.q)[last] gt half) + (v(xmacro.xcol4.xcell10.q)[last] lt half)
+let write_errors = write_errors + (v(xmacro.xcol5.xcell5.q)[last] lt half) + (v(xmacro.xcol5.xcell10.q)[last] gt half)
+let write_errors = write_errors + (v(xmacro.xcol6.xcell5.q)[last] gt half) + (v(xmacro.xcol6.xcell10.q)[last] lt half)
+let write_errors = write_errors + (v(xmacro.xcol7.xcell5.q)[last] lt half) + (v(xmacro.xcol7.xcell10.q)[last] gt half)
+let write_errors = write_errors + (v(xmacro.xcol8.xcell5.q)[last] gt half) + (v(xmacro.xcol8.xcell10.q)[last] lt half)
+let write_errors = write_errors + (v(xmacro.xcol9.xcell5.q)[last] lt half) + (v(xmacro.xcol9.xcell10.q)[last] gt half)
+let write_errors = write_errors + (v(xmacro.xcol10.xcell5.q)[last] gt half) + (v(xmacro.xcol10.xcell10.q)[last] lt half)
+let write_errors = write_errors + (v(xmacro.xcol11.xcell5.q)[last] lt half) + (v(xmacro.xcol11.xcell10.q)[last] gt half)
+let write_errors = write_errors + (v(xmacro.xcol12.xcell5.q)[last] gt half) + (v(xmacro.xcol12.xcell10.q)[last] lt half)
+let write_errors = write_errors + (v(xmacro.xcol13.xcell5.q)[last] lt half) + (v(xmacro.xcol13.xcell10.q)[last] gt half)
+let write_errors = write_errors + (v(xmacro.xcol14.xcell5.q)[last] gt half) + (v(xmacro.xcol14.xcell10.q)[last] lt half)
+let write_errors = write_errors + (v(xmacro.xcol15.xcell5.q)[last] lt half) + (v(xmacro.xcol15.xcell10.q)[last] gt half)
+
+* A word that was not written leaves the energy unprinted, so that the row fails.
+print write_errors
+if write_errors eq 0
+  print write_energy_pj
+end
 .endc
 .end

@@ -21,64 +21,77 @@ Vnsel_in nsel_in 0 pwl(0 0 {t1-0.8n} 0 {t1-0.8n+tedge} {vdd} {t1+1.6n} {vdd} {t1
 + {t2-0.8n} 0 {t2-0.8n+tedge} {vdd} {t2+1.6n} {vdd} {t2+1.6n+tedge} 0)
 Vassist_in assist_in 0 pwl(0 {vdd} {t2-0.8n} {vdd} {t2-0.8n+tedge} 0)
 Vd_in d_in 0 pwl(0 0 {t2-0.8n} 0 {t2-0.8n+tedge} {vdd})
+Vd_word_in d_word_in 0 pwl(0 {vdd} {t2-0.8n} {vdd} {t2-0.8n+tedge} 0)
 Xbuf_wlen wlen wlen_in vpin 0 sg13g2_buf_4
 Xbuf_pre pre_n pre_in vpin 0 sg13g2_buf_4
 Xbuf_we we we_in vpin 0 sg13g2_buf_4
 Xbuf_nsel nsel nsel_in vpin 0 sg13g2_buf_4
+Xbuf_nsel_word nsel_word nsel_in vpin 0 sg13g2_buf_8
 Xbuf_assist assist assist_in vpin 0 sg13g2_buf_4
 Xbuf_d d d_in vpin 0 sg13g2_buf_4
+Xbuf_d_word d_word d_word_in vpin 0 sg13g2_buf_8
 Xbuf_sae sae 0 vpin 0 sg13g2_buf_4
+Xbuf_stby stby 0 vpin 0 sg13g2_buf_4
+Xbuf_address address vpin vpin 0 sg13g2_buf_2
+
+* header with standby low, feeding the periphery
+Xswitch stby wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl rel stby_n vddp vdd 0 power_switch
 
 * row 15 selected
-Xdecoder vpin vpin vpin vpin wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
+Xdecoder address address address address wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp 0 row_decoder
 
 * boost generator
-Xboost wlen we assist pre_n rel bit_en rwl vdd 0 boost_generator
+Xboost wlen we assist pre_n rel bit_en rwl vddp 0 boost_generator
 
 * the written column
-Xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n nsel d rel bit_en sae q vdd vdd vdd 0 column
+Xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n nsel d rel bit_en sae q stby_n vdd vddp 0 column
 
-* every cell of the column holds 1, so the unselected cells' high nodes face the bit line that goes low
+* Every cell of the column holds 1, so the unselected cells' high nodes face the bit line that goes low.
+* The neighbours' cells hold 0 and are written with the opposite data, so every bit of the word flips.
 * Initial conditions alone: with nodesets on the same nodes as well, the operating point of one
 * sample at ss 1.32 V failed.
 .ic v(xcol.xcell0.q)={vdd} v(xcol.xcell1.q)={vdd} v(xcol.xcell2.q)={vdd} v(xcol.xcell3.q)={vdd} v(xcol.xcell4.q)={vdd} v(xcol.xcell5.q)={vdd} v(xcol.xcell6.q)={vdd} v(xcol.xcell7.q)={vdd} v(xcol.xcell8.q)={vdd} v(xcol.xcell9.q)={vdd} v(xcol.xcell10.q)={vdd} v(xcol.xcell11.q)={vdd} v(xcol.xcell12.q)={vdd} v(xcol.xcell13.q)={vdd} v(xcol.xcell14.q)={vdd} v(xcol.xcell15.q)={vdd}
 .ic v(xcol.xcell0.qb)=0 v(xcol.xcell1.qb)=0 v(xcol.xcell2.qb)=0 v(xcol.xcell3.qb)=0 v(xcol.xcell4.qb)=0 v(xcol.xcell5.qb)=0 v(xcol.xcell6.qb)=0 v(xcol.xcell7.qb)=0 v(xcol.xcell8.qb)=0 v(xcol.xcell9.qb)=0 v(xcol.xcell10.qb)=0 v(xcol.xcell11.qb)=0 v(xcol.xcell12.qb)=0 v(xcol.xcell13.qb)=0 v(xcol.xcell14.qb)=0 v(xcol.xcell15.qb)=0
 .ic v(xn1.q)=0 v(xn2.q)=0 v(xn3.q)=0 v(xn4.q)=0 v(xn5.q)=0 v(xn6.q)=0 v(xn7.q)=0 v(xn8.q)=0 v(xn9.q)=0 v(xn10.q)=0 v(xn11.q)=0 v(xn12.q)=0 v(xn13.q)=0 v(xn14.q)=0 v(xn15.q)=0
+.ic v(xn1.qb)={vdd} v(xn2.qb)={vdd} v(xn3.qb)={vdd} v(xn4.qb)={vdd} v(xn5.qb)={vdd} v(xn6.qb)={vdd} v(xn7.qb)={vdd} v(xn8.qb)={vdd} v(xn9.qb)={vdd} v(xn10.qb)={vdd} v(xn11.qb)={vdd} v(xn12.qb)={vdd} v(xn13.qb)={vdd} v(xn14.qb)={vdd} v(xn15.qb)={vdd}
 
-* boost capacitance, from a small-signal probe of a lone capacitor
-Iprobe_cb 0 cbp dc 0 ac 1
+* The operating point needs gmin stepping in every run, so skip the plain Newton attempt before it.
+.option noopiter
+
+* boost capacitance, from the current of a lone capacitor under a 10 mV/ns ramp
+* A transient probe, since an ac analysis would solve the whole bench's operating point once more.
+Vprobe_cb cbp 0 pwl(0 0 10n 0.1)
 XCprobe cbp 0 cap_cmim w={boost_side} l={boost_side}
-Rprobe_cb cbp 0 1g
 
-
-* the other 15 columns of row 15, masked
-Xn1 wl15 pre_n rel bit_en vdd 0 neighbour
-Xn2 wl15 pre_n rel bit_en vdd 0 neighbour
-Xn3 wl15 pre_n rel bit_en vdd 0 neighbour
-Xn4 wl15 pre_n rel bit_en vdd 0 neighbour
-Xn5 wl15 pre_n rel bit_en vdd 0 neighbour
-Xn6 wl15 pre_n rel bit_en vdd 0 neighbour
-Xn7 wl15 pre_n rel bit_en vdd 0 neighbour
-Xn8 wl15 pre_n rel bit_en vdd 0 neighbour
-Xn9 wl15 pre_n rel bit_en vdd 0 neighbour
-Xn10 wl15 pre_n rel bit_en vdd 0 neighbour
-Xn11 wl15 pre_n rel bit_en vdd 0 neighbour
-Xn12 wl15 pre_n rel bit_en vdd 0 neighbour
-Xn13 wl15 pre_n rel bit_en vdd 0 neighbour
-Xn14 wl15 pre_n rel bit_en vdd 0 neighbour
-Xn15 wl15 pre_n rel bit_en vdd 0 neighbour
+* the other 15 columns of row 15, written with the rest of the word
+Xn1 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour
+Xn2 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour
+Xn3 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour
+Xn4 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour
+Xn5 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour
+Xn6 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour
+Xn7 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour
+Xn8 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour
+Xn9 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour
+Xn10 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour
+Xn11 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour
+Xn12 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour
+Xn13 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour
+Xn14 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour
+Xn15 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour
 
 * wordline, release and boost wires, 48 um each
 Cwl15 wl15 0 7f
 Crel rel 0 7f
 Cbit_en bit_en 0 7f
 
-* A masked column reduced to its row-15 cell and periphery. The 15 cells left out and
-* the Metal2 wire are a fixed 11 fF on each bit line.
-.subckt neighbour wl pre_n rel bit_en vdd vss
+* A written column reduced to its row-15 cell and periphery. The 15 cells left out and
+* the Metal2 wire are a fixed 11 fF on each bit line. The idle sense amplifier is left out
+* to save time: with SAE low it only adds capacitance to VDDP, so the droop is the larger without it.
+.subckt neighbour wl pre_n d nsel rel bit_en vdd vddp vss
 Xcell bl blb wl q qb vdd vss vss bitcell
 Xpre bl blb pre_n vdd vss precharge
-Xdriver bl blb vss vss rel vdd vss write_driver
+Xdriver bl blb d nsel rel vddp vss write_driver
 XCb bl bit_en cap_cmim w={boost_side} l={boost_side}
 XCbb blb bit_en cap_cmim w={boost_side} l={boost_side}
 Cbl bl vss 11f
@@ -86,15 +99,19 @@ Cblb blb vss 11f
 .ends
 
 .control
-ac lin 1 1g 1g
-let c_boost_ff = imag(1/v(cbp)) / (2 * pi * 1e9) * 1e15
+save i(vprobe_cb) v(vdd) v(vddp) v(pre_n) v(wl15) v(bl) v(blb) v(bit_en) v(xcol.xdriver.pass) v(xcol.xcell15.q) v(xcol.xcell15.qb)
++ v(xcol.xcell0.q) v(xcol.xcell0.qb) v(xcol.xcell1.q) v(xcol.xcell1.qb) v(xcol.xcell2.q) v(xcol.xcell2.qb) v(xcol.xcell3.q) v(xcol.xcell3.qb) v(xcol.xcell4.q) v(xcol.xcell4.qb) v(xcol.xcell5.q) v(xcol.xcell5.qb) v(xcol.xcell6.q) v(xcol.xcell6.qb) v(xcol.xcell7.q) v(xcol.xcell7.qb) v(xcol.xcell8.q) v(xcol.xcell8.qb) v(xcol.xcell9.q) v(xcol.xcell9.qb) v(xcol.xcell10.q) v(xcol.xcell10.qb) v(xcol.xcell11.q) v(xcol.xcell11.qb) v(xcol.xcell12.q) v(xcol.xcell12.qb) v(xcol.xcell13.q) v(xcol.xcell13.qb) v(xcol.xcell14.q) v(xcol.xcell14.qb)
++ v(xn1.q) v(xn1.qb) v(xn2.q) v(xn2.qb) v(xn3.q) v(xn3.qb) v(xn4.q) v(xn4.qb) v(xn5.q) v(xn5.qb) v(xn6.q) v(xn6.qb) v(xn7.q) v(xn7.qb) v(xn8.q) v(xn8.qb) v(xn9.q) v(xn9.qb) v(xn10.q) v(xn10.qb) v(xn11.q) v(xn11.qb) v(xn12.q) v(xn12.qb) v(xn13.q) v(xn13.qb) v(xn14.q) v(xn14.qb) v(xn15.q) v(xn15.qb)
+tran 20p 9.6n
+rusage time
+let last = length(time) - 1
+let c_boost_ff = -i(vprobe_cb)[last] / 1e7 * 1e15
 set wr_singlescale
 set wr_vecnames
 wrdata boost_cap.dat c_boost_ff
-
-save v(vdd) v(wl15) v(bl) v(blb) v(bit_en) v(xcol.xdriver.pass) v(xcol.xcell0.q) v(xcol.xcell0.qb) v(xcol.xcell1.q) v(xcol.xcell1.qb) v(xcol.xcell2.q) v(xcol.xcell2.qb) v(xcol.xcell3.q) v(xcol.xcell3.qb) v(xcol.xcell4.q) v(xcol.xcell4.qb) v(xcol.xcell5.q) v(xcol.xcell5.qb) v(xcol.xcell6.q) v(xcol.xcell6.qb) v(xcol.xcell7.q) v(xcol.xcell7.qb) v(xcol.xcell8.q) v(xcol.xcell8.qb) v(xcol.xcell9.q) v(xcol.xcell9.qb) v(xcol.xcell10.q) v(xcol.xcell10.qb) v(xcol.xcell11.q) v(xcol.xcell11.qb) v(xcol.xcell12.q) v(xcol.xcell12.qb) v(xcol.xcell13.q) v(xcol.xcell13.qb) v(xcol.xcell14.q) v(xcol.xcell14.qb) v(xcol.xcell15.q) v(xcol.xcell15.qb)
-tran 20p 10n
 let supply = v(vdd)
+let vddp = v(vddp)
+let pre_n = v(pre_n)
 let wl = v(wl15)
 let q = v(xcol.xcell15.q)
 let qb = v(xcol.xcell15.qb)
@@ -132,6 +149,36 @@ let u13q = v(xcol.xcell13.q)
 let u13qb = v(xcol.xcell13.qb)
 let u14q = v(xcol.xcell14.q)
 let u14qb = v(xcol.xcell14.qb)
-wrdata write.dat supply wl q qb bl blb bit_en pg u0q u0qb u1q u1qb u2q u2qb u3q u3qb u4q u4qb u5q u5qb u6q u6qb u7q u7qb u8q u8qb u9q u9qb u10q u10qb u11q u11qb u12q u12qb u13q u13qb u14q u14qb
+let n1q = v(xn1.q)
+let n1qb = v(xn1.qb)
+let n2q = v(xn2.q)
+let n2qb = v(xn2.qb)
+let n3q = v(xn3.q)
+let n3qb = v(xn3.qb)
+let n4q = v(xn4.q)
+let n4qb = v(xn4.qb)
+let n5q = v(xn5.q)
+let n5qb = v(xn5.qb)
+let n6q = v(xn6.q)
+let n6qb = v(xn6.qb)
+let n7q = v(xn7.q)
+let n7qb = v(xn7.qb)
+let n8q = v(xn8.q)
+let n8qb = v(xn8.qb)
+let n9q = v(xn9.q)
+let n9qb = v(xn9.qb)
+let n10q = v(xn10.q)
+let n10qb = v(xn10.qb)
+let n11q = v(xn11.q)
+let n11qb = v(xn11.qb)
+let n12q = v(xn12.q)
+let n12qb = v(xn12.qb)
+let n13q = v(xn13.q)
+let n13qb = v(xn13.qb)
+let n14q = v(xn14.q)
+let n14qb = v(xn14.qb)
+let n15q = v(xn15.q)
+let n15qb = v(xn15.qb)
+wrdata write.dat supply vddp pre_n wl q qb bl blb bit_en pg u0q u0qb u1q u1qb u2q u2qb u3q u3qb u4q u4qb u5q u5qb u6q u6qb u7q u7qb u8q u8qb u9q u9qb u10q u10qb u11q u11qb u12q u12qb u13q u13qb u14q u14qb n1q n1qb n2q n2qb n3q n3qb n4q n4qb n5q n5qb n6q n6qb n7q n7qb n8q n8qb n9q n9qb n10q n10qb n11q n11qb n12q n12qb n13q n13qb n14q n14qb n15q n15qb
 .endc
 .end

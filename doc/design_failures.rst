@@ -37,3 +37,53 @@ Metastable output latches in the leakage bench
 ----------------------------------------------
 
 The first leakage bench set only the bit cells' states. In 34 of 40 samples at ff 85 C 1.32 V the operating point left one to fifteen sense-amplifier output latches at mid-rail, each drawing about 80 uA of crowbar current, and the bench printed up to 5,088 nA per bit (schematic, ``signoff run signoff/rionblsram.toml``). With every output latch's nodes set as well, the same sample gives 10.9 nA per bit. The energy bench sets them too, which narrowed its 40 samples from 2.67 to 2.84 pJ down to 2.66 to 2.69 pJ.
+
+Leakage bench with the precharge on
+-----------------------------------
+
+The first standby leakage bench held PRE_N low, so the precharge devices stayed on and fed the bit lines from VDD (1.76 nA per bit at ff 85 C 1.32 V, schematic, ``signoff sim signoff/rionblsram.toml leakage --corner ff --samples 0``). The bench now holds the standby pin state, STBY and PRE_N high, so that the bit lines float.
+
+Storage nodes settled at the metastable point
+---------------------------------------------
+
+With nodesets alone on the storage nodes, the leakage bench's operating point settled all 256 cells at q = qb = 0.97 V. With ``.ic`` on the storage nodes only, a mismatch sample then spent minutes in gmin stepping. The bench now sets each cell's high node with ``.ic``, holds VSSA and VDDP at the operating point as well, and runs a 2 us transient from there.
+
+Floating bit lines still reach the collapsed periphery
+------------------------------------------------------
+
+With the sense latch's pull-ups on VDDP, 0.54 nA per bit ran from the floating bit lines through the open isolation devices and the latch PMOS into the collapsed VDDP, although the bit lines float in standby. The latch pull-ups now take their sources from VDD, which leaves about 0.35 nA per bit through the sense tail and the write driver's pass gates.
+
+Array share over its budget with the narrow pull-up
+---------------------------------------------------
+
+The 0.15 um wide, 0.18 um long pull-up leaks about 3.1 nA a micron at ff 85 C 1.32 V, not the 1.3 nA of a wide device, so the cells stay near 0.61 nA per bit even with VSSA at 0.35 V. Two minimum diodes in series now hold VSSA near 0.33 V (0.17 V with one), which brings the array share from 0.82 to 0.63 nA per bit. The array's budget of 0.5 nA per bit is not met without a change to the cell, although the whole macro meets the 2 nA limit.
+
+VDDP late on wake-up
+--------------------
+
+With a 1 um STBY inverter and a 2 um header-gate NMOS the header took about 1.9 ns to bring VDDP within 20 mV of VDD at tt, and VDDP was still low when PRE_N rose. The STBY inverter (8 um, 0.18 um long) and the header-gate NMOS (16 um) were enlarged and the header made 180 um wide, which gives 1.13 ns at ss 1.0 V -40 C.
+
+STBY low at the operating point
+-------------------------------
+
+d_cosim drives every digital output low during the operating point, so the macro bench's STBY pin was low, not in standby, when the transient began. PRE_N and STBY now leave the driver inverted and reach the macro through kit inverters.
+
+Write trip at the metastable point
+----------------------------------
+
+A DC sweep of the bit line with the wordline high settled one sf sample at its metastable point, even with a nodeset, and the measurement failed. The write trip now comes from a 100 ns ramp of the bit line from a cell held at 1 by ``.ic``. A first version with a 20 ps step cost about 19 s a run, and a 0.2 ns maximum step gives the same trip within 1.5 mV at about a quarter of the cost. A 10 ns ramp lagged the cell by 40 mV.
+
+Layout of the column
+--------------------
+
+Magic's ``ntap`` and ``ptap`` layers are isolated-well taps, and PMOS devices extracted as pnpMPA until plain ``nsd`` and ``psd`` taps were used. DRC then found missing Metal1 overlaps of contacts, gate-to-contact spacing on the 0.15 um devices, supply lines at 0.2 um spacing, substrate ties under the pSD minimum area and single-via Metal2 tracks under the minimum area, each mended in the script. A first placement put each block's jumpers in one column to its right, which raised C_BL to 55 fF and the write time to 0.27 ns at tt, and supply lines 0.44 um from the bit lines added about 7 fF more. The jumpers now sit beside their devices and the supply lines at least 1.5 um from the bit lines, and shared tracks bring the periphery from 49.2 to 32.9 um tall.
+
+Extracted bit line twice the estimate
+-------------------------------------
+
+The extracted bit line is 30.7 fF (SAE low, tt 1.0 V), against 15.9 fF on the schematic. About 7.6 fF is the array's wire and 9 fF the periphery's, and the open sense-amplifier isolation adds 9.2 fF during every write. With the boost capacitor sized on the schematic, the coupling ratio on the extraction is about 0.07, so the column rows of the macro still run on the schematic until the capacitor is resized on the extraction.
+
+Planted fault checked alone
+---------------------------
+
+A check of the bit-cell fault with ``signoff run --only faults`` reran the clean sign-off as its reference, macro runs included, and stopped at its 60-minute time-out. The fault was instead shown on the snm bench (fs 1.0 V, three samples: 67.8 mV against 80), and it runs within the whole sign-off, which reuses the clean run.

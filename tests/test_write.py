@@ -34,6 +34,23 @@ def test_known_answers():
     assert found["stress_v"] == pytest.approx(1.15, abs=0.01)
     assert found["ratio"] == pytest.approx(0.15, abs=0.005)
     assert found["c_bl_ff"] == pytest.approx(17.0, abs=0.6)
+    assert found["bit_en_fall_ps"] == pytest.approx(32, abs=2)
+    assert found["edge_margin_ns"] == pytest.approx(0.764, abs=0.01)
+    assert found["wl_close_ns"] == pytest.approx(0.68, abs=0.01)
+    assert found["vddp_droop_mv"] == pytest.approx(25, abs=1)
+
+
+def test_worst_droop_in_either_order():
+    print("write: the deepest VDDP sag in the window, whichever comes first")
+    assert figures("write_droops.dat", droops=(0.025, 0.040))["vddp_droop_mv"] == pytest.approx(40, abs=1)
+    assert figures("write_droops_reversed.dat", droops=(0.040, 0.025))["vddp_droop_mv"] == pytest.approx(40, abs=1)
+
+
+def test_unwritten_neighbour_fails():
+    print("write: a neighbour of the word that keeps its old value is a write failure")
+    assert figures("write_neighbour_first.dat", neighbours=(False, True))["write_fail"] == 1
+    assert figures("write_neighbour_second.dat", neighbours=(True, False))["write_fail"] == 1
+    assert figures("write_neighbours_stall.dat", neighbours=(False, False), stall=True)["write_fail"] == 3
 
 
 def test_worst_dip_in_either_order():

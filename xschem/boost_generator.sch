@@ -12,6 +12,7 @@ T {delay chain} 2140 -760 0 0 0.3 0.3 {}
 T {reset-dominant set-reset gate, FIRE_N = !((TAP | FIRE) & PRE_N)} 2140 -160 0 0 0.3 0.3 {}
 T {release path, one stage shorter than the boost path} 2140 440 0 0 0.3 0.3 {}
 T {boost path} 2140 1040 0 0 0.3 0.3 {}
+T {3.25 um rppd, about 1.8 kohm: an RC delay that shrinks less with VDD than a gate delay, so the release gap moves less from 1.0 to 1.32 V} 1800 1400 0 0 0.2 0.2 {}
 T {static, set 0.8 ns before WLEN} 40 -690 0 0 0.2 0.2 {}
 T {drives one replica gate input} 600 -690 0 0 0.2 0.2 {}
 T {1.5 um as in the PA gate} 40 -290 0 0 0.2 0.2 {}
@@ -24,19 +25,19 @@ T {as row_driver} 600 510 0 0 0.2 0.2 {}
 T {32 access gates of a row, half with both ends high} 1160 510 0 0 0.2 0.2 {}
 T {48 um wordline, estimate} 1160 820 0 0 0.2 0.2 {}
 T {small, adds little to the replica load} 2280 -690 0 0 0.2 0.2 {}
-T {long channel, slows less than logic at ss -40 C} 2560 -690 0 0 0.2 0.2 {}
+T {0.48 um long, places the boost edge 0.8 ns after the wordline at tt 1.0 V} 2560 -690 0 0 0.2 0.2 {}
 T {sharpens the slow chain edge} 3120 -690 0 0 0.2 0.2 {}
 T {set input, 2 um n pulls FIRE_N down} 2280 -90 0 0 0.2 0.2 {}
 T {feedback, 0.3 um n only holds FIRE_N low} 2560 -90 0 0 0.2 0.2 {}
 T {reset input} 2840 -90 0 0 0.2 0.2 {}
 T {small feedback inverter} 3120 -90 0 0 0.2 0.2 {}
-T {first release stage, 2 um n for the reset} 2280 510 0 0 0.2 0.2 {}
+T {first release stage, wide for matching against BIT1} 2280 510 0 0 0.2 0.2 {}
 T {drives the REL driver gate} 2560 510 0 0 0.2 0.2 {}
-T {16 write-driver NOR inputs and 48 um of wire} 2840 510 0 0 0.2 0.2 {}
-T {0.17 um channel holds the release gap 20 to 40 ps from ff to ss} 2280 1110 0 0 0.2 0.2 {}
+T {16 write-driver NOR inputs and 48 um of wire, PASS falls in 37 ps at ss 1.0 V} 2840 510 0 0 0.2 0.2 {}
+T {0.17 um channel, slows BIT1 against REL1, 2.3 um wide for matching} 2280 1110 0 0 0.2 0.2 {}
 T {predriver, 3 um p for the reset} 2560 1110 0 0 0.2 0.2 {}
-T {sharp BIT_EN_N rise into the driver} 2840 1110 0 0 0.2 0.2 {}
-T {56 um n gives a 32 ps fall at ss 1.0 V into 32 MIMs, 16 um p restores it in precharge} 3120 1110 0 0 0.2 0.2 {}
+T {sharp BIT_EN_N rise, so BIT_EN leaves 90 % soon after PASS is off} 2840 1110 0 0 0.2 0.2 {}
+T {22 um n gives a 42 ps fall at ss 1.0 V into 32 MIMs, 6 um p restores it in precharge} 3120 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=Marm_we_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=WE}
@@ -163,22 +164,22 @@ C {lab_pin.sym} 2260 -470 0 0 {name=l97 lab=DELAY0}
 C {lab_pin.sym} 2220 -440 0 0 {name=l98 lab=RWL}
 C {lab_pin.sym} 2260 -410 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 2260 -440 0 0 {name=l100 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 -600 0 0 {name=Mdelay1_p l=0.45u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 -600 0 0 {name=Mdelay1_p l=0.48u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2540 -630 0 0 {name=l101 lab=VDD}
 C {lab_pin.sym} 2500 -600 0 0 {name=l102 lab=DELAY0}
 C {lab_pin.sym} 2540 -570 0 0 {name=l103 lab=DELAY1}
 C {lab_pin.sym} 2540 -600 0 0 {name=l104 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 -440 0 0 {name=Mdelay1_n l=0.45u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 -440 0 0 {name=Mdelay1_n l=0.48u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2540 -470 0 0 {name=l105 lab=DELAY1}
 C {lab_pin.sym} 2500 -440 0 0 {name=l106 lab=DELAY0}
 C {lab_pin.sym} 2540 -410 0 0 {name=l107 lab=VSS}
 C {lab_pin.sym} 2540 -440 0 0 {name=l108 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -600 0 0 {name=Mdelay2_p l=0.45u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -600 0 0 {name=Mdelay2_p l=0.48u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -630 0 0 {name=l109 lab=VDD}
 C {lab_pin.sym} 2780 -600 0 0 {name=l110 lab=DELAY1}
 C {lab_pin.sym} 2820 -570 0 0 {name=l111 lab=DELAY2}
 C {lab_pin.sym} 2820 -600 0 0 {name=l112 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -440 0 0 {name=Mdelay2_n l=0.45u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -440 0 0 {name=Mdelay2_n l=0.48u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -470 0 0 {name=l113 lab=DELAY2}
 C {lab_pin.sym} 2780 -440 0 0 {name=l114 lab=DELAY1}
 C {lab_pin.sym} 2820 -410 0 0 {name=l115 lab=VSS}
@@ -233,7 +234,7 @@ C {lab_pin.sym} 3100 130 0 0 {name=l153 lab=FIRE}
 C {lab_pin.sym} 3060 160 0 0 {name=l154 lab=FIRE_N}
 C {lab_pin.sym} 3100 190 0 0 {name=l155 lab=VSS}
 C {lab_pin.sym} 3100 160 0 0 {name=l156 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 600 0 0 {name=Mrel1_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 600 0 0 {name=Mrel1_p l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2260 570 0 0 {name=l157 lab=VDD}
 C {lab_pin.sym} 2220 600 0 0 {name=l158 lab=FIRE_N}
 C {lab_pin.sym} 2260 630 0 0 {name=l159 lab=REL1}
@@ -243,34 +244,34 @@ C {lab_pin.sym} 2260 730 0 0 {name=l161 lab=REL1}
 C {lab_pin.sym} 2220 760 0 0 {name=l162 lab=FIRE_N}
 C {lab_pin.sym} 2260 790 0 0 {name=l163 lab=VSS}
 C {lab_pin.sym} 2260 760 0 0 {name=l164 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 600 0 0 {name=Mrel2_p l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 600 0 0 {name=Mrel2_p l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2540 570 0 0 {name=l165 lab=VDD}
 C {lab_pin.sym} 2500 600 0 0 {name=l166 lab=REL1}
 C {lab_pin.sym} 2540 630 0 0 {name=l167 lab=REL_N}
 C {lab_pin.sym} 2540 600 0 0 {name=l168 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 760 0 0 {name=Mrel2_n l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 760 0 0 {name=Mrel2_n l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2540 730 0 0 {name=l169 lab=REL_N}
 C {lab_pin.sym} 2500 760 0 0 {name=l170 lab=REL1}
 C {lab_pin.sym} 2540 790 0 0 {name=l171 lab=VSS}
 C {lab_pin.sym} 2540 760 0 0 {name=l172 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 600 0 0 {name=Mrel_drv_p l=0.13u w=56u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 600 0 0 {name=Mrel_drv_p l=0.13u w=18u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 570 0 0 {name=l173 lab=VDD}
 C {lab_pin.sym} 2780 600 0 0 {name=l174 lab=REL_N}
 C {lab_pin.sym} 2820 630 0 0 {name=l175 lab=REL}
 C {lab_pin.sym} 2820 600 0 0 {name=l176 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 760 0 0 {name=Mrel_drv_n l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 760 0 0 {name=Mrel_drv_n l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 730 0 0 {name=l177 lab=REL}
 C {lab_pin.sym} 2780 760 0 0 {name=l178 lab=REL_N}
 C {lab_pin.sym} 2820 790 0 0 {name=l179 lab=VSS}
 C {lab_pin.sym} 2820 760 0 0 {name=l180 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1200 0 0 {name=Mbit1_p l=0.17u w=1.16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1200 0 0 {name=Mbit1_p l=0.17u w=2.32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2260 1170 0 0 {name=l181 lab=VDD}
-C {lab_pin.sym} 2220 1200 0 0 {name=l182 lab=FIRE_N}
+C {lab_pin.sym} 2220 1200 0 0 {name=l182 lab=FIRE_D}
 C {lab_pin.sym} 2260 1230 0 0 {name=l183 lab=BIT1}
 C {lab_pin.sym} 2260 1200 0 0 {name=l184 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1360 0 0 {name=Mbit1_n l=0.17u w=0.58u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1360 0 0 {name=Mbit1_n l=0.17u w=1.16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 1330 0 0 {name=l185 lab=BIT1}
-C {lab_pin.sym} 2220 1360 0 0 {name=l186 lab=FIRE_N}
+C {lab_pin.sym} 2220 1360 0 0 {name=l186 lab=FIRE_D}
 C {lab_pin.sym} 2260 1390 0 0 {name=l187 lab=VSS}
 C {lab_pin.sym} 2260 1360 0 0 {name=l188 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1200 0 0 {name=Mbit2_p l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -278,31 +279,34 @@ C {lab_pin.sym} 2540 1170 0 0 {name=l189 lab=VDD}
 C {lab_pin.sym} 2500 1200 0 0 {name=l190 lab=BIT1}
 C {lab_pin.sym} 2540 1230 0 0 {name=l191 lab=BIT2}
 C {lab_pin.sym} 2540 1200 0 0 {name=l192 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1360 0 0 {name=Mbit2_n l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1360 0 0 {name=Mbit2_n l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2540 1330 0 0 {name=l193 lab=BIT2}
 C {lab_pin.sym} 2500 1360 0 0 {name=l194 lab=BIT1}
 C {lab_pin.sym} 2540 1390 0 0 {name=l195 lab=VSS}
 C {lab_pin.sym} 2540 1360 0 0 {name=l196 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1200 0 0 {name=Mbit3_p l=0.13u w=32u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1200 0 0 {name=Mbit3_p l=0.13u w=14u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 1170 0 0 {name=l197 lab=VDD}
 C {lab_pin.sym} 2780 1200 0 0 {name=l198 lab=BIT2}
 C {lab_pin.sym} 2820 1230 0 0 {name=l199 lab=BIT_EN_N}
 C {lab_pin.sym} 2820 1200 0 0 {name=l200 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1360 0 0 {name=Mbit3_n l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1360 0 0 {name=Mbit3_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 1330 0 0 {name=l201 lab=BIT_EN_N}
 C {lab_pin.sym} 2780 1360 0 0 {name=l202 lab=BIT2}
 C {lab_pin.sym} 2820 1390 0 0 {name=l203 lab=VSS}
 C {lab_pin.sym} 2820 1360 0 0 {name=l204 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3080 1200 0 0 {name=Mbit_drv_p l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3080 1200 0 0 {name=Mbit_drv_p l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3100 1170 0 0 {name=l205 lab=VDD}
 C {lab_pin.sym} 3060 1200 0 0 {name=l206 lab=BIT_EN_N}
 C {lab_pin.sym} 3100 1230 0 0 {name=l207 lab=BIT_EN}
 C {lab_pin.sym} 3100 1200 0 0 {name=l208 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3080 1360 0 0 {name=Mbit_drv_n l=0.13u w=56u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3080 1360 0 0 {name=Mbit_drv_n l=0.13u w=22u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3100 1330 0 0 {name=l209 lab=BIT_EN}
 C {lab_pin.sym} 3060 1360 0 0 {name=l210 lab=BIT_EN_N}
 C {lab_pin.sym} 3100 1390 0 0 {name=l211 lab=VSS}
 C {lab_pin.sym} 3100 1360 0 0 {name=l212 lab=VSS}
+C {sg13g2_pr/rppd.sym} 2000 1280 0 0 {name=Rgap w=0.5e-6 l=3.25e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 1250 0 0 {name=l213 lab=FIRE_N}
+C {lab_pin.sym} 2000 1310 0 0 {name=l214 lab=FIRE_D}
 C {ipin.sym} -500 -800 0 0 {name=p1 lab=WLEN}
 C {ipin.sym} -500 -770 0 0 {name=p2 lab=WE}
 C {ipin.sym} -500 -740 0 0 {name=p3 lab=ASSIST}

@@ -27,14 +27,24 @@ RELEASE_GAP = 30e-12
 UNDERSHOOT = -0.150
 DIPS = (0.030, 0.050)
 SUPPLY = 1.0
+# PRE_N falls this long after the wordline's rise, and VDDP sags at the boost edge and again in precharge
+PRECHARGE = 2.3e-9
+DROOP = 0.025
+RESET_DROOP = 0.060
 
 
-def write_case(path, dips=DIPS, undershoot_on="bl", flip_second=False, stall=False, pulses=2):
-    """A write bench waveform: assisted write of 0, then an unassisted write back to 1."""
+def write_case(path, dips=DIPS, undershoot_on="bl", flip_second=False, stall=False, pulses=2, neighbours=(True, True), droops=(DROOP,)):
+    """A write bench waveform: assisted write of 0, then an unassisted write back to 1.
+
+    neighbours says, for each neighbour cell of the word, whether the assisted write flips it;
+    droops are VDDP sags, one every 100 ps from the boost edge on."""
     time = np.arange(0.0, 10.0e-9, 5e-12)
     wl = np.zeros_like(time)
     for start in WORDLINE[:pulses]:
         wl += ramp(time, start, 50e-12, 0, SUPPLY) - ramp(time, start + 1.6e-9, 50e-12, 0, SUPPLY)
+    pre_n = np.zeros_like(time)
+    for start in WORDLINE[:pulses]:
+        pre_n += ramp(time, start - 0.9e-9, 50e-12, 0, SUPPLY) - ramp(time, start + PRECHARGE, 50e-12, 0, SUPPLY)
 
     # storage nodes: 1 -> 0, 0 -> 1
     q = np.full_like(time, SUPPLY)
@@ -55,7 +65,15 @@ def write_case(path, dips=DIPS, undershoot_on="bl", flip_second=False, stall=Fal
     for start in WORDLINE[1:]:
         pg += ramp(time, start - 0.7e-9, 50e-12, 0, SUPPLY) - ramp(time, start + 1.6e-9, 50e-12, 0, SUPPLY)
 
-    columns = {"time": time, "supply": np.full_like(time, SUPPLY), "wl": wl, "q": q, "qb": qb,
+    # periphery supply: sags inside the wordline window, and a deeper one in precharge that is not counted
+    vddp = np.full_like(time, SUPPLY)
+    for number, sag in enumerate(droops):
+        middle = edge + number * 100e-12
+        vddp -= ramp(time, middle, 20e-12, 0, sag) - ramp(time, middle + 40e-12, 20e-12, 0, sag)
+    reset = WORDLINE[0] + PRECHARGE + 0.1e-9
+    vddp -= ramp(time, reset, 20e-12, 0, RESET_DROOP) - ramp(time, reset + 40e-12, 20e-12, 0, RESET_DROOP)
+
+    columns = {"time": time, "supply": np.full_like(time, SUPPLY), "vddp": vddp, "pre_n": pre_n, "wl": wl, "q": q, "qb": qb,
                "bl": low if undershoot_on == "bl" else high, "blb": high if undershoot_on == "bl" else low, "bit_en": bit_en, "pg": pg}
     for number, dip in enumerate(dips, 1):
         sag = ramp(time, edge, 40e-12, 0, dip) - ramp(time, edge + 500e-12, 200e-12, 0, dip)
@@ -63,6 +81,11 @@ def write_case(path, dips=DIPS, undershoot_on="bl", flip_second=False, stall=Fal
         if flip_second and number == 2:
             cell_q = SUPPLY - ramp(time, edge, 40e-12, 0, SUPPLY)
         columns[f"u{number}q"], columns[f"u{number}qb"] = cell_q, SUPPLY - cell_q
+
+    # the rest of the word, written from 0 to 1 in the assisted write
+    for number, flips in enumerate(neighbours, 1):
+        cell_q = ramp(time, WORDLINE[0] + 0.1e-9, 100e-12, 0, SUPPLY) if flips else np.zeros_like(time)
+        columns[f"n{number}q"], columns[f"n{number}qb"] = cell_q, SUPPLY - cell_q
     keep = time < (WORDLINE[pulses - 1] + 4.4e-9 if pulses < 2 else 1)
     return write_wrdata(path, {name: values[keep] for name, values in columns.items()})
 
