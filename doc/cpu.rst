@@ -1,7 +1,7 @@
 CPU budget
 ==========
 
-Every run is one ngspice thread. The seconds below are the wall time of each run in one whole ``signoff run signoff/rionblsram.toml`` on this project's eight-core machine (run A of the README), with eight runs sharing the cores, so they are near the cpu-seconds.
+Every run is one ngspice thread. The table gives the seconds of one run of each bench on the present circuits, with the source of each figure, and the cpu-seconds of a whole ``signoff run signoff/rionblsram.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -10,41 +10,55 @@ Every run is one ngspice thread. The seconds below are the wall time of each run
      - Runs
      - Seconds a run
      - cpu-s
+     - Source of the seconds
    * - write
      - 440 (5 corners x 2 supplies x 40, and 40 at 0.9 V)
-     - 34.2
-     - 15,053
+     - about 16
+     - about 7,000
+     - 480 runs of ``make crossings`` on six cores
    * - read
      - 200
-     - 17.2
-     - 3,449
+     - 10.7
+     - 2,140
+     - one run at tt 1.0 V, ``signoff sim ... read -j 1``, after the step was raised from 10 to 25 ps (14.6 s before)
    * - snm
-     - 200
-     - 0.5
-     - 99
+     - 200, and 200 more for the planted bit-cell fault
+     - about 4
+     - about 1,600
+     - one run at tt 1.0 V; the hold and write-trip parts added a 100 ns transient with a 0.2 ns step
    * - offset
      - 40
      - 15.5
-     - 622
+     - 620
+     - the first whole sign-off (unchanged bench)
    * - energy
      - 40
-     - 158.5
-     - 6,342
+     - 94 (at most 120)
+     - 3,770
+     - ngspice's analysis time in the whole sign-off started at the end of this work
    * - leakage
      - 40
-     - 64.9
-     - 2,597
+     - about 60
+     - about 2,400
+     - 40 samples at ff, ``signoff sim ... leakage --samples 40``, with KLU
    * - macro
      - 5
-     - 1,399 to 1,632
-     - 7,358
+     - 1,191 to 1,234
+     - about 6,100
+     - single runs at tt and ss with KLU (1,387 s at tt without it, on an older power switch)
+   * - column (DRC, LVS, extraction, column_write, layout fault)
+     - 3 column_write runs
+     - 
+     - under 60
+     - ``signoff run signoff/column.toml``, 19 s wall
    * - total
      -
      -
-     - 35,520
+     - about 23,700
+     -
 
-Two benches were made cheaper after run A. The write bench dropped the third operation of its run (the same cell written a second time with the assist), which is a third of its transient, and the energy bench starts from the stored states without an operating point, which took two thirds of its run; against the operating-point start its figure differs by 0.13 %. Both are estimated to save about 7,000 cpu-s.
+KLU is used by the macro and leakage benches, where it saves 14 and 35 %. In the read bench it changed nothing, so it is not used there. The macro bench runs at a reltol of 1e-3, since it judges only the words read back, while the column benches keep the configuration's 1e-4 for their timing figures.
 
-The macro bench runs at a reltol of 1e-3, since it judges only the words read back. That halves its Newton iterations against the configuration's 1e-4, which the column benches keep for their timing figures: on the write bench the looser tolerance moved the boost edge by 4 % and the undershoot by 5 %, too much for those rows.
+The rows stand longest run first, so the five macro runs start at once and end after about 21 minutes, while the other three cores work through the energy and leakage runs. The whole sign-off is then set by the remaining write, read and snm runs on eight cores.
 
-signoff takes the runs in the order of the specification's rows, so the five macro runs start last, once the other benches have finished, and the slowest of them sets the end. In run A the other benches took about 58 minutes and the macro runs 27 more, 87 minutes in all. With the two savings above the whole run is estimated at about 70 minutes. This is well over the 30 minutes aimed at, though inside the 120 minutes that continuous integration allows. The write bench is the largest item. Two thirds of its devices are the 15 masked columns of the selected row, which load the wordline, REL and BIT_EN as the real row does.
+The whole CI run on a clean clone, started at the end of this work on the commit "Write path: 2 um drivers and 0.5 um pass gates, ...", shared the machine for its first 20 minutes with the crossing runs at the lowest priority. It had not finished when this table was written: after 51 minutes its macro, energy and leakage runs were done and the write, read and snm runs were under way, so the 60-minute aim is not shown to be met.

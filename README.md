@@ -18,6 +18,8 @@ rionblsram is a 16 word by 16 bit single-port 6T SRAM hard macro on IHP SG13G2, 
 
 A word is one row, so a write reaches every column whose NSEL bit is set. The boost generator's replica wordline is a 17th row driver with the load of a real row, so its far end rises with the selected wordline's far end. It starts an inverter delay chain whose tap drives REL, which turns off the write drivers' pass gates, and one stage later the BIT_EN driver into the 32 boost capacitors.
 
+Between operations the macro can be put in standby. A footer in each column then lets the cells' ground VSSA rise to about 0.3 V, held by two minimum diodes in series, the bit lines float, and a 180 um PMOS header cuts the periphery supply VDDP (decoder, boost generator, write drivers, sense-amplifier output logic) from VDD, while clamps hold every wordline, the replica wordline and REL low. Every PMOS whose drain touches a bit line or a sense node has its n-well on VDD.
+
 ## Results
 
 Every figure below comes from the schematic (xschem leaf cells and hand-written SPICE levels with estimated wire loads). No block has been drawn or extracted yet, and the real-number model is not built, so no figure comes from either. Each corner runs at its own temperature and passives: tt 27 C, ss -40 C with passives wcs, ff 85 C with passives bcs, sf -40 C and fs 85 C. A whole `signoff run signoff/rionblsram.toml` leaves its table in `build/signoff/rionblsram/spec/table.md`.
@@ -53,7 +55,8 @@ The sense-amplifier offset is untrimmed. The write time with the assist disabled
 | WLEN | in | Wordline window |
 | PRE_N | in | Precharge and equalize, active low; returns BIT_EN high and REL low |
 | SAE | in | Sense enable |
-| Q[15:0] | out | Read data, held until the next SAE |
+| STBY | in | Standby, high between operations: the array's ground is source-biased and the periphery is cut from VDD |
+| Q[15:0] | out | Read data, held until the next SAE or standby |
 | VDD, VSS | supply | One supply, 1.0 to 1.32 V |
 
 ## Timing
@@ -71,24 +74,29 @@ The sequencer in `rtl/sequencer.sv` runs from a 625 MHz clock, so one period is 
 
 With ASSIST low the delay chain is not started, the write driver holds the bit line until NSEL falls, and BIT_EN stays high. Q can be read at any time between SAE falling and the next SAE rising. A write does not disturb Q, because the output latch's set and reset inputs are gated by SAE.
 
+Standby is entered after an operation's precharge: STBY and PRE_N rise together, so the bit lines float. To leave, STBY and PRE_N fall together one period (1.6 ns) before PRE_N rises for the next operation, which restores VDDP, VSSA and the bit lines. Q is not held through standby, because the output latch is on VDDP. The sequencer raises STBY when `standby_request` is high and no request is pending.
+
 The sequencer takes one request at a time on its user side (`request_valid`, `request_write`, `request_address`, `request_data`, `request_mask`, `request_assist`) and raises `request_ready` when it is idle or in the last period of an operation, so operations can follow each other every 4.8 ns.
 
 ## Getting started
 
-The tools are those of the machine: ngspice, xschem, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs. Two commands do all the set-up and the work:
+The tools are those of the machine: ngspice, xschem, Icarus Verilog, Magic, KLayout and netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs. Two commands do all the set-up and the work:
 
 ```
 make macro    # the 16x16 macro writes and reads back a checkerboard and its inverse at tt
-make test     # the measurement tests, then the whole sign-off, then the open items
+make test     # the measurement tests, the column's sign-off, the macro's sign-off, then the open items
+make crossings # the shortest benches at the crossings of the specification's ranges, outside CI
 ```
 
-`make test` is what continuous integration runs (`.ci/run`). Its sign-off step is `signoff run signoff/rionblsram.toml`, which simulates every bench at its corners and mismatch samples and holds each figure to the specification. The last line of its output is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`, which `make test` prints at the end.
+`make test` is what continuous integration runs (`.ci/run`). Its sign-off steps are `signoff run signoff/column.toml`, which holds the drawn column to DRC, LVS and its own row on the extraction, and `signoff run signoff/rionblsram.toml`, which simulates every bench at its corners and mismatch samples and holds each figure to the specification. The last line of its output is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`, which `make test` prints at the end.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | Leaf cells: bitcell, precharge, write_driver, sense_amp, predecoder, row_driver, boost_generator |
+| `xschem/` | Leaf cells: bitcell, precharge, write_driver, sense_amp, predecoder, row_driver, boost_generator, array_footer, power_switch |
+| `layout/` | The Magic script that draws the column, and the script of its picture |
+| `crossings/` | The crossing corners of `make crossings`, outside CI |
 | `spice/` | Hand-written levels: column, row_decoder, rionblsram |
 | `rtl/` | The sequencer, synthesisable SystemVerilog |
 | `benches/` | ngspice decks, one per group of rows, and the stimulus of the macro bench |
