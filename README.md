@@ -22,26 +22,23 @@ Between operations the macro can be put in standby. A footer in each column then
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf cells and hand-written SPICE levels with estimated wire loads). No block has been drawn or extracted yet, and the real-number model is not built, so no figure comes from either. Each corner runs at its own temperature and passives: tt 27 C, ss -40 C with passives wcs, ff 85 C with passives bcs, sf -40 C and fs 85 C. A whole `signoff run signoff/rionblsram.toml` leaves its table in `build/signoff/rionblsram/spec/table.md`.
+The figures below come from the schematic, except the column's own write time, which comes from the extraction of the drawn column (Magic, capacitance only). The real-number model is not built yet, so no figure comes from it. Each corner runs at its own temperature and passives: tt 27 C, ss -40 C with passives wcs, ff 85 C with passives bcs, sf -40 C and fs 85 C.
 
-| Figure | Limit | tt | ss | ff | sf | fs | Source |
-|---|---|---|---|---|---|---|---|
-| Far bit-line undershoot, 1.0 V, range of 40 (mV) | -300 to -80 | -213 to -191 | -228 to -204 | -200 to -184 | -218 to -195 | -208 to -190 | schematic, run A |
-| Far bit-line undershoot, 1.32 V, range of 40 (mV) | -300 to -80 | -285 to -266 | **-302** to -280 (run C) | -262 to -248 | -291 to -269 | -275 to -260 | schematic, run A |
-| Write time, 1.0 V, worst of 40 (ns) | 1.3 | 0.080 | 0.112 | 0.063 | 0.101 | 0.071 | schematic, run A |
-| Write time with the assist off, 1.0 V, nominal (ns) | printed only | 0.071 | | | | | schematic, run B |
-| Read access, 1.0 V, worst of 40 (ns) | 3.5 | 1.757 | 1.862 | 1.676 | 1.749 | 1.760 | schematic, run A |
-| Read SNM, 1.0 V, worst of 40 (mV) | 80 | 171.7 | 191.1 | 148.6 | 201.8 | 141.5 | schematic, run A |
-| Unselected-cell dip, ff 85 C 1.32 V, worst of 40 (mV) | 250 | | | 13.4 | | | schematic, run A |
-| Unselected cells flipped, ff 85 C 1.32 V | 0 | | | 0 | | | schematic, run A |
-| Sense-amplifier offset, untrimmed, sigma of 40 (mV) | printed only | 15.4 | | | | | schematic, run A |
-| Write energy per word, tt 1.2 V, worst of 40 (pJ) | 2.5 | **2.69** | | | | | schematic, run C |
-| Standby leakage, ff 85 C 1.32 V, worst of 40 (nA per bit) | 2 | | | **11.1** | | | schematic, run C |
-| Checkerboard and inverse, 16x16 macro, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | schematic, run A |
+| Figure | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Column write time, drawn column alone, 1.0 V (ns) | 1.3 | 0.120 | ss | extracted layout, run D |
+| Far bit-line undershoot, 1.0 and 1.32 V, crossings, range of 320 (mV) | -300 to -80 | -235.4 to -145.1 | ff 85 C 1.32 V wcs, ss -40 C 1.0 V bcs | schematic, run C |
+| Write time, 1.0 V, crossings, worst of 160 (ns) | 1.3 | 0.132 | ss -40 C bcs | schematic, run C |
+| Read access, 1.0 V, crossings, worst of 160 (ns) | 3.5 | 1.855 | ss -40 C bcs | schematic, run C |
+| Read SNM, 1.0 V, crossings, worst of 160 (mV) | 80 | 134.4 | ff 85 C wcs | schematic, run C |
+| Unselected-cell dip, 85 C 1.32 V, crossings, worst of 160 (mV) | 250 | 14.6 | ff 85 C wcs | schematic, run C |
+| Hold margin in standby, worst of 40 (mV) | printed only | 128.1 | sf 1.0 V | schematic, run B |
+| Write energy per word, tt 1.2 V, nominal (pJ) | 2.5 | 2.23 | tt | schematic, run A |
+| Standby leakage, ff 85 C 1.32 V, worst of 40 (nA per bit) | 2 | 1.61 (array 0.69, periphery 0.94) | ff | schematic, run B |
+| Checkerboard, inverse and masked write, 16x16 macro, wrong bits | 0 | 0 | tt, ss, ff, sf, fs | schematic, run E |
+| Wake-up from a collapsed standby (ns) | printed only | 1.200 | one of the five corners | schematic, run E |
 
-Figures in bold miss their limit and stand in `signoff/pending`. Run A is `signoff run signoff/rionblsram.toml`, the whole sign-off, on the project as it stood before the last changes to its write, energy and leakage benches. The write bench then ran a third operation, and in one ss 1.32 V sample its operating point failed, which the present bench, without nodesets, converges; neither change touches the figures of the assisted write. The leakage bench then left some output latches metastable, so its figures from run A are not given. Run A took 87 minutes and ended in SIGNOFF FAIL, on the failed operating point and on the undershoot row, which was not yet on the list of open items. Run B is `signoff sim signoff/rionblsram.toml BENCH --corner C --samples 0` on the present project, and run C the same with its 40 samples. In run A the energy bench also left output latches metastable, which spread its figure from 2.67 to 2.84 pJ.
-
-The sense-amplifier offset is untrimmed. The write time with the assist disabled is printed beside each result and gates nothing. At the present sizes the bit cell writes within about 0.1 ns of the wordline at every nominal corner, well before the boost edge, so the assist's margin is not yet used by the write time. The undershoot it gives is shown in the undershoot row.
+Run A is `signoff sim signoff/rionblsram.toml energy --corner tt --samples 0`. Run B is `signoff sim` of the leakage bench at ff and of the snm bench at ss, sf and ff, each with 40 samples. Run C is `make crossings` (its write, read and snm part), whose results are in `doc/crossings.rst`. Run D is `signoff run signoff/column.toml`. Run E is the whole `.ci/run` on a clean clone at the commit "Write path: 2 um drivers and 0.5 um pass gates, ...", whose macro runs had ended when this table was written; its figures for the locked corners of the other rows were not yet in. The rows of the macro's configuration still run on the schematic column, because the extracted bit line (30.7 fF) is about twice the schematic's and the boost capacitor has to be resized on the extraction first.
 
 ## Pins
 
