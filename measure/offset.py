@@ -30,7 +30,7 @@ Cblb blb 0 14f
 * sense enable and output load as in the column
 Vsae sae_in 0 PWL(0 0 0.975n 0 1.025n {{vdd}})
 Xsae_buffer sae sae_in vdd 0 sg13g2_buf_2
-Xsense bl blb sae q vdd 0 sense_amp
+Xsense bl blb sae q vdd vdd 0 sense_amp
 Xq_buffer q_out q vdd 0 sg13g2_buf_2
 
 * Start Q opposite to the side that the split favours, so that a decision must move it.

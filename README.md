@@ -27,18 +27,23 @@ The figures below come from the schematic, except the column's own write time, w
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Column write time, drawn column alone, 1.0 V (ns) | 1.3 | 0.120 | ss | extracted layout, run D |
-| Far bit-line undershoot, 1.0 and 1.32 V, crossings, range of 320 (mV) | -300 to -80 | -235.4 to -145.1 | ff 85 C 1.32 V wcs, ss -40 C 1.0 V bcs | schematic, run C |
-| Write time, 1.0 V, crossings, worst of 160 (ns) | 1.3 | 0.132 | ss -40 C bcs | schematic, run C |
-| Read access, 1.0 V, crossings, worst of 160 (ns) | 3.5 | 1.855 | ss -40 C bcs | schematic, run C |
-| Read SNM, 1.0 V, crossings, worst of 160 (mV) | 80 | 134.4 | ff 85 C wcs | schematic, run C |
-| Unselected-cell dip, 85 C 1.32 V, crossings, worst of 160 (mV) | 250 | 14.6 | ff 85 C wcs | schematic, run C |
+| Far bit-line undershoot, 1.0 and 1.32 V, worst of 40 at every corner (mV) | -300 to -80 | -233.1 | ss 1.32 V | schematic, run E |
+| Far bit-line undershoot at the crossings, range of 320 (mV) | -300 to -80 | -235.4 to -145.1 | ff 85 C 1.32 V wcs, ss -40 C 1.0 V bcs | schematic, run C |
+| Write time, 1.0 V, worst of 40 at every corner (ns) | 1.3 | 0.131 | ss | schematic, run E |
+| Write time with the assist off, 1.0 V (ns) | printed only | 0.127 | ss | schematic, run E |
+| Read access, 1.0 V, worst of 40 at every corner (ns) | 3.5 | 1.855 | ss | schematic, run E |
+| Read SNM, 1.0 V, worst of 40 at every corner (mV) | 80 | 134.4 | ff | schematic, run E |
+| Unselected-cell dip, ff 85 C 1.32 V, worst of 40 (mV) | 250 | 10.2 | ff | schematic, run E |
+| Unselected cells flipped, ff 85 C 1.32 V | 0 | 0 | ff | schematic, run E |
+| Write failures, ss 0.9 V -40 C (stretch) | 0 | 0 | ss | schematic, run E |
+| Write energy per word, tt 1.2 V, worst of 40 (pJ) | 2.5 | 2.252 | tt | schematic, run E |
+| Standby leakage, ff 85 C 1.32 V, worst of 40 (nA per bit) | 2 | 1.556 | ff | schematic, run E |
 | Hold margin in standby, worst of 40 (mV) | printed only | 128.1 | sf 1.0 V | schematic, run B |
-| Write energy per word, tt 1.2 V, nominal (pJ) | 2.5 | 2.23 | tt | schematic, run A |
-| Standby leakage, ff 85 C 1.32 V, worst of 40 (nA per bit) | 2 | 1.61 (array 0.69, periphery 0.94) | ff | schematic, run B |
 | Checkerboard, inverse and masked write, 16x16 macro, wrong bits | 0 | 0 | tt, ss, ff, sf, fs | schematic, run E |
-| Wake-up from a collapsed standby (ns) | printed only | 1.200 | one of the five corners | schematic, run E |
+| Wake-up from a collapsed standby (ns) | printed only | 0.64 to 1.20 | over the five corners | schematic, run E |
+| Sense-amplifier offset, untrimmed, sigma (mV) | printed only | not measured | | run E: the bench still had the sense amplifier's old ports; mended after it |
 
-Run A is `signoff sim signoff/rionblsram.toml energy --corner tt --samples 0`. Run B is `signoff sim` of the leakage bench at ff and of the snm bench at ss, sf and ff, each with 40 samples. Run C is `make crossings` (its write, read and snm part), whose results are in `doc/crossings.rst`. Run D is `signoff run signoff/column.toml`. Run E is the whole `.ci/run` on a clean clone at the commit "Write path: 2 um drivers and 0.5 um pass gates, ...", whose macro runs had ended when this table was written; its figures for the locked corners of the other rows were not yet in. The rows of the macro's configuration still run on the schematic column, because the extracted bit line (30.7 fF) is about twice the schematic's and the boost capacitor has to be resized on the extraction first.
+Run A is `signoff sim signoff/rionblsram.toml energy --corner tt --samples 0`. Run B is `signoff sim` of the leakage bench at ff and of the snm bench at ss, sf and ff, each with 40 samples. Run C is `make crossings` (its write, read and snm part), whose results are in `doc/crossings.rst`. Run D is `signoff run signoff/column.toml`. Run E is the whole `.ci/run` on a clean clone with an empty HOME at the commit "Write path: 2 um drivers and 0.5 um pass gates, ...": 59 minutes wall, ending SIGNOFF PASS on the column and SIGNOFF OPEN on the macro. Its first 20 minutes shared the machine with run C at the lowest priority. The rows of the macro's configuration still run on the schematic column, because the extracted bit line (30.7 fF) is about twice the schematic's and the boost capacitor has to be resized on the extraction first.
 
 ## Pins
 
