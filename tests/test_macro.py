@@ -95,6 +95,11 @@ def waveform(bit_changes=None, end=END, rails=None, bit_line_wake=0.5e-9, rail_w
     return columns
 
 
+def wrong_level(read, bit):
+    """The level opposite to the one that a read should return on a bit."""
+    return SUPPLY * (1 - ((words()[read] >> bit) & 1))
+
+
 def write_case(name, columns):
     CASES.mkdir(parents=True, exist_ok=True)
     path = CASES / f"{name}.dat"
@@ -148,7 +153,7 @@ def test_unsettled_rail_gives_no_wake_up():
 def test_one_wrong_bit_counts_one():
     print("macro: one wrong bit in one read")
     start = read_starts()[20]
-    wrong = SUPPLY * (1 - ((words()[20] >> 7) & 1))
+    wrong = wrong_level(20, 7)
     code, errors, wake, output = measure(write_case("macro_one_bit", waveform([(start + 0.4e-9, 7, wrong)])))
     assert code == 0, output
     assert errors == 1, output
@@ -169,7 +174,7 @@ def test_masked_write_is_checked():
 def test_flip_during_the_next_precharge_counts():
     print("macro: a late flip before the next read is caught")
     start = read_starts()[3]
-    wrong = SUPPLY * (1 - ((words()[3] >> 0) & 1))
+    wrong = wrong_level(3, 0)
     code, errors, wake, output = measure(write_case("macro_late_flip", waveform([(start + 3.0e-9, 0, wrong)])))
     assert code == 0, output
     assert errors == 1, output
@@ -178,7 +183,7 @@ def test_flip_during_the_next_precharge_counts():
 def test_last_read_before_standby_is_taken_before_stby_rises():
     print("macro: Q is not held through standby, so the read before it is sampled first")
     start = read_starts()[15]
-    wrong = SUPPLY * (1 - ((words()[15] >> 2) & 1))
+    wrong = wrong_level(15, 2)
     code, errors, wake, output = measure(write_case("macro_lost_in_standby", waveform([(PAUSE_ENTRY + 0.5e-9, 2, wrong)])))
     assert code == 0, output
     assert errors == 0, output
