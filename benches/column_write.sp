@@ -31,18 +31,18 @@ Xcol bl blb wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_i
 + wl_idle wl_idle wl_idle wl15 pre_n nsel d rel bit_en sae q stby_n vdd vdd 0 column
 
 * Every cell holds 1, so the unselected cells' high nodes face the bit line that goes low.
-.ic v(xcol.xcell0.q)={vdd} v(xcol.xcell1.q)={vdd} v(xcol.xcell2.q)={vdd} v(xcol.xcell3.q)={vdd} v(xcol.xcell4.q)={vdd} v(xcol.xcell5.q)={vdd} v(xcol.xcell6.q)={vdd} v(xcol.xcell7.q)={vdd} v(xcol.xcell8.q)={vdd} v(xcol.xcell9.q)={vdd} v(xcol.xcell10.q)={vdd} v(xcol.xcell11.q)={vdd} v(xcol.xcell12.q)={vdd} v(xcol.xcell13.q)={vdd} v(xcol.xcell14.q)={vdd} v(xcol.xcell15.q)={vdd}
-.ic v(xcol.xcell0.qb)=0 v(xcol.xcell1.qb)=0 v(xcol.xcell2.qb)=0 v(xcol.xcell3.qb)=0 v(xcol.xcell4.qb)=0 v(xcol.xcell5.qb)=0 v(xcol.xcell6.qb)=0 v(xcol.xcell7.qb)=0 v(xcol.xcell8.qb)=0 v(xcol.xcell9.qb)=0 v(xcol.xcell10.qb)=0 v(xcol.xcell11.qb)=0 v(xcol.xcell12.qb)=0 v(xcol.xcell13.qb)=0 v(xcol.xcell14.qb)=0 v(xcol.xcell15.qb)=0
+.ic v(xcol.xcell0_q)={vdd} v(xcol.xcell1_q)={vdd} v(xcol.xcell2_q)={vdd} v(xcol.xcell3_q)={vdd} v(xcol.xcell4_q)={vdd} v(xcol.xcell5_q)={vdd} v(xcol.xcell6_q)={vdd} v(xcol.xcell7_q)={vdd} v(xcol.xcell8_q)={vdd} v(xcol.xcell9_q)={vdd} v(xcol.xcell10_q)={vdd} v(xcol.xcell11_q)={vdd} v(xcol.xcell12_q)={vdd} v(xcol.xcell13_q)={vdd} v(xcol.xcell14_q)={vdd} v(xcol.xcell15_q)={vdd}
+.ic v(xcol.xcell0_qb)=0 v(xcol.xcell1_qb)=0 v(xcol.xcell2_qb)=0 v(xcol.xcell3_qb)=0 v(xcol.xcell4_qb)=0 v(xcol.xcell5_qb)=0 v(xcol.xcell6_qb)=0 v(xcol.xcell7_qb)=0 v(xcol.xcell8_qb)=0 v(xcol.xcell9_qb)=0 v(xcol.xcell10_qb)=0 v(xcol.xcell11_qb)=0 v(xcol.xcell12_qb)=0 v(xcol.xcell13_qb)=0 v(xcol.xcell14_qb)=0 v(xcol.xcell15_qb)=0
 
 .control
 set num_threads=1
-save v(wl15) v(bl) v(blb) v(bit_en) v(xcol.xcell15.q) v(xcol.xcell15.qb)
+save v(wl15) v(bl) v(blb) v(bit_en) v(xcol.xcell15_q) v(xcol.xcell15_qb)
 tran 5p 5n
 
 * wordline rise to storage-node crossing
 let t_end = t_start + 1.6e-9
 meas tran t_wl when v(wl15)=half_supply rise=1
-meas tran t_cross when v(xcol.xcell15.q)=v(xcol.xcell15.qb) fall=1
+meas tran t_cross when v(xcol.xcell15_q)=v(xcol.xcell15_qb) fall=1
 meas tran bl_min min v(bl) from=t_start to=t_end
 let write_time_ns = (t_cross - t_wl) * 1e9
 let undershoot_mv = bl_min * 1e3

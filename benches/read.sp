@@ -62,10 +62,10 @@ Xq_buffer q_out q vdd 0 sg13g2_buf_2
 
 * stored states
 * The far cell starts at 0 and the other cells at 1, so their low nodes leak on BLB, the line that must stay high.
-.ic v(xcol.xcell15.q)=0
-.ic v(xcol.xcell0.qb)=0 v(xcol.xcell1.qb)=0 v(xcol.xcell2.qb)=0 v(xcol.xcell3.qb)=0 v(xcol.xcell4.qb)=0
-.ic v(xcol.xcell5.qb)=0 v(xcol.xcell6.qb)=0 v(xcol.xcell7.qb)=0 v(xcol.xcell8.qb)=0 v(xcol.xcell9.qb)=0
-.ic v(xcol.xcell10.qb)=0 v(xcol.xcell11.qb)=0 v(xcol.xcell12.qb)=0 v(xcol.xcell13.qb)=0 v(xcol.xcell14.qb)=0
+.ic v(xcol.xcell15_q)=0
+.ic v(xcol.xcell0_qb)=0 v(xcol.xcell1_qb)=0 v(xcol.xcell2_qb)=0 v(xcol.xcell3_qb)=0 v(xcol.xcell4_qb)=0
+.ic v(xcol.xcell5_qb)=0 v(xcol.xcell6_qb)=0 v(xcol.xcell7_qb)=0 v(xcol.xcell8_qb)=0 v(xcol.xcell9_qb)=0
+.ic v(xcol.xcell10_qb)=0 v(xcol.xcell11_qb)=0 v(xcol.xcell12_qb)=0 v(xcol.xcell13_qb)=0 v(xcol.xcell14_qb)=0
 .ic v(row1_q)=0 v(row2_q)=0 v(row3_q)=0 v(row4_q)=0 v(row5_q)=0 v(row6_q)=0 v(row7_q)=0 v(row8_q)=0
 .ic v(row9_q)=0 v(row10_q)=0 v(row11_q)=0 v(row12_q)=0 v(row13_q)=0 v(row14_q)=0 v(row15_q)=0
 * Start Q at 1, so that the first read of 0 has an edge to time.
@@ -73,11 +73,11 @@ Xq_buffer q_out q vdd 0 sg13g2_buf_2
 
 .control
 set num_threads=1
-save vdd vddp wl15 sae pre_n nsel q bl blb xcol.xcell15.q
+save vdd vddp wl15 sae pre_n nsel q bl blb xcol.xcell15_q
 tran 5p 21n 0 25p
 let supply = v(vdd)
 let wl = v(wl15)
-let cell = v(xcol.xcell15.q)
+let cell = v(xcol.xcell15_q)
 set wr_singlescale
 set wr_vecnames
 wrdata read.dat supply wl sae pre_n nsel q cell bl blb

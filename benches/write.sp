@@ -4,7 +4,7 @@ rionblsram write bench
 .include ../spice/row_decoder.spice
 
 * operation starts (WLEN rise): assisted write of 0, then the same cell written back to 1 with the assist off
-.param t1=2n t2=6.8n tedge=50p
+.param t1=1.6n t2=6.4n tedge=50p
 
 * supplies, macro and pin drivers apart
 Vdd vdd 0 {vdd}
@@ -50,13 +50,17 @@ Xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl1
 * The neighbours' cells hold 0 and are written with the opposite data, so every bit of the word flips.
 * Initial conditions alone: with nodesets on the same nodes as well, the operating point of one
 * sample at ss 1.32 V failed.
-.ic v(xcol.xcell0.q)={vdd} v(xcol.xcell1.q)={vdd} v(xcol.xcell2.q)={vdd} v(xcol.xcell3.q)={vdd} v(xcol.xcell4.q)={vdd} v(xcol.xcell5.q)={vdd} v(xcol.xcell6.q)={vdd} v(xcol.xcell7.q)={vdd} v(xcol.xcell8.q)={vdd} v(xcol.xcell9.q)={vdd} v(xcol.xcell10.q)={vdd} v(xcol.xcell11.q)={vdd} v(xcol.xcell12.q)={vdd} v(xcol.xcell13.q)={vdd} v(xcol.xcell14.q)={vdd} v(xcol.xcell15.q)={vdd}
-.ic v(xcol.xcell0.qb)=0 v(xcol.xcell1.qb)=0 v(xcol.xcell2.qb)=0 v(xcol.xcell3.qb)=0 v(xcol.xcell4.qb)=0 v(xcol.xcell5.qb)=0 v(xcol.xcell6.qb)=0 v(xcol.xcell7.qb)=0 v(xcol.xcell8.qb)=0 v(xcol.xcell9.qb)=0 v(xcol.xcell10.qb)=0 v(xcol.xcell11.qb)=0 v(xcol.xcell12.qb)=0 v(xcol.xcell13.qb)=0 v(xcol.xcell14.qb)=0 v(xcol.xcell15.qb)=0
+.ic v(xcol.xcell0_q)={vdd} v(xcol.xcell1_q)={vdd} v(xcol.xcell2_q)={vdd} v(xcol.xcell3_q)={vdd} v(xcol.xcell4_q)={vdd} v(xcol.xcell5_q)={vdd} v(xcol.xcell6_q)={vdd} v(xcol.xcell7_q)={vdd} v(xcol.xcell8_q)={vdd} v(xcol.xcell9_q)={vdd} v(xcol.xcell10_q)={vdd} v(xcol.xcell11_q)={vdd} v(xcol.xcell12_q)={vdd} v(xcol.xcell13_q)={vdd} v(xcol.xcell14_q)={vdd} v(xcol.xcell15_q)={vdd}
+.ic v(xcol.xcell0_qb)=0 v(xcol.xcell1_qb)=0 v(xcol.xcell2_qb)=0 v(xcol.xcell3_qb)=0 v(xcol.xcell4_qb)=0 v(xcol.xcell5_qb)=0 v(xcol.xcell6_qb)=0 v(xcol.xcell7_qb)=0 v(xcol.xcell8_qb)=0 v(xcol.xcell9_qb)=0 v(xcol.xcell10_qb)=0 v(xcol.xcell11_qb)=0 v(xcol.xcell12_qb)=0 v(xcol.xcell13_qb)=0 v(xcol.xcell14_qb)=0 v(xcol.xcell15_qb)=0
 .ic v(xn1.q)=0 v(xn2.q)=0 v(xn3.q)=0 v(xn4.q)=0 v(xn5.q)=0 v(xn6.q)=0 v(xn7.q)=0 v(xn8.q)=0 v(xn9.q)=0 v(xn10.q)=0 v(xn11.q)=0 v(xn12.q)=0 v(xn13.q)=0 v(xn14.q)=0 v(xn15.q)=0
 .ic v(xn1.qb)={vdd} v(xn2.qb)={vdd} v(xn3.qb)={vdd} v(xn4.qb)={vdd} v(xn5.qb)={vdd} v(xn6.qb)={vdd} v(xn7.qb)={vdd} v(xn8.qb)={vdd} v(xn9.qb)={vdd} v(xn10.qb)={vdd} v(xn11.qb)={vdd} v(xn12.qb)={vdd} v(xn13.qb)={vdd} v(xn14.qb)={vdd} v(xn15.qb)={vdd}
 
-* The operating point needs gmin stepping in every run, so skip the plain Newton attempt before it.
-.option noopiter
+* solver settings
+* The operating point needs gmin stepping in every run, so the plain Newton attempt before it is
+* skipped. KLU gives the same figures as the default solver and takes about 10 % less time.
+* A reltol of 3e-4 moves the figures by at most 1.6 mV and 1.7 ps against 1e-4 (tt 1.0 V,
+* extracted column) and saves a fifth of the run.
+.option noopiter klu reltol=3e-4
 
 * boost capacitance, from the current of a lone capacitor under a 10 mV/ns ramp
 * A transient probe, since an ac analysis would solve the whole bench's operating point once more.
@@ -86,7 +90,8 @@ Crel rel 0 7f
 Cbit_en bit_en 0 7f
 
 * A written column reduced to its row-15 cell and periphery. The 15 cells left out and
-* the Metal2 wire are a fixed 11 fF on each bit line. The idle sense amplifier is left out
+* the wire are a fixed 15 fF on each bit line, the rest of the 21 fF that this bench
+* measures on the extracted column. The idle sense amplifier is left out
 * to save time: with SAE low it only adds capacitance to VDDP, so the droop is the larger without it.
 .subckt neighbour wl pre_n d nsel rel bit_en vdd vddp vss
 Xcell bl blb wl q qb vdd vss vss bitcell
@@ -94,15 +99,16 @@ Xpre bl blb pre_n vdd vss precharge
 Xdriver bl blb d nsel rel vddp vss write_driver
 XCb bl bit_en cap_cmim w={boost_side} l={boost_side}
 XCbb blb bit_en cap_cmim w={boost_side} l={boost_side}
-Cbl bl vss 11f
-Cblb blb vss 11f
+Cbl bl vss 15f
+Cblb blb vss 15f
 .ends
 
 .control
-save i(vprobe_cb) v(vdd) v(vddp) v(pre_n) v(wl15) v(bl) v(blb) v(bit_en) v(xcol.xdriver.pass) v(xcol.xcell15.q) v(xcol.xcell15.qb)
-+ v(xcol.xcell0.q) v(xcol.xcell0.qb) v(xcol.xcell1.q) v(xcol.xcell1.qb) v(xcol.xcell2.q) v(xcol.xcell2.qb) v(xcol.xcell3.q) v(xcol.xcell3.qb) v(xcol.xcell4.q) v(xcol.xcell4.qb) v(xcol.xcell5.q) v(xcol.xcell5.qb) v(xcol.xcell6.q) v(xcol.xcell6.qb) v(xcol.xcell7.q) v(xcol.xcell7.qb) v(xcol.xcell8.q) v(xcol.xcell8.qb) v(xcol.xcell9.q) v(xcol.xcell9.qb) v(xcol.xcell10.q) v(xcol.xcell10.qb) v(xcol.xcell11.q) v(xcol.xcell11.qb) v(xcol.xcell12.q) v(xcol.xcell12.qb) v(xcol.xcell13.q) v(xcol.xcell13.qb) v(xcol.xcell14.q) v(xcol.xcell14.qb)
+save i(vprobe_cb) v(vdd) v(vddp) v(pre_n) v(wl15) v(bl) v(blb) v(bit_en) v(xcol.xdriver.pass) v(xcol.xcell15_q) v(xcol.xcell15_qb)
++ v(xcol.xcell0_q) v(xcol.xcell0_qb) v(xcol.xcell1_q) v(xcol.xcell1_qb) v(xcol.xcell2_q) v(xcol.xcell2_qb) v(xcol.xcell3_q) v(xcol.xcell3_qb) v(xcol.xcell4_q) v(xcol.xcell4_qb) v(xcol.xcell5_q) v(xcol.xcell5_qb) v(xcol.xcell6_q) v(xcol.xcell6_qb) v(xcol.xcell7_q) v(xcol.xcell7_qb) v(xcol.xcell8_q) v(xcol.xcell8_qb) v(xcol.xcell9_q) v(xcol.xcell9_qb) v(xcol.xcell10_q) v(xcol.xcell10_qb) v(xcol.xcell11_q) v(xcol.xcell11_qb) v(xcol.xcell12_q) v(xcol.xcell12_qb) v(xcol.xcell13_q) v(xcol.xcell13_qb) v(xcol.xcell14_q) v(xcol.xcell14_qb)
 + v(xn1.q) v(xn1.qb) v(xn2.q) v(xn2.qb) v(xn3.q) v(xn3.qb) v(xn4.q) v(xn4.qb) v(xn5.q) v(xn5.qb) v(xn6.q) v(xn6.qb) v(xn7.q) v(xn7.qb) v(xn8.q) v(xn8.qb) v(xn9.q) v(xn9.qb) v(xn10.q) v(xn10.qb) v(xn11.q) v(xn11.qb) v(xn12.q) v(xn12.qb) v(xn13.q) v(xn13.qb) v(xn14.q) v(xn14.qb) v(xn15.q) v(xn15.qb)
-tran 20p 9.6n
+* The internal step is capped at 50 ps: against 20 ps the figures move by under 0.5 mV and 0.1 ps.
+tran 20p 9.2n 0 50p
 rusage time
 let last = length(time) - 1
 let c_boost_ff = -i(vprobe_cb)[last] / 1e7 * 1e15
@@ -113,42 +119,42 @@ let supply = v(vdd)
 let vddp = v(vddp)
 let pre_n = v(pre_n)
 let wl = v(wl15)
-let q = v(xcol.xcell15.q)
-let qb = v(xcol.xcell15.qb)
+let q = v(xcol.xcell15_q)
+let qb = v(xcol.xcell15_qb)
 let bl = v(bl)
 let blb = v(blb)
 let bit_en = v(bit_en)
 let pg = v(xcol.xdriver.pass)
-let u0q = v(xcol.xcell0.q)
-let u0qb = v(xcol.xcell0.qb)
-let u1q = v(xcol.xcell1.q)
-let u1qb = v(xcol.xcell1.qb)
-let u2q = v(xcol.xcell2.q)
-let u2qb = v(xcol.xcell2.qb)
-let u3q = v(xcol.xcell3.q)
-let u3qb = v(xcol.xcell3.qb)
-let u4q = v(xcol.xcell4.q)
-let u4qb = v(xcol.xcell4.qb)
-let u5q = v(xcol.xcell5.q)
-let u5qb = v(xcol.xcell5.qb)
-let u6q = v(xcol.xcell6.q)
-let u6qb = v(xcol.xcell6.qb)
-let u7q = v(xcol.xcell7.q)
-let u7qb = v(xcol.xcell7.qb)
-let u8q = v(xcol.xcell8.q)
-let u8qb = v(xcol.xcell8.qb)
-let u9q = v(xcol.xcell9.q)
-let u9qb = v(xcol.xcell9.qb)
-let u10q = v(xcol.xcell10.q)
-let u10qb = v(xcol.xcell10.qb)
-let u11q = v(xcol.xcell11.q)
-let u11qb = v(xcol.xcell11.qb)
-let u12q = v(xcol.xcell12.q)
-let u12qb = v(xcol.xcell12.qb)
-let u13q = v(xcol.xcell13.q)
-let u13qb = v(xcol.xcell13.qb)
-let u14q = v(xcol.xcell14.q)
-let u14qb = v(xcol.xcell14.qb)
+let u0q = v(xcol.xcell0_q)
+let u0qb = v(xcol.xcell0_qb)
+let u1q = v(xcol.xcell1_q)
+let u1qb = v(xcol.xcell1_qb)
+let u2q = v(xcol.xcell2_q)
+let u2qb = v(xcol.xcell2_qb)
+let u3q = v(xcol.xcell3_q)
+let u3qb = v(xcol.xcell3_qb)
+let u4q = v(xcol.xcell4_q)
+let u4qb = v(xcol.xcell4_qb)
+let u5q = v(xcol.xcell5_q)
+let u5qb = v(xcol.xcell5_qb)
+let u6q = v(xcol.xcell6_q)
+let u6qb = v(xcol.xcell6_qb)
+let u7q = v(xcol.xcell7_q)
+let u7qb = v(xcol.xcell7_qb)
+let u8q = v(xcol.xcell8_q)
+let u8qb = v(xcol.xcell8_qb)
+let u9q = v(xcol.xcell9_q)
+let u9qb = v(xcol.xcell9_qb)
+let u10q = v(xcol.xcell10_q)
+let u10qb = v(xcol.xcell10_qb)
+let u11q = v(xcol.xcell11_q)
+let u11qb = v(xcol.xcell11_qb)
+let u12q = v(xcol.xcell12_q)
+let u12qb = v(xcol.xcell12_qb)
+let u13q = v(xcol.xcell13_q)
+let u13qb = v(xcol.xcell13_qb)
+let u14q = v(xcol.xcell14_q)
+let u14qb = v(xcol.xcell14_qb)
 let n1q = v(xn1.q)
 let n1qb = v(xn1.qb)
 let n2q = v(xn2.q)

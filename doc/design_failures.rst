@@ -81,9 +81,44 @@ Magic's ``ntap`` and ``ptap`` layers are isolated-well taps, and PMOS devices ex
 Extracted bit line twice the estimate
 -------------------------------------
 
-The extracted bit line is 30.7 fF (SAE low, tt 1.0 V), against 15.9 fF on the schematic. About 7.6 fF is the array's wire and 9 fF the periphery's, and the open sense-amplifier isolation adds 9.2 fF during every write. With the boost capacitor sized on the schematic, the coupling ratio on the extraction is about 0.07, so the column rows of the macro still run on the schematic until the capacitor is resized on the extraction.
+The extracted bit line is 30.7 fF (SAE low, tt 1.0 V), against 15.9 fF on the schematic. About 7.6 fF is the array's wire and 9 fF the periphery's, and the open sense-amplifier isolation adds 9.2 fF during every write. With the boost capacitor sized on the schematic (1.22 um), the write bench on the extraction gave an undershoot of -123 mV at tt 1.0 V and a coupling ratio of 0.11 at the edge, where it reads an effective bit line of about 20 fF. The capacitor is now 1.5 um square, which brings the ratio to 0.14 to 0.16 and the nominal undershoot to -149 mV at ff 1.0 V and -221 mV at ss 1.32 V on the extraction (``signoff sim`` of the write bench, no mismatch).
 
 Planted fault checked alone
 ---------------------------
 
 A check of the bit-cell fault with ``signoff run --only faults`` reran the clean sign-off as its reference, macro runs included, and stopped at its 60-minute time-out. The fault was instead shown on the snm bench (fs 1.0 V, three samples: 67.8 mV against 80), and it runs within the whole sign-off, which reuses the clean run.
+
+Storage nodes lost on the extraction
+------------------------------------
+
+signoff maps a probe into an extracted cell when the cell's instance sits at the top of the deck (``v(xcol.xcell15.q)`` becomes ``xcol.xcell15_q``), but not through a hand-written level above it. The leakage and macro benches, whose columns sit inside ``xmacro``, stopped with an ``.ic`` syntax error on the first run with the drawn column. The column now names its storage nodes ``xcell15_q`` and ``xcell15_qb``, which is the name in the extraction too, and every bench probes them by that name.
+
+Leakage shares from device probes
+---------------------------------
+
+The leakage bench took the array's share from the footer devices' drain current, and the extraction renumbers devices. The periphery's share now comes from the header and the power switch's own drivers on VDD, which stay schematic, and the columns' share is the rest of the supply current.
+
+Release lead on the extraction
+------------------------------
+
+On the extraction, with the 1.5 um boost capacitors, BIT_EN fell in 49 ps at ss 1.0 V and left 90 % 6.5 ps before the pass gates were below 0.3 V. A 26 um BIT_EN pull-down brought the fall to 47 ps and the lead to -4.7 ps. The REL driver's pull-up, which charges the extracted REL wire of 16 columns, then went from 18 to 24 um, which gives +3.8 ps at ss 1.0 V and a release gap of 28 to 41 ps over the corners (nominal samples).
+
+Read output late at ss on the extraction
+----------------------------------------
+
+On the extraction, the read of a 0 at ss 1.0 V -40 C moved Q only after SAE had fallen, so the read bench gave no access time. The latch resolved within 0.15 ns of SAE, but the output path (the 0.2 um pull-up of the low inverter into about 4 fF of extracted SENSE_LOW, the NAND stack into 9 fF of RESET_N, then Q_N and Q) took 0.8 ns. Widening the low inverter's pull-up made the path fast enough, but the low inverter then conducted from VDDP to VSS through every write, while the written bit line held its sense node at the isolation device's threshold: the write energy rose from 2.32 to 2.58 pJ (tt 1.2 V, schematic copy). The low inverters' pull-ups now take their source from SAE, so they are off whenever SAE is low, and at 0.6 um wide they give Q 99 ps before SAE falls at ss 1.0 V (nominal, extracted). The output NAND stacks are 1.2 um, the Q_N gate's pull-ups 1.2 um and the Q gate's stack 1.8 um. The write energy fell to 2.09 pJ, below the 2.32 pJ of the first sizes, which points to the same current in the 0.2 um low inverters before.
+
+Standby operating point in gmin stepping
+----------------------------------------
+
+On the drawn column the leakage bench's operating point spent up to 325 s in ngspice's dynamic gmin stepping on some mismatch samples at ff 85 C. The bench now skips gmin stepping for source stepping (``gminsteps=0``), which gave the same current to 0.01 % (sample 4: 1.48442 against 1.48436 nA per bit) in 33 s.
+
+Macro bench on the extraction
+-----------------------------
+
+One run of the macro bench at tt with the 16 extracted columns took 42 cpu-minutes (no errors, wake-up 0.87 ns), against about 20 on the schematic column. The macro bench therefore runs on the schematic copy of the column, as the energy bench does.
+
+Sequencer reset in the wordline and half-period paths
+-----------------------------------------------------
+
+The logic bench around the model found that a reset during the wordline let the falling-edge registers drop PRE_N and change A, D, NSEL, WE and ASSIST half a period before WLEN fell, and the stock flow found -0.53 ns of setup slack at the slow corner on the half-period paths from the phase register through the decode into the falling-edge registers. The rising edge now computes every falling-edge value from the next phase, and the falling-edge registers only copy them, with no reset of their own. A reset is then seen by the falling-edge registers after the wordline has closed, and the flow gives 0.049 ns of setup slack and 0.093 ns of hold slack. The reset test watches the outputs from the first falling edge after a rising edge has taken reset, because the falling-edge outputs are unknown before that at power-up.

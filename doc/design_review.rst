@@ -21,7 +21,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - Erosion of the undershoot is largest at sf 1.0 V -40 C and was not counted: driver IR drop, the stalled cell's pull-up during the release gap and the edge.
      - serious
      - Erosion budgeted at 70 mV on the worst sample. The write-driver path is at most 500 ohm, the release gap 20 to 40 ps, and the ratio window 0.167 to 0.207.
-     - write bench: ``bl_at_release_mv`` beside ``undershoot_mv``, 40 samples at sf 1.0 V -40 C; crossing sf with MIM bcs (not yet run)
+     - write bench: ``bl_at_release_mv`` beside ``undershoot_mv``, 40 samples at sf 1.0 V -40 C; ``make crossings`` at sf -40 C with passives bcs
    * - R3
      - The SAE falling edge can corrupt Q, since the latch's low node shares charge with the bit line while an edge-clocked output latch is still transparent.
      - serious
@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - The worst disturb lies outside the locked fast corner: ff 85 C 1.32 V with MIM wcs gives the deepest undershoot.
      - serious
      - Crossing runs at ff 85 C 1.32 V with passives wcs, and sf 1.0 V -40 C with passives bcs.
-     - write bench at the crossings, 40 samples (not yet run)
+     - ``make crossings``: write bench at ff 85 C 1.32 V with passives wcs and sf 1.0 V -40 C with passives bcs, 40 samples
    * - R6
      - The boost edge was timed from WLEN, not from the wordline.
      - moderate
@@ -56,7 +56,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - Write energy would be judged on the extracted column once it is drawn.
      - moderate
      - The energy deck takes a schematic copy of the column under its own name, written by the Makefile.
-     - energy bench, once the column is drawn (not yet built)
+     - energy bench on ``build/netlist/rionblsram_schematic.spice``, whose columns are ``column_schematic``; its rows are labelled schematic in the sign-off report
    * - S1
      - A write after a read overwrites Q: SAE stays low, the isolation conducts, and the low bit line pulls its latch node below the output NAND's threshold.
      - serious

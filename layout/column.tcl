@@ -37,14 +37,14 @@ set device(iso) {500 130 1}
 set device(latch_p) {500 130 1}
 set device(latch_n) {1000 130 1}
 set device(tail) {2000 130 2}
-set device(low_p) {200 130 1}
+set device(low_p) {600 130 1}
 set device(low_n) {800 130 1}
 set device(reset_p) {400 130 1}
-set device(reset_n) {800 130 1}
+set device(reset_n) {1200 130 1}
 set device(q_p) {900 130 1}
-set device(q_n) {1200 130 1}
-set device(qn_p) {600 130 1}
-set device(qn_n) {800 130 1}
+set device(q_n) {1800 130 1}
+set device(qn_p) {1200 130 1}
+set device(qn_n) {1200 130 1}
 set device(foot) {3000 130 2}
 set device(diode) {150 130 1}
 
@@ -243,14 +243,14 @@ proc draw_periphery {} {
     same_fingers latch_n tail
     set cursor [draw_block $cursor [list \
             [seg reset_p {VDDP RESET_N VDDP} {SAE SENSE_LOW}] \
-            [seg low_p {VDDP SENSE_LOW} {SENSE}] \
+            [seg low_p {SAE SENSE_LOW} {SENSE}] {spacer 60} \
             [seg iso {BL SENSE VDD SENSE_B BLB} {SAE SENSE_B SENSE SAE}] \
-            [seg low_p {SENSE_B_LOW VDDP} {SENSE_B}] \
+            [seg low_p {SENSE_B_LOW SAE} {SENSE_B}] {spacer 60} \
             [seg reset_p {VDDP SET_N VDDP} {SAE SENSE_B_LOW}] \
             [seg q_p {VDDP Q VDDP} {SET_N Q_N}] \
             [seg qn_p {VDDP Q_N VDDP} {RESET_N Q}]] \
         VDD {SAE {SENSE SET_N Q} {SENSE_B Q_N} {SENSE_LOW SENSE_B_LOW RESET_N}} \
-        {VDDP {RESET_N Q_N} {BL SENSE_B} {SENSE_LOW SENSE BLB SET_N} {SENSE_B_LOW Q} VDD} \
+        {VDDP {RESET_N Q_N} {BL SENSE_B} {SENSE_LOW SENSE BLB SET_N} {SENSE_B_LOW Q} VDD SAE} \
         [list \
             [seg reset_n {RESET_N - VSS} {SENSE_LOW SAE}] \
             [seg low_n {VSS SENSE_LOW} {SENSE}] \

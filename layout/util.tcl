@@ -121,7 +121,7 @@ proc row_top {segments} {
     set top 300
     foreach seg $segments {
         set width [lindex $seg 0]
-        if {$width > $top} {
+        if {$width ne "spacer" && $width > $top} {
             set top $width
         }
     }
@@ -136,6 +136,11 @@ proc draw_row {kind dir ref x0 segments tie_net} {
     set x $x0
     set terminals {}
     foreach seg $segments {
+        # Advance by a spacer, which keeps a wider device from moving the terminals after it
+        if {[lindex $seg 0] eq "spacer"} {
+            incr x [lindex $seg 1]
+            continue
+        }
         lassign $seg width length sd_nets gate_nets
         lassign [segment $kind $x $width $length $sd_nets $gate_nets] x1 top found
         set terminals [concat $terminals $found]

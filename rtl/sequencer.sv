@@ -50,7 +50,34 @@ module sequencer (
     // period that wakes the macro, so that PRE_N rises one period after STBY falls.
     assign request_ready = (phase == IDLE) || (phase == SENSE) || (phase == WAKE);
 
-    // Step the phase and hold the accepted request
+    phase_t      next_phase;
+    logic        next_stby;
+    logic        next_pre_n;
+    logic        next_enable;
+    logic [15:0] next_select;
+
+    // Choose the next phase
+    always_comb begin
+        if (phase == SETUP)
+            next_phase = WORD;
+        else if (phase == WORD)
+            next_phase = SENSE;
+        else if (phase == STANDBY && (request_valid || !standby_request))
+            next_phase = WAKE;
+        else if (phase == STANDBY)
+            next_phase = STANDBY;
+        else if (request_valid)
+            next_phase = SETUP;
+        else if (standby_request && phase != WAKE)
+            next_phase = STANDBY;
+        else
+            next_phase = IDLE;
+    end
+
+    // Step the phase, hold the accepted request, and set up the values that the
+    // falling edge takes. Decoding them here leaves the half-period paths to the
+    // falling-edge registers free of logic, and a reset during the wordline then
+    // reaches those registers only after the wordline has closed.
     always_ff @(posedge clock) begin
         if (reset) begin
             phase   <= IDLE;
@@ -59,27 +86,29 @@ module sequencer (
             data    <= '0;
             mask    <= '0;
             assist  <= 1'b0;
+            next_stby   <= 1'b0;
+            next_pre_n  <= 1'b0;
+            next_enable <= 1'b0;
+            next_select <= '0;
         end else begin
-            if (phase == SETUP)
-                phase <= WORD;
-            else if (phase == WORD)
-                phase <= SENSE;
-            else if (phase == STANDBY) begin
-                if (request_valid || !standby_request)
-                    phase <= WAKE;
-            end else if (request_valid)
-                phase <= SETUP;
-            else if (standby_request && phase != WAKE)
-                phase <= STANDBY;
-            else
-                phase <= IDLE;
-
+            phase <= next_phase;
             if (request_valid && request_ready) begin
                 write   <= request_write;
                 address <= request_address;
-                data    <= request_data;
                 mask    <= request_mask;
-                assist  <= request_assist;
+                if (request_write) begin
+                    data   <= request_data;
+                    assist <= request_assist;
+                end
+            end
+            next_stby   <= (next_phase == STANDBY);
+            next_pre_n  <= (next_phase == SETUP) || (next_phase == WORD) || (next_phase == STANDBY);
+            if (request_valid && request_ready) begin
+                next_enable <= request_write;
+                next_select <= request_write ? request_mask : '0;
+            end else if (phase == WORD) begin
+                next_enable <= 1'b0;
+                next_select <= '0;
             end
         end
     end
@@ -101,28 +130,13 @@ module sequencer (
     // and PRE_N rise together one period after the last precharge began, so the
     // bit lines float in standby, and fall together on the way out.
     always_ff @(negedge clock) begin
-        if (reset) begin
-            STBY   <= 1'b0;
-            PRE_N  <= 1'b0;
-            WE     <= 1'b0;
-            select <= '0;
-            A      <= '0;
-            D      <= '0;
-            ASSIST <= 1'b0;
-        end else begin
-            STBY   <= (phase == STANDBY);
-            PRE_N  <= (phase == SETUP) || (phase == WORD) || (phase == STANDBY);
-            WE     <= write && ((phase == SETUP) || (phase == WORD));
-            select <= (write && ((phase == SETUP) || (phase == WORD))) ? mask : '0;
-
-            if (phase == SETUP) begin
-                A <= address;
-                if (write) begin
-                    D      <= data;
-                    ASSIST <= assist;
-                end
-            end
-        end
+        STBY   <= next_stby;
+        PRE_N  <= next_pre_n;
+        WE     <= next_enable;
+        select <= next_select;
+        A      <= address;
+        D      <= data;
+        ASSIST <= assist;
     end
 
     // Gate across the two clock edges. The inputs of each gate never switch

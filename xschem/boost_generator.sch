@@ -33,11 +33,11 @@ T {reset input} 2840 -90 0 0 0.2 0.2 {}
 T {small feedback inverter} 3120 -90 0 0 0.2 0.2 {}
 T {first release stage, wide for matching against BIT1} 2280 510 0 0 0.2 0.2 {}
 T {drives the REL driver gate} 2560 510 0 0 0.2 0.2 {}
-T {16 write-driver NOR inputs and 48 um of wire, PASS falls in 37 ps at ss 1.0 V} 2840 510 0 0 0.2 0.2 {}
+T {24 um p for 16 write-driver NOR inputs and the extracted columns' REL wire, so PASS is off before BIT_EN leaves 90 % at ss 1.0 V} 2840 510 0 0 0.2 0.2 {}
 T {0.17 um channel, slows BIT1 against REL1, 2.3 um wide for matching} 2280 1110 0 0 0.2 0.2 {}
 T {predriver, 3 um p for the reset} 2560 1110 0 0 0.2 0.2 {}
 T {sharp BIT_EN_N rise, so BIT_EN leaves 90 % soon after PASS is off} 2840 1110 0 0 0.2 0.2 {}
-T {22 um n gives a 42 ps fall at ss 1.0 V into 32 MIMs, 6 um p restores it in precharge} 3120 1110 0 0 0.2 0.2 {}
+T {26 um n gives a 42 ps fall at ss 1.0 V into 32 MIMs of 1.5 um, 6 um p restores it in precharge} 3120 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=Marm_we_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=WE}
@@ -254,7 +254,7 @@ C {lab_pin.sym} 2540 730 0 0 {name=l169 lab=REL_N}
 C {lab_pin.sym} 2500 760 0 0 {name=l170 lab=REL1}
 C {lab_pin.sym} 2540 790 0 0 {name=l171 lab=VSS}
 C {lab_pin.sym} 2540 760 0 0 {name=l172 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 600 0 0 {name=Mrel_drv_p l=0.13u w=18u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 600 0 0 {name=Mrel_drv_p l=0.13u w=24u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 570 0 0 {name=l173 lab=VDD}
 C {lab_pin.sym} 2780 600 0 0 {name=l174 lab=REL_N}
 C {lab_pin.sym} 2820 630 0 0 {name=l175 lab=REL}
@@ -299,7 +299,7 @@ C {lab_pin.sym} 3100 1170 0 0 {name=l205 lab=VDD}
 C {lab_pin.sym} 3060 1200 0 0 {name=l206 lab=BIT_EN_N}
 C {lab_pin.sym} 3100 1230 0 0 {name=l207 lab=BIT_EN}
 C {lab_pin.sym} 3100 1200 0 0 {name=l208 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3080 1360 0 0 {name=Mbit_drv_n l=0.13u w=22u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3080 1360 0 0 {name=Mbit_drv_n l=0.13u w=26u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3100 1330 0 0 {name=l209 lab=BIT_EN}
 C {lab_pin.sym} 3060 1360 0 0 {name=l210 lab=BIT_EN_N}
 C {lab_pin.sym} 3100 1390 0 0 {name=l211 lab=VSS}

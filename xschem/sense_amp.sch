@@ -14,9 +14,9 @@ T {latch pull-ups on VDD: on the collapsed VDDP they would drain the floating bi
 T {1 um pair for 15 mV offset sigma} -160 330 0 0 0.2 0.2 {}
 T {1 um pair for 15 mV offset sigma} 220 330 0 0 0.2 0.2 {}
 T {latch resolves a read in about 50 ps} 60 490 0 0 0.2 0.2 {}
-T {weak, keeps the trip point low} 520 30 0 0 0.2 0.2 {}
+T {source on SAE: no current while a written bit line holds SENSE at the isolation threshold, and 0.6 um drives the extracted NAND input at ss} 520 30 0 0 0.2 0.2 {}
 T {strong, ignores the winning node's dip} 520 330 0 0 0.2 0.2 {}
-T {weak, keeps the trip point low} 820 30 0 0 0.2 0.2 {}
+T {source on SAE: no current while a written bit line holds SENSE at the isolation threshold, and 0.6 um drives the extracted NAND input at ss} 820 30 0 0 0.2 0.2 {}
 T {strong, ignores the winning node's dip} 820 330 0 0 0.2 0.2 {}
 T {small, drives one output NAND input} 1120 30 0 0 0.2 0.2 {}
 T {SAE gating, keeps write levels out} 1120 490 0 0 0.2 0.2 {}
@@ -27,9 +27,9 @@ T {drives Q and the output pin load} 2320 490 0 0 0.2 0.2 {}
 T {sets the reset path, two stages to Q} 2920 30 0 0 0.2 0.2 {}
 T {sets the reset path, two stages to Q} 2920 490 0 0 0.2 0.2 {}
 T {small, drives one output NAND input} 1420 30 0 0 0.2 0.2 {}
-T {twice the PMOS for the series stack} 1300 250 0 0 0.2 0.2 {}
+T {1.2 um series stack for the 9 fF extracted RESET_N, so Q settles before SAE falls at ss} 1300 250 0 0 0.2 0.2 {}
 T {small, drives one output NAND input} 2020 30 0 0 0.2 0.2 {}
-T {twice the PMOS for the series stack} 1900 250 0 0 0.2 0.2 {}
+T {1.2 um series stack for the 9 fF extracted RESET_N, so Q settles before SAE falls at ss} 1900 250 0 0 0.2 0.2 {}
 T {drives Q and the output pin load} 2620 30 0 0 0.2 0.2 {}
 T {series stack, drives Q and the pin load} 2500 250 0 0 0.2 0.2 {}
 T {sets the reset path, two stages to Q} 3220 30 0 0 0.2 0.2 {}
@@ -69,8 +69,8 @@ C {lab_pin.sym} 170 390 0 0 {name=l25 lab=TAIL}
 C {lab_pin.sym} 130 420 0 0 {name=l26 lab=SAE}
 C {lab_pin.sym} 170 450 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 170 420 0 0 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=Mlow_p_bl l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 70 0 0 {name=l29 lab=VDDP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=Mlow_p_bl l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 70 0 0 {name=l29 lab=SAE}
 C {lab_pin.sym} 580 100 0 0 {name=l30 lab=SENSE}
 C {lab_pin.sym} 620 130 0 0 {name=l31 lab=SENSE_LOW}
 C {lab_pin.sym} 620 100 0 0 {name=l32 lab=VDD}
@@ -79,8 +79,8 @@ C {lab_pin.sym} 620 230 0 0 {name=l33 lab=SENSE_LOW}
 C {lab_pin.sym} 580 260 0 0 {name=l34 lab=SENSE}
 C {lab_pin.sym} 620 290 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 620 260 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=Mlow_p_blb l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 70 0 0 {name=l37 lab=VDDP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=Mlow_p_blb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 70 0 0 {name=l37 lab=SAE}
 C {lab_pin.sym} 880 100 0 0 {name=l38 lab=SENSE_B}
 C {lab_pin.sym} 920 130 0 0 {name=l39 lab=SENSE_B_LOW}
 C {lab_pin.sym} 920 100 0 0 {name=l40 lab=VDD}
@@ -99,12 +99,12 @@ C {lab_pin.sym} 1520 70 0 0 {name=l49 lab=VDDP}
 C {lab_pin.sym} 1480 100 0 0 {name=l50 lab=SENSE_LOW}
 C {lab_pin.sym} 1520 130 0 0 {name=l51 lab=RESET_N}
 C {lab_pin.sym} 1520 100 0 0 {name=l52 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 260 0 0 {name=Mreset_n_low l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 260 0 0 {name=Mreset_n_low l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 230 0 0 {name=l53 lab=RESET_N}
 C {lab_pin.sym} 1180 260 0 0 {name=l54 lab=SENSE_LOW}
 C {lab_pin.sym} 1220 290 0 0 {name=l55 lab=RESET_STACK}
 C {lab_pin.sym} 1220 260 0 0 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 420 0 0 {name=Mreset_n_sae l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 420 0 0 {name=Mreset_n_sae l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 390 0 0 {name=l57 lab=RESET_STACK}
 C {lab_pin.sym} 1180 420 0 0 {name=l58 lab=SAE}
 C {lab_pin.sym} 1220 450 0 0 {name=l59 lab=VSS}
@@ -119,12 +119,12 @@ C {lab_pin.sym} 2120 70 0 0 {name=l65 lab=VDDP}
 C {lab_pin.sym} 2080 100 0 0 {name=l66 lab=SENSE_B_LOW}
 C {lab_pin.sym} 2120 130 0 0 {name=l67 lab=SET_N}
 C {lab_pin.sym} 2120 100 0 0 {name=l68 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 260 0 0 {name=Mset_n_low l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 260 0 0 {name=Mset_n_low l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 230 0 0 {name=l69 lab=SET_N}
 C {lab_pin.sym} 1780 260 0 0 {name=l70 lab=SENSE_B_LOW}
 C {lab_pin.sym} 1820 290 0 0 {name=l71 lab=SET_STACK}
 C {lab_pin.sym} 1820 260 0 0 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 420 0 0 {name=Mset_n_sae l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 420 0 0 {name=Mset_n_sae l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 390 0 0 {name=l73 lab=SET_STACK}
 C {lab_pin.sym} 1780 420 0 0 {name=l74 lab=SAE}
 C {lab_pin.sym} 1820 450 0 0 {name=l75 lab=VSS}
@@ -139,32 +139,32 @@ C {lab_pin.sym} 2720 70 0 0 {name=l81 lab=VDDP}
 C {lab_pin.sym} 2680 100 0 0 {name=l82 lab=Q_N}
 C {lab_pin.sym} 2720 130 0 0 {name=l83 lab=Q}
 C {lab_pin.sym} 2720 100 0 0 {name=l84 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 260 0 0 {name=Mq_n_set l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 260 0 0 {name=Mq_n_set l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 230 0 0 {name=l85 lab=Q}
 C {lab_pin.sym} 2380 260 0 0 {name=l86 lab=SET_N}
 C {lab_pin.sym} 2420 290 0 0 {name=l87 lab=Q_STACK}
 C {lab_pin.sym} 2420 260 0 0 {name=l88 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 420 0 0 {name=Mq_n_hold l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 420 0 0 {name=Mq_n_hold l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 390 0 0 {name=l89 lab=Q_STACK}
 C {lab_pin.sym} 2380 420 0 0 {name=l90 lab=Q_N}
 C {lab_pin.sym} 2420 450 0 0 {name=l91 lab=VSS}
 C {lab_pin.sym} 2420 420 0 0 {name=l92 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 100 0 0 {name=Mqn_p_reset l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 100 0 0 {name=Mqn_p_reset l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 70 0 0 {name=l93 lab=VDDP}
 C {lab_pin.sym} 2980 100 0 0 {name=l94 lab=RESET_N}
 C {lab_pin.sym} 3020 130 0 0 {name=l95 lab=Q_N}
 C {lab_pin.sym} 3020 100 0 0 {name=l96 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 100 0 0 {name=Mqn_p_hold l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 100 0 0 {name=Mqn_p_hold l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3320 70 0 0 {name=l97 lab=VDDP}
 C {lab_pin.sym} 3280 100 0 0 {name=l98 lab=Q}
 C {lab_pin.sym} 3320 130 0 0 {name=l99 lab=Q_N}
 C {lab_pin.sym} 3320 100 0 0 {name=l100 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 260 0 0 {name=Mqn_n_reset l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 260 0 0 {name=Mqn_n_reset l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 230 0 0 {name=l101 lab=Q_N}
 C {lab_pin.sym} 2980 260 0 0 {name=l102 lab=RESET_N}
 C {lab_pin.sym} 3020 290 0 0 {name=l103 lab=QN_STACK}
 C {lab_pin.sym} 3020 260 0 0 {name=l104 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 420 0 0 {name=Mqn_n_hold l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 420 0 0 {name=Mqn_n_hold l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 390 0 0 {name=l105 lab=QN_STACK}
 C {lab_pin.sym} 2980 420 0 0 {name=l106 lab=Q}
 C {lab_pin.sym} 3020 450 0 0 {name=l107 lab=VSS}

@@ -1,0 +1,615 @@
+rionblsram datasheet
+====================
+
+rionblsram is a 16 word by 16 bit single-port 6T SRAM hard macro on IHP SG13G2. It is built from sg13_lv devices alone and runs from one supply of 1.0 to 1.32 V over -40 to 85 C. A word is one row, so every write reaches the 16 bits of one row, and each bit can be masked. Writes use a transient negative bit-line assist. Half-way through the write wordline the write driver lets go of the bit lines, and a falling BIT_EN edge couples the low bit line below ground through one MIM capacitor per bit line. You therefore get the write margin of a negative bit line without a negative supply.
+
+.. figure:: column_layout.png
+   :width: 150px
+
+   One column as drawn in Magic, with 16 bit cells, precharge and keeper, write driver, the two boost capacitors and the sense amplifier. Drawn by ``layout/render.py`` from the column's GDS.
+
+Features
+--------
+
+- 256 bits as 16 words of 16 bits, with a per-bit write mask (NSEL).
+- One supply, 1.0 to 1.32 V, and no charge pump.
+- Transient negative bit-line write assist, which you can turn off per operation (ASSIST).
+- Latch-type sense amplifier with bit-line isolation and a set-reset output latch that holds Q between reads.
+- Standby with a source-biased array and a header that cuts the periphery from VDD.
+- A synthesisable sequencer (``rtl/sequencer.sv``) that runs the macro from a 625 MHz clock.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 10 75
+
+   * - Pin
+     - Direction
+     - Function
+   * - A[3:0]
+     - in
+     - Row address. It must be valid before WLEN rises.
+   * - D[15:0]
+     - in
+     - Write data.
+   * - NSEL[15:0]
+     - in
+     - Per-bit write enable. A bit is written while its NSEL bit is high.
+   * - WE
+     - in
+     - Write cycle. It arms the boost generator.
+   * - ASSIST
+     - in
+     - High turns the negative bit-line assist on. Low gives a conventional write.
+   * - WLEN
+     - in
+     - Wordline window.
+   * - PRE_N
+     - in
+     - Precharge and equalize, active low. It also returns BIT_EN high and REL low.
+   * - SAE
+     - in
+     - Sense enable.
+   * - STBY
+     - in
+     - Standby, high between operations. The array's ground is source-biased and the periphery is cut from VDD.
+   * - Q[15:0]
+     - out
+     - Read data, held until the next SAE or standby.
+   * - VDD, VSS
+     - supply
+     - One supply, 1.0 to 1.32 V.
+
+Operation
+---------
+
+An operation takes three periods of the 625 MHz clock, 4.8 ns, and operations can follow each other every 4.8 ns. The wordline window is one period (1.6 ns). The times below count from the clock edge that raises WLEN, and the sequencer in ``rtl/sequencer.sv`` produces this sequence.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Time
+     - Write (WE high)
+     - Read (WE low)
+   * - -0.8 ns
+     - PRE_N high. A, D, NSEL, WE and ASSIST set.
+     - PRE_N high, A set.
+   * - 0
+     - WLEN high. The wordline rises 0.1 to 0.2 ns later.
+     - Same.
+   * - wordline + 0.8 ns
+     - REL turns the write driver's pass gates off, and BIT_EN falls about 30 ps later.
+     -
+   * - 1.6 ns
+     - WLEN and NSEL low.
+     - WLEN low, SAE high.
+   * - 2.4 ns
+     - PRE_N low, WE low. BIT_EN returns high and REL low.
+     - SAE low, PRE_N low. The output latch holds Q.
+   * - 4.0 ns
+     - PRE_N high for the next operation.
+     - Same.
+
+With ASSIST low the boost generator's delay chain is not started, the write driver holds the bit line until NSEL falls, and BIT_EN stays high. You can read Q at any time between SAE falling and the next SAE rising. A write does not disturb Q, because the output latch's set and reset inputs are gated by SAE.
+
+Standby
+~~~~~~~
+
+You enter standby after an operation's precharge and leave it one period before the next operation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Time
+     - Standby
+   * - entry
+     - STBY and PRE_N rise together, after the precharge of the last operation. The bit lines float, the cells' ground rises to about 0.3 V and the periphery supply VDDP is cut.
+   * - exit
+     - STBY and PRE_N fall together at least one period (1.6 ns) before PRE_N rises for the next operation. VDDP, the cells' ground and the bit lines are restored within that period.
+
+Q is not held through standby, because the output latch is on VDDP. The stored data are kept. The sequencer raises STBY when its standby request is high and no operation is pending.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply VDD (V)
+     - 1.0
+     - 1.2
+     - 1.32
+   * - Temperature (C)
+     - -40
+     - 27
+     - 85
+   * - Clock (MHz)
+     -
+     - 625
+     -
+
+The macro is verified at five corners, each at its own temperature and passives: tt 27 C, ss -40 C with passives wcs, ff 85 C with passives bcs, sf -40 C and fs 85 C. The supply of each figure is given in its row.
+
+Results
+-------
+
+Each figure states its source. "Extracted column" means that the written column is its Magic extraction (capacitance only) and the rest of the testbench is schematic. "Schematic" means that every block is schematic. No figure comes from the real-number model. Nominal figures are without mismatch and give the worst corner. Figures over 40 mismatch samples are the worst sample at the worst corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 13 14 14 14
+
+   * - Figure
+     - Limit
+     - Value
+     - Where
+     - Source
+     - Run
+   * - Far bit-line undershoot, 1.0 and 1.32 V, every corner, nominal (mV)
+     - -300 to -80
+     - -218.2 to -146.4
+     - ss 1.32 V, ff 1.0 V
+     - extracted column
+     - S1
+   * - Far bit-line undershoot, 1.0 and 1.32 V, every corner, worst of 40 (mV)
+     - -300 to -80
+     - -233.1
+     - ss 1.32 V
+     - schematic
+     - E
+   * - Write time, 1.0 V, every corner, nominal (ns)
+     - 1.3
+     - 0.150
+     - ss
+     - extracted column
+     - S1
+   * - Write time, 1.0 V, every corner, worst of 40 (ns)
+     - 1.3
+     - 0.131
+     - ss
+     - schematic
+     - E
+   * - Column write time, drawn column alone, 1.0 V (ns)
+     - 1.3
+     - 0.120
+     - ss
+     - extracted column
+     - D
+   * - Write time with the assist off, 1.0 V, nominal (ns)
+     - printed only
+     - 0.149
+     - ss
+     - extracted column
+     - S1
+   * - Read access, 1.0 V, tt, ss and ff, nominal (ns)
+     - 3.5
+     - 2.015
+     - ss
+     - extracted column
+     - S3
+   * - Read access, 1.0 V, every corner, worst of 40 (ns)
+     - 3.5
+     - 1.855
+     - ss
+     - schematic
+     - E
+   * - Read SNM, 1.0 V, every corner, nominal (mV)
+     - 80
+     - 166.2
+     - ff
+     - schematic
+     - S2
+   * - Read SNM, 1.0 V, every corner, worst of 40 (mV)
+     - 80
+     - 134.4
+     - ff
+     - schematic
+     - E
+   * - Unselected-cell dip, ff 85 C 1.32 V, nominal (mV)
+     - 250
+     - 7.4
+     - ff
+     - extracted column
+     - S1
+   * - Unselected-cell dip, ff 85 C 1.32 V, worst of 40 (mV)
+     - 250
+     - 10.2
+     - ff
+     - schematic
+     - E
+   * - Unselected cells flipped, ff 85 C 1.32 V, worst of 40
+     - 0
+     - 0
+     - ff
+     - schematic
+     - E
+   * - Write failures, ss 0.9 V -40 C, worst of 40 (stretch)
+     - 0
+     - 0
+     - ss
+     - schematic
+     - E
+   * - Write energy per word, tt 1.2 V, nominal (pJ)
+     - 2.5
+     - 2.584 (over the limit)
+     - tt
+     - schematic
+     - S4
+   * - Write energy per word, tt 1.2 V, worst of 40 (pJ)
+     - 2.5
+     - 2.252
+     - tt
+     - schematic
+     - E
+   * - Standby leakage, ff 85 C 1.32 V, nominal (nA per bit)
+     - 2
+     - 1.489
+     - ff
+     - extracted column
+     - S5
+   * - Standby leakage, ff 85 C 1.32 V, worst of 40 (nA per bit)
+     - 2
+     - 1.556
+     - ff
+     - schematic
+     - E
+   * - Hold margin in standby, worst of 40 (mV)
+     - printed only
+     - 128.1
+     - sf 1.0 V
+     - schematic
+     - B
+   * - Checkerboard, inverse and masked write, 16x16 macro, wrong bits
+     - 0
+     - 0
+     - tt, ss, ff, sf, fs
+     - schematic
+     - E
+   * - Wake-up from a collapsed standby (ns)
+     - printed only
+     - 0.64 to 1.20
+     - over the five corners
+     - schematic
+     - E
+   * - Sense-amplifier offset, untrimmed, sigma (mV)
+     - printed only
+     - not measured
+     -
+     - schematic
+     - E
+   * - Largest voltage across a device, 1.32 V, nominal (V)
+     - printed only
+     - 1.538
+     - ss
+     - extracted column
+     - S1
+
+The runs are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Run
+     - Command and state
+   * - S1
+     - ``signoff sim signoff/rionblsram.toml write --corner tt,ss,ff,sf,fs --samples 0 --at vdd=1.0,1.32 -j 2``, with the 1.5 um boost capacitors and the drawn column.
+   * - S2
+     - ``signoff sim signoff/rionblsram.toml snm --corner tt,ss,ff,sf,fs --samples 0 --at vdd=1.0``. The snm testbench holds the schematic bit cell.
+   * - S3
+     - ``signoff sim signoff/rionblsram.toml write read --corner tt,ss,ff --samples 0 --at vdd=1.0,1.16,1.32 -j 2``, on the same circuits as S1.
+   * - S4
+     - ``signoff sim signoff/rionblsram.toml energy --corner tt --samples 0``. The energy testbench takes the schematic copy of the column, because write energy is specified on the schematic.
+   * - S5
+     - ``signoff sim signoff/rionblsram.toml leakage --corner ff --samples 0``, with the drawn column in every column of the macro.
+   * - B, D, E
+     - The runs of the same letters in the project overview, section Results. Run E is the whole sign-off on the schematic column, with the boost capacitor sized for the schematic. Run D is ``signoff run signoff/column.toml``, and run B the 40-sample runs of the leakage testbench at ff and of the snm testbench at ss, sf and ff.
+
+The write energy of run S4 is over the specification's 2.5 pJ. The sense-amplifier offset was not measured in run E, because its testbench still had the sense amplifier's old ports. Rows from runs B and E are on the schematic column and are to be renewed on the drawn column.
+
+Plots
+-----
+
+.. figure:: write_waveform.png
+   :width: 800px
+
+   The far cell (row 15) written to 0 with the assist, then back to 1 with the assist off, at tt 1.0 V 27 C. Extracted column, run S3, drawn by ``doc/plots.py``. The cell flips within 0.1 ns, long before BIT_EN falls, so a nominal cell is written without the assist's help.
+
+.. figure:: undershoot_supply.png
+   :width: 640px
+
+   Far bit-line undershoot against supply at tt, ss and ff, with the specification's limits dotted. Extracted column, run S3, drawn by ``doc/plots.py``.
+
+.. figure:: timing_supply.png
+   :width: 800px
+
+   Write time and read access against supply at tt, ss and ff. Extracted column, run S3, drawn by ``doc/plots.py``.
+
+You can draw the plots again from any output folder of the write and read testbenches:
+
+.. code-block:: none
+
+   python3 doc/plots.py OUTPUT_FOLDER --run tt_vdd_1.0
+
+The script needs numpy and matplotlib. The machine's own python3 has no matplotlib, so run it with a Python that has both.
+
+Design note
+-----------
+
+Undershoot bound
+~~~~~~~~~~~~~~~~
+
+The low bit line is taken below ground for less than 1 ns in each write. In run S1 it stays below ground for 0.75 to 0.95 ns and below -50 mV for 0.20 to 0.28 ns (tt 1.0 V, ss 1.32 V and ff 1.32 V). Two kinds of device on it then begin to conduct. Every cell on the bit line has a pass gate whose n+ drain sits on the bit line, in the p-substrate at VSS, so the drain junction is forward-biased by the undershoot. The 15 unselected pass gates also have their gate at 0 V, and once the bit line is below ground the bit line becomes their source, so each is biased on by the undershoot itself. The channel conducts long before the junction does.
+
+Both currents were found with the deck ``doc/design_note/junction.sp``, an sg13_lv_nmos of the pass gate's size (w=0.15u l=0.18u) with its gate at 0 V and its drain swept below ground, at ff 85 C. The junction current is read at the bulk and the channel current at the source. A device is called conducting at 10 nA, because 15 unselected gates at 10 nA each take 0.15 fC in 1 ns, which is 7 mV on the 21 fF bit line. You can run the deck with ``ngspice -b junction.sp`` in its folder, with PDK=ihp-sg13g2 and the kit's ``.spiceinit`` beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Bit line
+     - Junction (A)
+     - Channel, storage node at 0 (A)
+     - Channel, storage node at 1.32 V (A)
+     - Note
+   * - 0 V
+     - 0
+     - 0
+     - 1.2e-9
+     - off-state leakage
+   * - -0.1 V
+     - 1.0e-14
+     - 1.1e-8
+     - 2.3e-8
+     -
+   * - -0.2 V
+     - 1.1e-13
+     - 1.9e-7
+     - 3.6e-7
+     -
+   * - -0.3 V
+     - 1.7e-12
+     - 1.5e-6
+     - 2.5e-6
+     - the specification's floor
+   * - -0.5 V
+     - 9.3e-10
+     - 1.3e-5
+     -
+     -
+   * - 10 nA reached at
+     - -0.574 V
+     - -0.098 V
+     - -0.071 V
+     -
+   * - 1 uA reached at
+     - -0.716 V
+     - -0.278 V
+     - -0.247 V
+     -
+
+The channel of the unselected pass gates is therefore what bounds the undershoot. Its current grows about tenfold every 100 mV, so the 15 gates together draw about 3 to 5 uA at -0.2 V and 22 to 38 uA at -0.3 V. That current erodes the undershoot and, where the cell's high node faces the bit line, pulls charge from that node (the unselected-cell dip). The drain junctions reach 10 nA only at -0.57 V, well beyond the specification's floor of -300 mV, and each drain carries under 2 pA at that floor, so the junctions inject no significant charge into the substrate.
+
+One supply
+~~~~~~~~~~
+
+The macro runs from the 1.2 V digital rail of the radio, which droops to 1.0 V. A static negative bit-line level would need a second supply or a charge pump, with its own clock, settling time and standby current, and it would hold the write drivers' sources below ground for the whole operation. The transient assist needs none of this. The negative level exists only on a floating bit line, for under 1 ns after the boost edge, and its depth follows the supply (about 0.15 x VDD). The macro therefore needs no second supply pin, and standby has no negative node to keep charged. The cost is that the undershoot, and with it the stress on the devices, rises with the supply (see below).
+
+Boost capacitor
+~~~~~~~~~~~~~~~
+
+Each bit line has one cap_cmim of 1.5 um square. The kit gives the MIM about 1.5 fF/um2 and 0.04 fF/um of edge, which is 3.62 fF for this size, and scales the area term by 0.9 at bcs and 1.1 at wcs (3.28 and 3.95 fF in run S1). The top plate is on the bit line, so the bottom plate's own capacitance, which the kit leaves to extraction, loads the BIT_EN driver and not the bit line.
+
+A MOS gate capacitor of the same value was compared with the deck ``doc/design_note/moscap.sp``. It holds an sg13_lv_nmos of 0.5 um square, its gate on BIT_EN, source and drain on the bit line and its bulk on the substrate, at tt 27 C. The row for ss and ff comes from the same deck with mos_ss at -40 C and mos_ff at 85 C in place of mos_tt, and the MIM at wcs and bcs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Property
+     - sg13_lv_nmos gate
+     - cap_cmim
+   * - Density
+     - 13.4 fF/um2 at 1.2 V across it
+     - 1.5 fF/um2
+   * - Capacitance, 1.2 V across it
+     - 3.34 fF
+     - 3.62 fF
+   * - Capacitance, 0.1 V across it
+     - 0.62 fF
+     - 3.62 fF
+   * - Charge coupled over a 1.0 V edge, as an average capacitance
+     - 2.31 fF
+     - 3.62 fF
+   * - Same, over a 1.3 V edge
+     - 2.54 fF
+     - 3.62 fF
+   * - Load added to the bit line
+     - 0.43 to 0.73 fF of junction and depletion
+     - none in the model
+   * - Average over a 1.0 V edge, ss -40 C to ff 85 C
+     - 2.04 to 2.60 fF
+     - 3.28 to 3.95 fF (bcs to wcs, apart from the devices' corner)
+   * - Mismatch, one sigma
+     - follows the threshold voltage (not simulated)
+     - 1 % per square root of um2 (0.67 % for 1.5 um square)
+
+The MOS capacitor is nine times as dense, but near the end of the edge, where BIT_EN comes within a few hundred millivolts of the bit line, the channel is gone and the capacitor falls to a fifth of its value. Its average over a 1.0 V edge is 70 % of its value at 1.0 V, and 76 % over a 1.3 V edge. That share moves with the supply and with the threshold voltage. It is smallest at ss -40 C, where the write is slowest, and it would add the threshold's mismatch to every bit line. Its source and drain are n+ junctions of the same kind as the pass gates' drains, so they would load the bit line and conduct near the same -0.57 V. The MIM model has no voltage coefficient, so the coupling ratio is set by geometry alone.
+
+Undershoot from the coupling ratio
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When the pass gates turn off, their gate charge kicks the held bit line a few millivolts below ground (the release kick). BIT_EN then falls by VDD, and the floating bit line follows by the coupling ratio r = Cb/(Cb + C_BL), so
+
+V_under = -r x VDD - V_kick
+
+The write testbench measures r as the fall of the low bit line while BIT_EN falls from 90 % to 10 %, divided by 0.8 VDD, infers C_BL = Cb (1 - r)/r from it, and reads the kick at the moment the pass gates' gates cross VDD/2. The table compares the formula with the simulated undershoot at each corner. The first prediction uses the testbench's own r. The second uses each corner's Cb with C_BL held at its tt 1.0 V value (21.0 fF), so that it does not depend on the corner's own coupling. Both come from run S1 on the extracted column, without mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 9 9 8 9 12 12 12 11
+
+   * - Corner
+     - VDD (V)
+     - Cb (fF)
+     - C_BL (fF)
+     - r
+     - V_kick (mV)
+     - -r x VDD - V_kick (mV)
+     - Same, C_BL 21.0 fF (mV)
+     - Simulated (mV)
+     - Simulated less first prediction (mV)
+   * - tt 27 C
+     - 1.0
+     - 3.61
+     - 21.0
+     - 0.147
+     - 9.6
+     - -156.4
+     - -156.4
+     - -156.1
+     - +0.3
+   * - tt 27 C
+     - 1.32
+     - 3.61
+     - 20.7
+     - 0.148
+     - 17.3
+     - -213.2
+     - -211.2
+     - -208.8
+     - +4.4
+   * - ss -40 C, wcs
+     - 1.0
+     - 3.95
+     - 21.4
+     - 0.156
+     - 9.7
+     - -165.6
+     - -168.1
+     - -163.8
+     - +1.8
+   * - ss -40 C, wcs
+     - 1.32
+     - 3.95
+     - 21.4
+     - 0.156
+     - 15.4
+     - -221.2
+     - -224.5
+     - -218.2
+     - +3.0
+   * - ff 85 C, bcs
+     - 1.0
+     - 3.28
+     - 20.6
+     - 0.137
+     - 10.7
+     - -148.0
+     - -145.8
+     - -146.4
+     - +1.6
+   * - ff 85 C, bcs
+     - 1.32
+     - 3.28
+     - 20.2
+     - 0.139
+     - 20.2
+     - -204.2
+     - -198.5
+     - -197.6
+     - +6.6
+   * - sf -40 C
+     - 1.0
+     - 3.61
+     - 21.3
+     - 0.145
+     - 8.4
+     - -153.6
+     - -155.3
+     - -154.5
+     - -1.0
+   * - sf -40 C
+     - 1.32
+     - 3.61
+     - 20.8
+     - 0.148
+     - 17.2
+     - -212.5
+     - -211.0
+     - -206.1
+     - +6.4
+   * - fs 85 C
+     - 1.0
+     - 3.62
+     - 21.1
+     - 0.146
+     - 9.6
+     - -155.8
+     - -156.5
+     - -155.9
+     - -0.1
+   * - fs 85 C
+     - 1.32
+     - 3.62
+     - 20.7
+     - 0.149
+     - 17.6
+     - -213.8
+     - -211.5
+     - -209.4
+     - +4.5
+
+Both predictions hold within 7 mV at every corner. The simulated undershoot is shallower than the first prediction by up to 6.6 mV at 1.32 V, where the bit line goes deepest and the unselected pass gates draw the most current during the edge (see the undershoot bound above). The extracted C_BL of about 21 fF, against the 14 fF of the schematic estimate, sets r near 0.15 rather than the 0.185 of the first budget. The release kick, 8 to 20 mV, makes up the rest of the undershoot, and it grows with the supply.
+
+Write margin
+~~~~~~~~~~~~
+
+The snm testbench ramps the bit line of a cell that holds 1, with the wordline high and the other bit line at VDD, and reports the bit-line voltage at which the cell flips (write_trip_mv). Without the assist the write driver takes the bit line to 0 V, so the margin is the trip voltage itself. With the assist the bit line reaches the undershoot, and the margin grows by its depth.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner, 1.0 V
+     - Write trip (mV), schematic bit cell, run S2
+     - Undershoot (mV), extracted column, run S1
+     - Margin with the assist (mV)
+   * - tt 27 C
+     - 345.5
+     - -156.1
+     - 501.6
+   * - ss -40 C
+     - 267.9
+     - -163.8
+     - 431.7
+   * - ff 85 C
+     - 406.2
+     - -146.4
+     - 552.6
+   * - sf -40 C
+     - 262.2
+     - -154.5
+     - 416.8
+   * - fs 85 C
+     - 420.3
+     - -155.9
+     - 576.1
+
+The assist adds 146 to 164 mV at 1.0 V, which is 36 to 61 % of the cell's own margin. The smallest margin is at sf -40 C, where the weak pass gate meets the strong pull-up. A nominal cell flips within 0.15 ns at every corner, before the boost edge, which comes 0.70 to 0.95 ns after the wordline at 1.0 V, so the assist does not shorten the nominal write time (run S1 gives 0.150 ns with it and 0.149 ns without it at ss). It is there for the mismatch tail, whose cells the 40-sample runs cover.
+
+The sense-amplifier offset is untrimmed. It was not measured in run E, so no sigma can be given yet. The read testbench's bit-line split at SAE was 747 mV or more at 1.0 V in run S3, against the 100 mV that the design budgets as six offset sigmas.
+
+Device stress
+~~~~~~~~~~~~~
+
+At 1.32 V the high bit line sits at VDD while the low one is below ground, so the unselected pass gates, the keeper and the precharge devices see more than the supply for under 1 ns of each write. The write testbench reports the largest such voltage (stress_v). In run S1 it is 1.518 to 1.538 V at 1.32 V over the five corners, and 1.146 to 1.164 V at 1.0 V. The kit's sg13_lv models are stated for 1.5 V, so the stress is up to 38 mV beyond that range at the top of the supply range. No coupling ratio meets both ends of the specification's undershoot row and stays under 1.5 V at 1.32 V, and the specification's -300 mV floor accepts this.

@@ -45,6 +45,21 @@ The figures below come from the schematic, except the column's own write time, w
 
 Run A is `signoff sim signoff/rionblsram.toml energy --corner tt --samples 0`. Run B is `signoff sim` of the leakage bench at ff and of the snm bench at ss, sf and ff, each with 40 samples. Run C is `make crossings` (its write, read and snm part), whose results are in `doc/crossings.rst`. Run D is `signoff run signoff/column.toml`. Run E is the whole `.ci/run` on a clean clone with an empty HOME at the commit "Write path: 2 um drivers and 0.5 um pass gates, ...": 59 minutes wall, ending SIGNOFF PASS on the column and SIGNOFF OPEN on the macro. Its first 20 minutes shared the machine with run C at the lowest priority. The rows of the macro's configuration still run on the schematic column, because the extracted bit line (30.7 fF) is about twice the schematic's and the boost capacitor has to be resized on the extraction first.
 
+## Verification
+
+The drawn column is simulated as its Magic extraction (capacitance only) wherever a bench holds a column: the write, read, leakage and model benches, and the column's own `column_write` bench in `signoff/column.toml`. Two benches take the schematic copy `column_schematic`, which the Makefile writes from `spice/column.spice` with its estimated bit-line wires. The energy bench does so because the specification sets write energy on the schematic. The macro bench does so for time, because one run on the 16 extracted columns took 42 cpu-minutes against about 20. The snm bench holds the schematic bit cell and the offset bench the schematic sense amplifier.
+
+The model bench (`measure/model.py`) simulates the column's write and read at 1.0, 1.16 and 1.32 V at the corner it runs at, writes the tables of write time, read access, bit-line and boost capacitance and release kick into its run folder, and runs the model (`model/rionblsram_model.sv`) in Icarus against the transistors' write time at 1.08 and 1.24 V. It also prints the model's undershoot, -r x VDD less the release kick, at 1.0 and 1.32 V, which two rows of the project's own hold to the specification's limits. The logic bench (`benches/logic.py`) runs the sequencer around the model with directed sequences and 400 random operations against a scoreboard, with tables at the slowest timing that the specification's rows allow, and the reset test, which reports any unknown output from the first falling edge after a rising edge has taken reset. The flow bench (`flow/flow.py`) takes `rtl/sequencer.sv` through the stock OpenROAD flow on the sg13g2 stdcells with the slow and fast Liberty corners and a 5 % derate. The flow's own `make lvs` fails as installed, so it is not used.
+
+Four planted faults are patches that `signoff run` applies to a copy, each beginning with a note that it is a deliberate test bug:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `bitcell_swapped_sizes` | pull-down and pass-gate sizes of the bit cell exchanged | `read_snm` (snm bench) |
+| `boost_capacitor_oversized` | boost capacitors 2.2 um square | `model_undershoot_1v32` (model bench) |
+| `column_missing_via` | BLB's periphery tracks left without their vias to its Metal3 line | LVS of the drawn column |
+| `sae_one_period_early` | the sense window opened one period early | `sequencer_bench` (logic bench) |
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -82,11 +97,13 @@ The sequencer takes one request at a time on its user side (`request_valid`, `re
 
 ## Getting started
 
-The tools are those of the machine: ngspice, xschem, Icarus Verilog, Magic, KLayout and netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs. Two commands do all the set-up and the work:
+The tools are those of the machine: ngspice, xschem, Icarus Verilog, Magic, KLayout, netgen, Yosys and the OpenROAD flow scripts (`$FLOW_HOME`, platform ihp-sg13g2), the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs. These commands do all the set-up and the work:
 
 ```
-make macro    # the 16x16 macro writes and reads back a checkerboard and its inverse at tt
-make test     # the measurement tests, the column's sign-off, the macro's sign-off, then the open items
+make macro     # the 16x16 macro writes and reads back a checkerboard and its inverse at tt
+make logic     # the sequencer's bench around the model, and its reset test, in Icarus
+make flow      # the sequencer through the stock OpenROAD flow
+make test      # the measurement tests, the column's sign-off, the macro's sign-off, then the open items
 make crossings # the shortest benches at the crossings of the specification's ranges, outside CI
 ```
 
@@ -104,4 +121,6 @@ make crossings # the shortest benches at the crossings of the specification's ra
 | `benches/` | ngspice decks, one per group of rows, and the stimulus of the macro bench |
 | `measure/` | Measurement scripts run after the decks, with their tests in `tests/` |
 | `signoff/` | The sign-off configuration, the locked limits and the open items |
-| `doc/` | Design review, design failures and the CPU budget |
+| `model/` | The real-number SystemVerilog model of the macro and its own small testbench |
+| `flow/` | The script and settings that take the sequencer through the stock OpenROAD flow |
+| `doc/` | Datasheet, design review, design failures, crossing results and the CPU budget |
