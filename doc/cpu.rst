@@ -1,7 +1,7 @@
 CPU budget
 ==========
 
-Every run is one ngspice thread. The table gives the seconds of one run of each bench on the present circuits, with the source of each figure, and the cpu-seconds of a whole ``signoff run signoff/rionblsram.toml``.
+Every run is one ngspice thread. The table gives the seconds of one run of each bench in the whole CI run F (see the README's results), measured from each run's start to the end of its log while eight runs shared the eight cores, and the cpu-seconds of the bench in that run.
 
 .. list-table::
    :header-rows: 1
@@ -10,55 +10,63 @@ Every run is one ngspice thread. The table gives the seconds of one run of each 
      - Runs
      - Seconds a run
      - cpu-s
-     - Source of the seconds
-   * - write
-     - 440 (5 corners x 2 supplies x 40, and 40 at 0.9 V)
-     - about 16
-     - about 7,000
-     - 480 runs of ``make crossings`` on six cores
-   * - read
-     - 200
-     - 10.7
-     - 2,140
-     - one run at tt 1.0 V, ``signoff sim ... read -j 1``, after the step was raised from 10 to 25 ps (14.6 s before)
-   * - snm
-     - 200, and 200 more for the planted bit-cell fault
-     - about 4
-     - about 1,600
-     - one run at tt 1.0 V; the hold and write-trip parts added a 100 ns transient with a 0.2 ns step
-   * - offset
-     - 40
-     - 15.5
-     - 620
-     - the first whole sign-off (unchanged bench)
-   * - energy
-     - 40
-     - 94 (at most 120)
-     - 3,770
-     - ngspice's analysis time in the whole sign-off started at the end of this work
-   * - leakage
-     - 40
-     - about 60
-     - about 2,400
-     - 40 samples at ff, ``signoff sim ... leakage --samples 40``, with KLU
+     - Netlist of the column
    * - macro
      - 5
-     - 1,191 to 1,234
-     - about 6,100
-     - single runs at tt and ss with KLU (1,387 s at tt without it, on an older power switch)
+     - 2,976 to 3,233
+     - 15,366
+     - schematic copy
+   * - write
+     - 440 (5 corners x 2 supplies x 40, and 40 at 0.9 V)
+     - 27 (6 to 37)
+     - about 11,800
+     - extraction
+   * - read
+     - 200
+     - 29.4
+     - 5,874
+     - extraction
+   * - energy
+     - 40
+     - 93 (77 to 121)
+     - 3,737
+     - schematic copy
+   * - leakage
+     - 40
+     - 76 (39 to 252)
+     - 3,036
+     - extraction
+   * - snm
+     - 200, and 200 more for the planted bit-cell fault
+     - 8.2
+     - about 3,300
+     - (bit cell)
+   * - offset
+     - 40
+     - about 15
+     - about 600
+     - (sense amplifier)
+   * - model (5 corners, and 5 more for its planted fault)
+     - 10
+     - about 225 cpu-s, from single ``signoff sim`` runs at tt and ff (eight ngspice runs, two at a time)
+     - about 2,250
+     - extraction
+   * - logic (and its planted fault)
+     - 2
+     - about 3
+     - under 10
+     - (Icarus)
+   * - flow
+     - 1
+     - 300 wall, 395 cpu-s in a single ``signoff sim`` run
+     - about 400
+     - (OpenROAD)
    * - column (DRC, LVS, extraction, column_write, layout fault)
      - 3 column_write runs
-     - 
+     -
      - under 60
-     - ``signoff run signoff/column.toml``, 19 s wall
-   * - total
-     -
-     -
-     - about 23,700
-     -
+     - extraction
 
-KLU is used by the macro and leakage benches, where it saves 14 and 35 %. In the read bench it changed nothing, so it is not used there. The macro bench runs at a reltol of 1e-3, since it judges only the words read back, while the column benches keep the configuration's 1e-4 for their timing figures.
+The whole CI run F took 105 (6,311 s) minutes wall, over the 60-minute aim. The macro bench is most of the excess: its five runs start at once, since the locked rows stand longest run first, and took 50 to 54 minutes each while the other benches shared the remaining three cores, against 1,191 to 1,234 s in run E on the schematic column with the earlier sizes. Its deck and solver settings (KLU, reltol 1e-3) did not change, so the cause lies in the circuits that changed since (the sense amplifier's output stage, the boost generator's drivers, the boost capacitors, the sequencer); it has not been found. A single run of the macro bench on the 16 extracted columns took 42 cpu-minutes at tt on a lightly loaded machine, so the schematic copy is kept for it.
 
-The rows stand longest run first, so the five macro runs start at once and end after about 21 minutes, while the other three cores work through the energy and leakage runs. The whole sign-off is then set by the remaining write, read and snm runs on eight cores.
-
-The whole CI run on a clean clone with an empty HOME, on the commit "Write path: 2 um drivers and 0.5 um pass gates, ...", took 3,560 s (59 minutes) wall and ended SIGNOFF PASS on the column and SIGNOFF OPEN on the macro. Its first 20 minutes shared the machine with the crossing runs at the lowest priority, so it is an upper bound, just inside the 60-minute aim. In that run the offset bench did not run (its deck had the sense amplifier's old ports, mended since), which adds about 620 cpu-s.
+Levers in use: KLU in the macro, energy, leakage and write benches; a reltol of 1e-3 in the macro and energy benches, and of 3e-4 in the write bench, each compared against 1e-4 in its deck's comment; source stepping in place of gmin stepping for the leakage bench's operating point; stored-state starts in the energy bench; saved nodes only.

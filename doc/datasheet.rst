@@ -142,156 +142,89 @@ The macro is verified at five corners, each at its own temperature and passives:
 Results
 -------
 
-Each figure states its source. "Extracted column" means that the written column is its Magic extraction (capacitance only) and the rest of the testbench is schematic. "Schematic" means that every block is schematic. No figure comes from the real-number model. Nominal figures are without mismatch and give the worst corner. Figures over 40 mismatch samples are the worst sample at the worst corner.
+Every figure below is the worst of 40 mismatch samples over the five corners in run F, the whole sign-off described in the project overview (section Results), unless the row names another run. "Extracted column" means that the written column is its Magic extraction (capacitance only) and the rest of the testbench is schematic.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 11 13 14 14 14
+   :widths: 40 12 14 16 18
 
    * - Figure
      - Limit
      - Value
      - Where
      - Source
-     - Run
-   * - Far bit-line undershoot, 1.0 and 1.32 V, every corner, nominal (mV)
+   * - Far bit-line undershoot, 1.0 and 1.32 V, every corner (mV)
      - -300 to -80
-     - -218.2 to -146.4
+     - -222.0 to -145.5
      - ss 1.32 V, ff 1.0 V
      - extracted column
-     - S1
-   * - Far bit-line undershoot, 1.0 and 1.32 V, every corner, worst of 40 (mV)
-     - -300 to -80
-     - -233.1
-     - ss 1.32 V
-     - schematic
-     - E
-   * - Write time, 1.0 V, every corner, nominal (ns)
+   * - Write time, 1.0 V, every corner (ns)
      - 1.3
-     - 0.150
+     - 0.184
      - ss
      - extracted column
-     - S1
-   * - Write time, 1.0 V, every corner, worst of 40 (ns)
-     - 1.3
-     - 0.131
-     - ss
-     - schematic
-     - E
-   * - Column write time, drawn column alone, 1.0 V (ns)
-     - 1.3
-     - 0.120
-     - ss
-     - extracted column
-     - D
-   * - Write time with the assist off, 1.0 V, nominal (ns)
+   * - Write time with the assist off, 1.0 V (ns)
      - printed only
-     - 0.149
+     - 0.189
      - ss
      - extracted column
-     - S1
-   * - Read access, 1.0 V, tt, ss and ff, nominal (ns)
+   * - Read access, 1.0 V, every corner (ns)
      - 3.5
-     - 2.015
+     - 2.084
      - ss
      - extracted column
-     - S3
-   * - Read access, 1.0 V, every corner, worst of 40 (ns)
-     - 3.5
-     - 1.855
-     - ss
-     - schematic
-     - E
-   * - Read SNM, 1.0 V, every corner, nominal (mV)
-     - 80
-     - 166.2
-     - ff
-     - schematic
-     - S2
-   * - Read SNM, 1.0 V, every corner, worst of 40 (mV)
+   * - Read SNM, 1.0 V, every corner (mV)
      - 80
      - 134.4
      - ff
-     - schematic
-     - E
-   * - Unselected-cell dip, ff 85 C 1.32 V, nominal (mV)
+     - schematic bit cell
+   * - Unselected-cell dip, ff 85 C 1.32 V (mV)
      - 250
-     - 7.4
+     - 9.7
      - ff
      - extracted column
-     - S1
-   * - Unselected-cell dip, ff 85 C 1.32 V, worst of 40 (mV)
-     - 250
-     - 10.2
-     - ff
-     - schematic
-     - E
-   * - Unselected cells flipped, ff 85 C 1.32 V, worst of 40
+   * - Unselected cells flipped, ff 85 C 1.32 V
      - 0
      - 0
      - ff
-     - schematic
-     - E
-   * - Write failures, ss 0.9 V -40 C, worst of 40 (stretch)
+     - extracted column
+   * - Write failures, ss 0.9 V -40 C (stretch)
      - 0
      - 0
      - ss
-     - schematic
-     - E
-   * - Write energy per word, tt 1.2 V, nominal (pJ)
-     - 2.5
-     - 2.584 (over the limit)
-     - tt
-     - schematic
-     - S4
-   * - Write energy per word, tt 1.2 V, worst of 40 (pJ)
-     - 2.5
-     - 2.252
-     - tt
-     - schematic
-     - E
-   * - Standby leakage, ff 85 C 1.32 V, nominal (nA per bit)
-     - 2
-     - 1.489
-     - ff
      - extracted column
-     - S5
-   * - Standby leakage, ff 85 C 1.32 V, worst of 40 (nA per bit)
+   * - Write energy per word, tt 1.2 V (pJ)
+     - 2.5
+     - 2.099
+     - tt
+     - schematic
+   * - Standby leakage, ff 85 C 1.32 V (nA per bit)
      - 2
-     - 1.556
+     - 1.561
      - ff
-     - schematic
-     - E
-   * - Hold margin in standby, worst of 40 (mV)
-     - printed only
-     - 128.1
-     - sf 1.0 V
-     - schematic
-     - B
-   * - Checkerboard, inverse and masked write, 16x16 macro, wrong bits
+     - extracted columns
+   * - Checkerboard, inverse and masked write, wrong bits
      - 0
      - 0
-     - tt, ss, ff, sf, fs
+     - every corner
      - schematic
-     - E
-   * - Wake-up from a collapsed standby (ns)
-     - printed only
-     - 0.64 to 1.20
-     - over the five corners
-     - schematic
-     - E
    * - Sense-amplifier offset, untrimmed, sigma (mV)
      - printed only
-     - not measured
-     -
+     - 16.6
+     - tt
      - schematic
-     - E
+   * - Model against transistors, write time error (%)
+     - 15
+     - 3.8
+     - ss
+     - model and extracted column
    * - Largest voltage across a device, 1.32 V, nominal (V)
      - printed only
      - 1.538
      - ss
-     - extracted column
-     - S1
+     - extracted column, run S1
+
+The design note below and the plots use single runs without mismatch, listed here.
 
 The runs are these.
 
@@ -311,10 +244,10 @@ The runs are these.
      - ``signoff sim signoff/rionblsram.toml energy --corner tt --samples 0``. The energy testbench takes the schematic copy of the column, because write energy is specified on the schematic.
    * - S5
      - ``signoff sim signoff/rionblsram.toml leakage --corner ff --samples 0``, with the drawn column in every column of the macro.
-   * - B, D, E
-     - The runs of the same letters in the project overview, section Results. Run E is the whole sign-off on the schematic column, with the boost capacitor sized for the schematic. Run D is ``signoff run signoff/column.toml``, and run B the 40-sample runs of the leakage testbench at ff and of the snm testbench at ss, sf and ff.
+   * - F
+     - The whole sign-off of the project overview, section Results, with the drawn column's extraction in the column testbenches.
 
-The write energy of run S4 is over the specification's 2.5 pJ. The sense-amplifier offset was not measured in run E, because its testbench still had the sense amplifier's old ports. Rows from runs B and E are on the schematic column and are to be renewed on the drawn column.
+Runs S1 to S5 were made before the last change to the sense amplifier's output stage, whose low inverters now take their pull-up source from SAE. That change moved the read access at ss 1.0 V from 2.015 to 2.057 ns (nominal) and the write energy from 2.584 pJ in run S4 to about 2.10 pJ in run F. It does not touch the write path, so the figures of S1 and S2 stand.
 
 Plots
 -----
@@ -607,7 +540,7 @@ The snm testbench ramps the bit line of a cell that holds 1, with the wordline h
 
 The assist adds 146 to 164 mV at 1.0 V, which is 36 to 61 % of the cell's own margin. The smallest margin is at sf -40 C, where the weak pass gate meets the strong pull-up. A nominal cell flips within 0.15 ns at every corner, before the boost edge, which comes 0.70 to 0.95 ns after the wordline at 1.0 V, so the assist does not shorten the nominal write time (run S1 gives 0.150 ns with it and 0.149 ns without it at ss). It is there for the mismatch tail, whose cells the 40-sample runs cover.
 
-The sense-amplifier offset is untrimmed. It was not measured in run E, so no sigma can be given yet. The read testbench's bit-line split at SAE was 747 mV or more at 1.0 V in run S3, against the 100 mV that the design budgets as six offset sigmas.
+The sense-amplifier offset is untrimmed. Its sigma over 40 samples at tt is 16.6 mV in run F. The read testbench's bit-line split at SAE was 747 mV or more at 1.0 V in run S3, against the 100 mV that the design budgets as six offset sigmas.
 
 Device stress
 ~~~~~~~~~~~~~

@@ -138,13 +138,14 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - The settled state comes from a DC solution with nodesets, checked by a short transient. Wake-up starts from a forced collapsed state.
      - leakage bench; macro bench from the collapsed state at every corner
 
-The covering runs so far are schematic runs of ``signoff run signoff/rionblsram.toml`` (40 samples at each corner) and single runs of the boost generator's own bench. Their figures against each case:
+The covering runs are ``signoff run signoff/rionblsram.toml`` in CI (40 samples at each corner, the column benches on the drawn column's extraction) and ``make crossings`` (40 samples at each of four crossings), whose figures are in the crossing results. Their figures against each case:
 
-- R1: the release lead is positive in every write-bench sample but one at ss 1.0 V -40 C (-0.45 ps), and the release gap spans 14 to 48 ps over all corners and supplies, so neither budget is met yet.
-- R2: the low bit line sits at -58 to -75 mV when the pass gates reach 50 %, since the pass gates' own release kick outweighs the erosion. The crossing run at sf with MIM bcs has not been made.
-- R6: the boost edge comes 0.78 to 0.82 ns after the wordline at tt 1.0 V and 0.92 to 0.97 ns at ss 1.0 V -40 C.
-- R7: the effective coupling over the BIT_EN edge is 0.10 to 0.13 and C_BL 15 to 19 fF. The undershoot at ss 1.32 V reaches -302 mV on one sample.
-- R8: the largest device voltage in the column reaches 1.62 V at ss 1.32 V.
+- R1 and R2: the low bit line is 8 to 47 mV below ground when the pass gates reach 50 %, so no coupled charge is lost through a driver still on. The release lead is negative on cold, weak-boost samples (down to -8.2 ps at ss -40 C 1.0 V with passives bcs, -29 ps at 0.9 V), and the release gap reaches 56 ps at ff 85 C 1.0 V, so neither plan budget is met on every sample. No locked row depends on them.
+- R5: at ff 85 C 1.32 V with passives wcs the undershoot reaches -223.7 mV and the unselected-cell dip 12.6 mV, with no flip.
+- R6: the boost edge comes 0.81 ns after the wordline at tt 1.0 V and 0.95 ns at ss 1.0 V -40 C (``signoff sim`` of the write bench without mismatch, extracted column).
+- R7: the extracted bit line is 19 to 22 fF as the write bench reads it, and the 1.5 um boost capacitors give a coupling ratio of 0.13 to 0.16.
+- R8: the largest device voltage in the column is 1.51 to 1.54 V at 1.32 V.
+- R9: the energy bench runs on the schematic copy ``column_schematic``.
 
 Cases that held
 ---------------
@@ -159,5 +160,5 @@ These cases were worked through the plan and found to hold. They are kept so tha
 - The BIT_EN edge of 60 ps at ss needs an NMOS driver near 15 um.
 - Read SNM sigma of 18 to 24 mV leaves margin over 80 mV at the worst of 40 samples with 150 mV nominal.
 - Sense-amplifier offset sigma is near 15 mV for a 1 um by 0.13 um latch pair.
-- Write energy was estimated at about 1.6 pJ. The schematic gives 2.66 to 2.69 pJ over 40 samples, of which the boost generator takes about 1.2 pJ, so this case no longer holds and the row is open.
-- Standby leakage could be neither confirmed nor ruled out by reading. The leakage bench gives 10.6 to 11.1 nA per bit over 40 samples at ff 85 C 1.32 V, so the row is open.
+- Write energy was estimated at about 1.6 pJ. The schematic gives about 2.1 pJ at tt 1.2 V once the sense amplifier's low inverters draw no current during writes.
+- Standby leakage could be neither confirmed nor ruled out by reading. Without a standby mode the leakage bench gave 10.6 to 11.1 nA per bit (D1); with it, 1.48 to 1.56 nA per bit over 40 samples at ff 85 C 1.32 V.

@@ -22,28 +22,35 @@ Between operations the macro can be put in standby. A footer in each column then
 
 ## Results
 
-The figures below come from the schematic, except the column's own write time, which comes from the extraction of the drawn column (Magic, capacitance only). The real-number model is not built yet, so no figure comes from it. Each corner runs at its own temperature and passives: tt 27 C, ss -40 C with passives wcs, ff 85 C with passives bcs, sf -40 C and fs 85 C.
+The column benches (write, read, leakage, model and the column's own `column_write`) simulate the drawn column as its Magic extraction, capacitance only. The energy and macro benches take the schematic copy of the column, the snm bench the schematic bit cell and the offset bench the schematic sense amplifier. Each corner runs at its own temperature and passives: tt 27 C, ss -40 C with passives wcs, ff 85 C with passives bcs, sf -40 C and fs 85 C. The column "Schematic column" holds the figures of the last whole sign-off before the column was drawn (run E, older sizes), and "Drawn column" those of the present circuits (run F and the crossing run C), each the worst of 40 samples unless stated. The sign-off table labels the macro's rows "met on the schematic", since its configuration is of kind models, but the cells file of every column run shows the column as extracted by Magic.
 
-| Figure | Limit | Worst | Where | Source |
+| Figure | Limit | Schematic column | Drawn column | Where (drawn) |
 |---|---|---|---|---|
-| Column write time, drawn column alone, 1.0 V (ns) | 1.3 | 0.120 | ss | extracted layout, run D |
-| Far bit-line undershoot, 1.0 and 1.32 V, worst of 40 at every corner (mV) | -300 to -80 | -233.1 | ss 1.32 V | schematic, run E |
-| Far bit-line undershoot at the crossings, range of 320 (mV) | -300 to -80 | -235.4 to -145.1 | ff 85 C 1.32 V wcs, ss -40 C 1.0 V bcs | schematic, run C |
-| Write time, 1.0 V, worst of 40 at every corner (ns) | 1.3 | 0.131 | ss | schematic, run E |
-| Write time with the assist off, 1.0 V (ns) | printed only | 0.127 | ss | schematic, run E |
-| Read access, 1.0 V, worst of 40 at every corner (ns) | 3.5 | 1.855 | ss | schematic, run E |
-| Read SNM, 1.0 V, worst of 40 at every corner (mV) | 80 | 134.4 | ff | schematic, run E |
-| Unselected-cell dip, ff 85 C 1.32 V, worst of 40 (mV) | 250 | 10.2 | ff | schematic, run E |
-| Unselected cells flipped, ff 85 C 1.32 V | 0 | 0 | ff | schematic, run E |
-| Write failures, ss 0.9 V -40 C (stretch) | 0 | 0 | ss | schematic, run E |
-| Write energy per word, tt 1.2 V, worst of 40 (pJ) | 2.5 | 2.252 | tt | schematic, run E |
-| Standby leakage, ff 85 C 1.32 V, worst of 40 (nA per bit) | 2 | 1.556 | ff | schematic, run E |
-| Hold margin in standby, worst of 40 (mV) | printed only | 128.1 | sf 1.0 V | schematic, run B |
-| Checkerboard, inverse and masked write, 16x16 macro, wrong bits | 0 | 0 | tt, ss, ff, sf, fs | schematic, run E |
-| Wake-up from a collapsed standby (ns) | printed only | 0.64 to 1.20 | over the five corners | schematic, run E |
-| Sense-amplifier offset, untrimmed, sigma (mV) | printed only | not measured | | run E: the bench still had the sense amplifier's old ports; mended after it |
+| Far bit-line undershoot, 1.0 and 1.32 V, every corner (mV) | -300 to -80 | -233.1 (E) | -222.0 to -145.5 (F) | ss 1.32 V, ff 1.0 V |
+| Far bit-line undershoot at the four crossings (mV) | -300 to -80 | -235.4 to -145.1 (older run C) | -223.7 to -143.4 (C) | ff 85 C 1.32 V wcs, sf -40 C 1.0 V bcs |
+| Write time, 1.0 V, every corner (ns) | 1.3 | 0.131 (E) | 0.184 (F) | ss |
+| Write time with the assist off, 1.0 V (ns) | printed only | 0.127 (E) | 0.189 (F) | ss |
+| Column write time, drawn column alone, 1.0 V (ns) | 1.3 | | 0.276 (F) | ss |
+| Read access, 1.0 V, every corner (ns) | 3.5 | 1.855 (E) | 2.084 (F) | ss |
+| Read SNM, 1.0 V, every corner (mV) | 80 | 134.4 (E) | 134.4 (F) | ff |
+| Unselected-cell dip, ff 85 C 1.32 V (mV) | 250 | 10.2 (E) | 9.7 (F) | ff |
+| Unselected cells flipped, ff 85 C 1.32 V | 0 | 0 (E) | 0 (F) | ff |
+| Write failures, ss 0.9 V -40 C (stretch) | 0 | 0 (E) | 0 (F) | ss |
+| Standby leakage, ff 85 C 1.32 V (nA per bit) | 2 | 1.556 (E) | 1.561 (F) | ff |
+| Write energy per word, tt 1.2 V (pJ), schematic copy | 2.5 | 2.252 (E) | 2.099 (F) | tt |
+| Checkerboard, inverse and masked write, 16x16 macro, wrong bits, schematic copy | 0 | 0 (E) | 0 (F) | tt, ss, ff, sf, fs |
+| Sense-amplifier offset, untrimmed, sigma (mV), schematic | printed only | not measured (E) | 16.6 (F) | |
+| Model against transistors, write time error (%) | 15 | | 3.8 (F) | ss |
+| Model's undershoot at 1.0 V (mV) | at most -80 | | -149.9 (F) | ff |
+| Model's undershoot at 1.32 V (mV) | at least -300 | | -220.7 (F) | ss |
+| Sequencer bench around the model, failures | 0 | | 0 (F) | |
+| Sequencer reset test, unknown outputs | 0 | | 0 (F) | |
+| Sequencer after the stock flow, setup and hold slack, 5 % derate (ns) | at least 0 | | 0.049 and 0.093 (F) | slow and fast Liberty |
+| Sequencer after the stock flow, routing violations | 0 | | 0 (F) | |
 
-Run A is `signoff sim signoff/rionblsram.toml energy --corner tt --samples 0`. Run B is `signoff sim` of the leakage bench at ff and of the snm bench at ss, sf and ff, each with 40 samples. Run C is `make crossings` (its write, read and snm part), whose results are in `doc/crossings.rst`. Run D is `signoff run signoff/column.toml`. Run E is the whole `.ci/run` on a clean clone with an empty HOME at the commit "Write path: 2 um drivers and 0.5 um pass gates, ...": 59 minutes wall, ending SIGNOFF PASS on the column and SIGNOFF OPEN on the macro. Its first 20 minutes shared the machine with run C at the lowest priority. The rows of the macro's configuration still run on the schematic column, because the extracted bit line (30.7 fF) is about twice the schematic's and the boost capacitor has to be resized on the extraction first.
+Run C is `make crossings` (its write, read and snm part, 41.5 minutes), whose results and the plan's unlocked budgets (release lead and gap, BIT_EN fall, VDDP droop) are in `doc/crossings.rst`, with the leakage runs at the hot crossings. Run E is the whole `.ci/run` on a clean clone with an empty HOME at the commit "Write path: 2 um drivers and 0.5 um pass gates, ...", on the schematic column. Run F is the whole `.ci/run` on a clean clone with an empty HOME at the commit "Drawn column in the macro's sign-off: ...": 105 minutes wall, ending SIGNOFF PASS on the column and SIGNOFF PASS on the macro. The datasheet in `doc/datasheet.rst` gives the timing, standby and design note.
+
+Not met: CI took 105 minutes (6,311 s) against the 60-minute aim, inside the 120-minute limit. The macro bench's five runs took 2,976 to 3,233 s each on the schematic copy, against about 1,200 s at run E, and the cause has not been found. The plan's release-lead and release-gap budgets are missed on some crossing samples (see the crossing results), and the array's 0.5 nA per bit share of the leakage budget is not met (0.8 to 1.0 nA per bit for the columns).
 
 ## Verification
 
