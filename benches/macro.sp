@@ -152,8 +152,10 @@ set wr_singlescale
 set wr_vecnames
 
 * This bench judges only the words read back, so it runs at a looser tolerance than the
-* column benches, whose timing figures need the configuration's reltol of 1e-4.
-option reltol=1e-3
+* column benches, whose timing figures need the configuration's reltol of 1e-4. Trapezoidal
+* integration, vntol 0.1 mV, abstol 0.1 nA and steps of at most 200 ps move every Q and SAE
+* edge by at most 10 ps against gear, the default tolerances and 100 ps (tt), in 79 % of the time.
+option reltol=1e-3 vntol=1e-4 abstol=1e-10 method=trap
 option klu
 
 * save what the measurement reads: Q, the timing pins, and the rails and far bit lines
@@ -162,7 +164,7 @@ save vdd sae pre_n stby q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 
 * Stop 1 ns after the last read is sampled, 4.7 ns after its SAE near 322.4 ns,
 * to leave room for slow pin drivers at the slow corner.
-tran 100p 329n
+tran 200p 329n
 
 * write Q for measure/macro.py
 wrdata macro.dat v(vdd) v(sae) v(pre_n) v(stby)

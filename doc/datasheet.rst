@@ -238,16 +238,16 @@ The runs are these.
      - ``signoff sim signoff/rionblsram.toml write --corner tt,ss,ff,sf,fs --samples 0 --at vdd=1.0,1.32 -j 2``, with the 1.5 um boost capacitors and the drawn column.
    * - S2
      - ``signoff sim signoff/rionblsram.toml snm --corner tt,ss,ff,sf,fs --samples 0 --at vdd=1.0``. The snm testbench holds the schematic bit cell.
-   * - S3
-     - ``signoff sim signoff/rionblsram.toml write read --corner tt,ss,ff --samples 0 --at vdd=1.0,1.16,1.32 -j 2``, on the same circuits as S1.
    * - S4
      - ``signoff sim signoff/rionblsram.toml energy --corner tt --samples 0``. The energy testbench takes the schematic copy of the column, because write energy is specified on the schematic.
    * - S5
      - ``signoff sim signoff/rionblsram.toml leakage --corner ff --samples 0``, with the drawn column in every column of the macro.
+   * - S6
+     - ``signoff sim signoff/rionblsram.toml write read --corner tt,ss,ff --samples 0 --at vdd=1.0,1.16,1.32 -j 3``, on the present circuits and testbenches, for the plots.
    * - F
      - The whole sign-off of the project overview, section Results, with the drawn column's extraction in the column testbenches.
 
-Runs S1 to S5 were made before the last change to the sense amplifier's output stage, whose low inverters now take their pull-up source from SAE. That change moved the read access at ss 1.0 V from 2.015 to 2.057 ns (nominal) and the write energy from 2.584 pJ in run S4 to about 2.10 pJ in run F. It does not touch the write path, so the figures of S1 and S2 stand.
+Runs S1 to S5 were made before the last change to the sense amplifier's output stage, whose low inverters now take their pull-up source from SAE. That change moved the read access at ss 1.0 V from 2.015 to 2.057 ns (nominal) and the write energy from 2.584 pJ in run S4 to about 2.10 pJ in run F. It does not touch the write path, so the figures of S1 and S2 stand. Run S6 was made after the write testbench's 15 neighbour columns became five that stand for three columns each, which moves the nominal figures of tt 1.0 V by at most 0.4 mV and 0.3 ps against the same circuits with 15 (undershoot -156.25 against -155.91 mV).
 
 Plots
 -----
@@ -255,17 +255,17 @@ Plots
 .. figure:: write_waveform.png
    :width: 800px
 
-   The far cell (row 15) written to 0 with the assist, then back to 1 with the assist off, at tt 1.0 V 27 C. Extracted column, run S3, drawn by ``doc/plots.py``. The cell flips within 0.1 ns, long before BIT_EN falls, so a nominal cell is written without the assist's help.
+   The far cell (row 15) written to 0 with the assist, then back to 1 with the assist off, at tt 1.0 V 27 C. Extracted column, run S6, drawn by ``doc/plots.py``. The cell flips within 0.1 ns, long before BIT_EN falls, so a nominal cell is written without the assist's help.
 
 .. figure:: undershoot_supply.png
    :width: 640px
 
-   Far bit-line undershoot against supply at tt, ss and ff, with the specification's limits dotted. Extracted column, run S3, drawn by ``doc/plots.py``.
+   Far bit-line undershoot against supply at tt, ss and ff, with the specification's limits dotted. Extracted column, run S6, drawn by ``doc/plots.py``.
 
 .. figure:: timing_supply.png
    :width: 800px
 
-   Write time and read access against supply at tt, ss and ff. Extracted column, run S3, drawn by ``doc/plots.py``.
+   Write time and read access against supply at tt, ss and ff. Extracted column, run S6, drawn by ``doc/plots.py``.
 
 You can draw the plots again from any output folder of the write and read testbenches:
 
@@ -540,7 +540,7 @@ The snm testbench ramps the bit line of a cell that holds 1, with the wordline h
 
 The assist adds 146 to 164 mV at 1.0 V, which is 36 to 61 % of the cell's own margin. The smallest margin is at sf -40 C, where the weak pass gate meets the strong pull-up. A nominal cell flips within 0.15 ns at every corner, before the boost edge, which comes 0.70 to 0.95 ns after the wordline at 1.0 V, so the assist does not shorten the nominal write time (run S1 gives 0.150 ns with it and 0.149 ns without it at ss). It is there for the mismatch tail, whose cells the 40-sample runs cover.
 
-The sense-amplifier offset is untrimmed. Its sigma over 40 samples at tt is 16.6 mV in run F. The read testbench's bit-line split at SAE was 747 mV or more at 1.0 V in run S3, against the 100 mV that the design budgets as six offset sigmas.
+The sense-amplifier offset is untrimmed. Its sigma over 40 samples at tt is 16.6 mV in run F. The read testbench's bit-line split at SAE was 749 mV or more at 1.0 V in run S6, against the 100 mV that the design budgets as six offset sigmas.
 
 Device stress
 ~~~~~~~~~~~~~

@@ -122,3 +122,8 @@ Sequencer reset in the wordline and half-period paths
 -----------------------------------------------------
 
 The logic bench around the model found that a reset during the wordline let the falling-edge registers drop PRE_N and change A, D, NSEL, WE and ASSIST half a period before WLEN fell, and the stock flow found -0.53 ns of setup slack at the slow corner on the half-period paths from the phase register through the decode into the falling-edge registers. The rising edge now computes every falling-edge value from the next phase, and the falling-edge registers only copy them, with no reset of their own. A reset is then seen by the falling-edge registers after the wordline has closed, and the flow gives 0.049 ns of setup slack and 0.093 ns of hold slack. The reset test watches the outputs from the first falling edge after a rising edge has taken reset, because the falling-edge outputs are unknown before that at power-up.
+
+Standby operating point by source stepping
+------------------------------------------
+
+The note above held for the sample it was tried on. On the nominal ff run and on ff samples 1 and 3, source stepping fails after about 1,400 iterations, and ngspice then finds the operating point by its transient op, which took 80 s of an 88 s run. The bench now gives source stepping ten steps (``srcsteps=10``): sample 2 still converges by it, the others reach the transient op at once, and a run takes 24 s with the leakage within 0.3 % of the earlier figure (ff samples 1 to 3: 1.4897 to 1.5095 against 1.4935 to 1.5117 nA per bit). The log of each run says which method found its operating point, and the 2 us transient after it gives the drift that is left (``vssa_drift_mv``).
