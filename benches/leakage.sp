@@ -122,11 +122,12 @@ save v(xmacro.xcol0.xcell14_qb) v(xmacro.xcol1.xcell14_q) v(xmacro.xcol2.xcell14
 save v(xmacro.xcol8.xcell14_qb) v(xmacro.xcol9.xcell14_q) v(xmacro.xcol10.xcell14_qb) v(xmacro.xcol11.xcell14_q) v(xmacro.xcol12.xcell14_qb) v(xmacro.xcol13.xcell14_q) v(xmacro.xcol14.xcell14_qb) v(xmacro.xcol15.xcell14_q)
 save v(xmacro.xcol0.xcell15_q) v(xmacro.xcol1.xcell15_qb) v(xmacro.xcol2.xcell15_q) v(xmacro.xcol3.xcell15_qb) v(xmacro.xcol4.xcell15_q) v(xmacro.xcol5.xcell15_qb) v(xmacro.xcol6.xcell15_q) v(xmacro.xcol7.xcell15_qb)
 save v(xmacro.xcol8.xcell15_q) v(xmacro.xcol9.xcell15_qb) v(xmacro.xcol10.xcell15_q) v(xmacro.xcol11.xcell15_qb) v(xmacro.xcol12.xcell15_q) v(xmacro.xcol13.xcell15_qb) v(xmacro.xcol14.xcell15_q) v(xmacro.xcol15.xcell15_qb)
-* Skip gmin stepping, which took up to five minutes on some mismatch samples. Source stepping
-* fails on the samples tried at ff, after which ngspice settles the operating point by its
-* transient op. Ten source steps instead of the default reach that point in a fifth of the time,
-* with the leakage within 0.3 %, and the transient below shows how far the state still drifts.
-option klu gminsteps=0 noopiter srcsteps=10
+* The operating point holds the stored states and the rails. Gmin stepping is skipped, since it
+* ran for minutes on some mismatch samples and failed on others. Source stepping finds the
+* point on some samples, and on the rest ngspice settles it by its transient op, which needs
+* source stepping's full run before it: after ten source steps it failed on one sample at ff.
+* The log of each run shows which method found its point, and flipped_cells any cell it lost.
+option klu gminsteps=0 noopiter
 tran 20n 2u
 
 * current over the last 0.5 us, once the rails have settled

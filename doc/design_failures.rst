@@ -126,4 +126,9 @@ The logic bench around the model found that a reset during the wordline let the 
 Standby operating point by source stepping
 ------------------------------------------
 
-The note above held for the sample it was tried on. On the nominal ff run and on ff samples 1 and 3, source stepping fails after about 1,400 iterations, and ngspice then finds the operating point by its transient op, which took 80 s of an 88 s run. The bench now gives source stepping ten steps (``srcsteps=10``): sample 2 still converges by it, the others reach the transient op at once, and a run takes 24 s with the leakage within 0.3 % of the earlier figure (ff samples 1 to 3: 1.4897 to 1.5095 against 1.4935 to 1.5117 nA per bit). The log of each run says which method found its operating point, and the 2 us transient after it gives the drift that is left (``vssa_drift_mv``).
+The note "Standby operating point in gmin stepping" held for the sample it was tried on. On the nominal ff run and on most ff samples, source stepping fails after about 1,400 iterations, and ngspice then settles the operating point by its transient op, which took 80 s of an 88 s run. Two cheaper settings were tried, each on the 40 samples at ff:
+
+- Ten source steps (``srcsteps=10``) brought a run to about 24 s in the whole sign-off run G, but on sample 36 the transient op then failed at once on a singular matrix (an internal node of the boost generator's rppd resistor), and the row had no value.
+- Gmin stepping first failed on samples 14, 15 and 26, which then went through source stepping and the transient op as well, and the 40 runs took 2,608 cpu-s against about 1,000.
+
+The bench keeps source stepping's full run before the transient op (``gminsteps=0``, the default steps), which gave a value on all 40 samples at ff in run F and again after these trials. The transient op does not hold the stored states as the DC solution does: with a shunt of 1 fS on every node it flipped 9 cells of sample 36, and at the ff_hot_wcs crossing it flipped 5 cells of sample 32. The bench prints ``flipped_cells`` for that reason.

@@ -135,7 +135,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
    * - D15
      - Standby settling takes milliseconds at cold, so a plain standby interval proves nothing.
      - moderate
-     - The settled state comes from a DC solution with nodesets, checked by a short transient. Wake-up starts from a forced collapsed state.
+     - The settled state comes from an operating point with the stored states and the rails held (source stepping, or ngspice's transient op on the samples where source stepping fails), checked by a 2 us transient that prints the drift and any flipped cell. Wake-up starts from a forced collapsed state.
      - leakage bench; macro bench from the collapsed state at every corner
 
 The covering runs are ``signoff run signoff/rionblsram.toml`` in CI (40 samples at each corner, the column benches on the drawn column's extraction) and ``make crossings`` (40 samples at each of four crossings), whose figures are in the crossing results. Their figures against each case:
