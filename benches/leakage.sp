@@ -124,8 +124,8 @@ save v(xmacro.xcol0.xcell15_q) v(xmacro.xcol1.xcell15_qb) v(xmacro.xcol2.xcell15
 save v(xmacro.xcol8.xcell15_q) v(xmacro.xcol9.xcell15_qb) v(xmacro.xcol10.xcell15_q) v(xmacro.xcol11.xcell15_qb) v(xmacro.xcol12.xcell15_q) v(xmacro.xcol13.xcell15_qb) v(xmacro.xcol14.xcell15_q) v(xmacro.xcol15.xcell15_qb)
 * The operating point holds the stored states and the rails. Gmin stepping is skipped, since it
 * ran for minutes on some mismatch samples and failed on others. Source stepping finds the
-* point on some samples, and on the rest ngspice settles it by its transient op, which needs
-* source stepping's full run before it: after ten source steps it failed on one sample at ff.
+* point on 39 of the 40 samples at ff, and on the last ngspice settles it by its transient op,
+* which needs source stepping's full run before it: after ten steps it failed on a sample.
 * The log of each run shows which method found its point, and flipped_cells any cell it lost.
 option klu gminsteps=0 noopiter
 tran 20n 2u

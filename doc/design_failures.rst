@@ -126,9 +126,9 @@ The logic bench around the model found that a reset during the wordline let the 
 Standby operating point by source stepping
 ------------------------------------------
 
-The note "Standby operating point in gmin stepping" held for the sample it was tried on. On the nominal ff run and on most ff samples, source stepping fails after about 1,400 iterations, and ngspice then settles the operating point by its transient op, which took 80 s of an 88 s run. Two cheaper settings were tried, each on the 40 samples at ff:
+The note "Standby operating point in gmin stepping" held for the sample it was tried on. On the nominal ff run and on ff sample 1, source stepping fails after about 1,400 iterations, and ngspice then settles the operating point by its transient op, which took 80 s of an 88 s run. Two cheaper settings were tried, each on the 40 samples at ff:
 
 - Ten source steps (``srcsteps=10``) brought a run to about 24 s in the whole sign-off run G, but on sample 36 the transient op then failed at once on a singular matrix (an internal node of the boost generator's rppd resistor), and the row had no value.
 - Gmin stepping first failed on samples 14, 15 and 26, which then went through source stepping and the transient op as well, and the 40 runs took 2,608 cpu-s against about 1,000.
 
-The bench keeps source stepping's full run before the transient op (``gminsteps=0``, the default steps), which gave a value on all 40 samples at ff in run F and again after these trials. The transient op does not hold the stored states as the DC solution does: with a shunt of 1 fS on every node it flipped 9 cells of sample 36, and at the ff_hot_wcs crossing it flipped 5 cells of sample 32. The bench prints ``flipped_cells`` for that reason.
+The bench keeps source stepping's full run before the transient op (``gminsteps=0``, the default steps), which gave a value on all 40 samples at ff in run F and again after these trials, with source stepping finding the point on 39 of them and the transient op on sample 1 (3.6 minutes for the 40 on eight cores). The transient op does not hold the stored states as the DC solution does: with a shunt of 1 fS on every node it flipped 9 cells of sample 36, and at the ff_hot_wcs crossing it flipped 5 cells of sample 32. The bench prints ``flipped_cells`` for that reason.
