@@ -1,7 +1,7 @@
 CPU budget
 ==========
 
-Every run is one ngspice thread. The table gives the seconds of one run of each bench in the whole CI run F (see the README's results), measured from each run's start to the end of its log while eight runs shared the eight cores, and the cpu-seconds of the bench in that run.
+Every run is one ngspice thread. The table gives the seconds of one run of each bench in the whole CI run H (see the README's results), measured from each run's start to the last file it wrote while eight runs shared the eight cores, and the cpu-seconds of the bench in that run.
 
 .. list-table::
    :header-rows: 1
@@ -13,60 +13,76 @@ Every run is one ngspice thread. The table gives the seconds of one run of each 
      - Netlist of the column
    * - macro
      - 5
-     - 2,976 to 3,233
-     - 15,366
+     - 1,212 to 1,358
+     - 6,560
      - schematic copy
    * - write
      - 440 (5 corners x 2 supplies x 40, and 40 at 0.9 V)
-     - 27 (6 to 37)
-     - about 11,800
-     - extraction
-   * - read
-     - 200
-     - 29.4
-     - 5,874
+     - 10.6 (7 to 18)
+     - 4,677
      - extraction
    * - energy
      - 40
-     - 93 (77 to 121)
-     - 3,737
+     - 57 (46 to 85)
+     - 2,284
      - schematic copy
+   * - read
+     - 200
+     - 8.2 (6 to 13)
+     - 1,642
+     - extraction
    * - leakage
      - 40
-     - 76 (39 to 252)
-     - 3,036
+     - 33 (19 to 125)
+     - 1,340
      - extraction
-   * - snm
-     - 200, and 200 more for the planted bit-cell fault
-     - 8.2
-     - about 3,300
-     - (bit cell)
    * - offset
      - 40
-     - about 15
-     - about 600
+     - 22
+     - 882
      - (sense amplifier)
-   * - model (5 corners, and 5 more for its planted fault)
-     - 10
-     - about 225 cpu-s, from single ``signoff sim`` runs at tt and ff (eight ngspice runs, two at a time)
-     - about 2,250
+   * - snm
+     - 200
+     - 4.1 (2 to 7)
+     - 810
+     - (bit cell)
+   * - model
+     - 5
+     - 53 wall, with two ngspice runs at a time
+     - about 530
      - extraction
-   * - logic (and its planted fault)
-     - 2
-     - about 3
-     - under 10
-     - (Icarus)
    * - flow
      - 1
-     - 300 wall, 395 cpu-s in a single ``signoff sim`` run
-     - about 400
+     - 115 wall
+     - about 400 (from a single ``signoff sim`` run)
      - (OpenROAD)
+   * - logic
+     - 1
+     - 1
+     - 1
+     - (Icarus)
+   * - faults: ``bitcell_swapped_sizes`` (snm, 200 runs), ``boost_capacitor_oversized`` (netlists, layout and model, 5 runs), ``sae_one_period_early`` (logic)
+     - 
+     - 407, 130 and 1 wall, on two cores each
+     - about 1,200
+     -
    * - column (DRC, LVS, extraction, column_write, layout fault)
      - 3 column_write runs
      -
      - under 60
      - extraction
 
-The whole CI run F took 105 (6,311 s) minutes wall, over the 60-minute aim. The macro bench is most of the excess: its five runs start at once, since the locked rows stand longest run first, and took 50 to 54 minutes each while the other benches shared the remaining three cores, against 1,191 to 1,234 s in run E on the schematic column with the earlier sizes. Its deck and solver settings (KLU, reltol 1e-3) did not change, so the cause lies in the circuits that changed since (the sense amplifier's output stage, the boost generator's drivers, the boost capacitors, the sequencer); it has not been found. A single run of the macro bench on the 16 extracted columns took 42 cpu-minutes at tt on a lightly loaded machine, so the schematic copy is kept for it.
+The whole CI run H took 47 minutes (2,831 s) wall: 40 minutes for the 18 rows, 7 minutes for the three faults, of which the snm bench's 200 runs for ``bitcell_swapped_sizes`` on two cores are the tail, and under a minute for the tools, the build, the tests and the column's own sign-off. The five macro runs start at once, since the locked rows stand longest run first, and share the machine with the energy and leakage runs for their first 20 minutes.
 
-Levers in use: KLU in the macro, energy, leakage and write benches; a reltol of 1e-3 in the macro and energy benches, and of 3e-4 in the write bench, each compared against 1e-4 in its deck's comment; source stepping in place of gmin stepping for the leakage bench's operating point; stored-state starts in the energy bench; saved nodes only.
+Run F took 105 minutes, and its macro runs 2,976 to 3,233 s each. A single macro run at tt on an otherwise idle machine took 1,259 s with the settings of run F, and the circuits of the commit before the drawn column took the same time over the first 60 ns of the bench (228 s against 232 s), so the circuits were not the cause. What else ran on the machine during run F was not recorded.
+
+Levers in use:
+
+- KLU in the macro, energy, leakage, read and write benches.
+- The macro bench at a reltol of 1e-3 with trapezoidal integration, vntol 0.1 mV, abstol 0.1 nA and steps of at most 200 ps. Against gear, the default tolerances and 100 ps, every Q and SAE edge moves by at most 10 ps (tt), and a run takes 79 % of the time. A reltol of 2e-3 saved a further 8 % and steps of 400 ps cost time, so neither is used.
+- The energy bench at a reltol of 1e-3 and from stored states. Trapezoidal integration saved 6 % and moved the energy by 0.4 %, and steps of at most 50 ps saved 22 % and moved it by 0.8 %, so neither is used.
+- The write bench at a reltol of 3e-4, its 15 neighbour columns as five instances of three columns each (a third of the run), and the operating point straight to gmin stepping. Trapezoidal integration would save a quarter but moved the BIT_EN delay by 7 ps, so the column benches keep gear.
+- The read bench with KLU, a reltol of 3e-4, steps of at most 50 ps, and the 15 other cells of the row as one cell with a multiplier of 15, since they only load the wordline (60 % of the time, access time 1.4 to 1.7 ps later at tt and ss).
+- The snm bench's butterflies in 5 mV steps (margins within 0.1 mV of 2 mV steps, in 60 % of the analysis time).
+- The leakage bench's operating point by source stepping, skipping gmin stepping (see the design failures).
+- Saved nodes only in every transient.
