@@ -52,8 +52,8 @@ Xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl1
 * sample at ss 1.32 V failed.
 .ic v(xcol.xcell0_q)={vdd} v(xcol.xcell1_q)={vdd} v(xcol.xcell2_q)={vdd} v(xcol.xcell3_q)={vdd} v(xcol.xcell4_q)={vdd} v(xcol.xcell5_q)={vdd} v(xcol.xcell6_q)={vdd} v(xcol.xcell7_q)={vdd} v(xcol.xcell8_q)={vdd} v(xcol.xcell9_q)={vdd} v(xcol.xcell10_q)={vdd} v(xcol.xcell11_q)={vdd} v(xcol.xcell12_q)={vdd} v(xcol.xcell13_q)={vdd} v(xcol.xcell14_q)={vdd} v(xcol.xcell15_q)={vdd}
 .ic v(xcol.xcell0_qb)=0 v(xcol.xcell1_qb)=0 v(xcol.xcell2_qb)=0 v(xcol.xcell3_qb)=0 v(xcol.xcell4_qb)=0 v(xcol.xcell5_qb)=0 v(xcol.xcell6_qb)=0 v(xcol.xcell7_qb)=0 v(xcol.xcell8_qb)=0 v(xcol.xcell9_qb)=0 v(xcol.xcell10_qb)=0 v(xcol.xcell11_qb)=0 v(xcol.xcell12_qb)=0 v(xcol.xcell13_qb)=0 v(xcol.xcell14_qb)=0 v(xcol.xcell15_qb)=0
-.ic v(xn1.q)=0 v(xn2.q)=0 v(xn3.q)=0 v(xn4.q)=0 v(xn5.q)=0
-.ic v(xn1.qb)={vdd} v(xn2.qb)={vdd} v(xn3.qb)={vdd} v(xn4.qb)={vdd} v(xn5.qb)={vdd}
+.ic v(xn1.q)=0 v(xn2.q)=0 v(xn3.q)=0 v(xn4.q)=0 v(xn5.q)=0 v(xn6.q)=0 v(xn7.q)=0 v(xn8.q)=0 v(xn9.q)=0 v(xn10.q)=0 v(xn11.q)=0 v(xn12.q)=0 v(xn13.q)=0 v(xn14.q)=0 v(xn15.q)=0
+.ic v(xn1.qb)={vdd} v(xn2.qb)={vdd} v(xn3.qb)={vdd} v(xn4.qb)={vdd} v(xn5.qb)={vdd} v(xn6.qb)={vdd} v(xn7.qb)={vdd} v(xn8.qb)={vdd} v(xn9.qb)={vdd} v(xn10.qb)={vdd} v(xn11.qb)={vdd} v(xn12.qb)={vdd} v(xn13.qb)={vdd} v(xn14.qb)={vdd} v(xn15.qb)={vdd}
 
 * solver settings
 * The operating point needs gmin stepping in every run, so the plain Newton attempt before it is
@@ -68,13 +68,21 @@ Vprobe_cb cbp 0 pwl(0 0 10n 0.1)
 XCprobe cbp 0 cap_cmim w={boost_side} l={boost_side}
 
 * the other 15 columns of row 15, written with the rest of the word
-* Each neighbour stands for three columns, since the 15 only load shared lines. Their five
-* cells are still checked, and the run costs about a third less.
-Xn1 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour m=3
-Xn2 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour m=3
-Xn3 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour m=3
-Xn4 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour m=3
-Xn5 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour m=3
+Xn1 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour
+Xn2 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour
+Xn3 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour
+Xn4 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour
+Xn5 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour
+Xn6 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour
+Xn7 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour
+Xn8 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour
+Xn9 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour
+Xn10 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour
+Xn11 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour
+Xn12 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour
+Xn13 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour
+Xn14 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour
+Xn15 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour
 
 * wordline, release and boost wires, 48 um each
 Cwl15 wl15 0 7f
@@ -98,7 +106,7 @@ Cblb blb vss 15f
 .control
 save i(vprobe_cb) v(vdd) v(vddp) v(pre_n) v(wl15) v(bl) v(blb) v(bit_en) v(xcol.xdriver.pass) v(xcol.xcell15_q) v(xcol.xcell15_qb)
 + v(xcol.xcell0_q) v(xcol.xcell0_qb) v(xcol.xcell1_q) v(xcol.xcell1_qb) v(xcol.xcell2_q) v(xcol.xcell2_qb) v(xcol.xcell3_q) v(xcol.xcell3_qb) v(xcol.xcell4_q) v(xcol.xcell4_qb) v(xcol.xcell5_q) v(xcol.xcell5_qb) v(xcol.xcell6_q) v(xcol.xcell6_qb) v(xcol.xcell7_q) v(xcol.xcell7_qb) v(xcol.xcell8_q) v(xcol.xcell8_qb) v(xcol.xcell9_q) v(xcol.xcell9_qb) v(xcol.xcell10_q) v(xcol.xcell10_qb) v(xcol.xcell11_q) v(xcol.xcell11_qb) v(xcol.xcell12_q) v(xcol.xcell12_qb) v(xcol.xcell13_q) v(xcol.xcell13_qb) v(xcol.xcell14_q) v(xcol.xcell14_qb)
-+ v(xn1.q) v(xn1.qb) v(xn2.q) v(xn2.qb) v(xn3.q) v(xn3.qb) v(xn4.q) v(xn4.qb) v(xn5.q) v(xn5.qb)
++ v(xn1.q) v(xn1.qb) v(xn2.q) v(xn2.qb) v(xn3.q) v(xn3.qb) v(xn4.q) v(xn4.qb) v(xn5.q) v(xn5.qb) v(xn6.q) v(xn6.qb) v(xn7.q) v(xn7.qb) v(xn8.q) v(xn8.qb) v(xn9.q) v(xn9.qb) v(xn10.q) v(xn10.qb) v(xn11.q) v(xn11.qb) v(xn12.q) v(xn12.qb) v(xn13.q) v(xn13.qb) v(xn14.q) v(xn14.qb) v(xn15.q) v(xn15.qb)
 * The internal step is capped at 50 ps: against 20 ps the figures move by under 0.5 mV and 0.1 ps.
 tran 20p 9.2n 0 50p
 rusage time
@@ -157,6 +165,26 @@ let n4q = v(xn4.q)
 let n4qb = v(xn4.qb)
 let n5q = v(xn5.q)
 let n5qb = v(xn5.qb)
-wrdata write.dat supply vddp pre_n wl q qb bl blb bit_en pg u0q u0qb u1q u1qb u2q u2qb u3q u3qb u4q u4qb u5q u5qb u6q u6qb u7q u7qb u8q u8qb u9q u9qb u10q u10qb u11q u11qb u12q u12qb u13q u13qb u14q u14qb n1q n1qb n2q n2qb n3q n3qb n4q n4qb n5q n5qb
+let n6q = v(xn6.q)
+let n6qb = v(xn6.qb)
+let n7q = v(xn7.q)
+let n7qb = v(xn7.qb)
+let n8q = v(xn8.q)
+let n8qb = v(xn8.qb)
+let n9q = v(xn9.q)
+let n9qb = v(xn9.qb)
+let n10q = v(xn10.q)
+let n10qb = v(xn10.qb)
+let n11q = v(xn11.q)
+let n11qb = v(xn11.qb)
+let n12q = v(xn12.q)
+let n12qb = v(xn12.qb)
+let n13q = v(xn13.q)
+let n13qb = v(xn13.qb)
+let n14q = v(xn14.q)
+let n14qb = v(xn14.qb)
+let n15q = v(xn15.q)
+let n15qb = v(xn15.qb)
+wrdata write.dat supply vddp pre_n wl q qb bl blb bit_en pg u0q u0qb u1q u1qb u2q u2qb u3q u3qb u4q u4qb u5q u5qb u6q u6qb u7q u7qb u8q u8qb u9q u9qb u10q u10qb u11q u11qb u12q u12qb u13q u13qb u14q u14qb n1q n1qb n2q n2qb n3q n3qb n4q n4qb n5q n5qb n6q n6qb n7q n7qb n8q n8qb n9q n9qb n10q n10qb n11q n11qb n12q n12qb n13q n13qb n14q n14qb n15q n15qb
 .endc
 .end

@@ -81,7 +81,7 @@ Levers in use:
 - KLU in the macro, energy, leakage, read and write benches.
 - The macro bench at a reltol of 1e-3 with trapezoidal integration, vntol 0.1 mV, abstol 0.1 nA and steps of at most 200 ps. Against gear, the default tolerances and 100 ps, every Q and SAE edge moves by at most 10 ps (tt), and a run takes 79 % of the time. A reltol of 2e-3 saved a further 8 % and steps of 400 ps cost time, so neither is used.
 - The energy bench at a reltol of 1e-3 and from stored states. Trapezoidal integration saved 6 % and moved the energy by 0.4 %, and steps of at most 50 ps saved 22 % and moved it by 0.8 %, so neither is used.
-- The write bench at a reltol of 3e-4, its 15 neighbour columns as five instances of three columns each (a third of the run), and the operating point straight to gmin stepping. Trapezoidal integration would save a quarter but moved the BIT_EN delay by 7 ps, so the column benches keep gear.
+- The write bench at a reltol of 3e-4 and the operating point straight to gmin stepping. Its 15 neighbour columns stay separate instances, since a multiplier does not reach the kit's MIM capacitor (see the design failures). Trapezoidal integration would save a quarter but moved the BIT_EN delay by 7 ps, so the column benches keep gear.
 - The read bench with KLU, a reltol of 3e-4, steps of at most 50 ps, and the 15 other cells of the row as one cell with a multiplier of 15, since they only load the wordline (60 % of the time, access time 1.4 to 1.7 ps later at tt and ss).
 - The snm bench's butterflies in 5 mV steps (margins within 0.1 mV of 2 mV steps, in 60 % of the analysis time).
 - The leakage bench's operating point by source stepping, skipping gmin stepping (see the design failures).

@@ -249,7 +249,7 @@ The runs are these.
    * - H
      - The whole sign-off of the project overview, section Results, with the drawn column's extraction in the column testbenches.
 
-Runs S1 to S5 were made before the last change to the sense amplifier's output stage, whose low inverters now take their pull-up source from SAE. That change moved the read access at ss 1.0 V from 2.015 to 2.057 ns (nominal) and the write energy from 2.584 pJ in run S4 to about 2.10 pJ in run H. It does not touch the write path, so the figures of S1 and S2 stand. Run S6 was made after the write testbench's 15 neighbour columns became five that stand for three columns each, which moves the nominal figures of tt 1.0 V by at most 0.4 mV and 0.3 ps against the same circuits with 15 (undershoot -156.25 against -155.91 mV).
+Runs S1 to S5 were made before the last change to the sense amplifier's output stage, whose low inverters now take their pull-up source from SAE. That change moved the read access at ss 1.0 V from 2.015 to 2.057 ns (nominal) and the write energy from 2.584 pJ in run S4 to about 2.10 pJ in run H. It does not touch the write path, so the figures of S1 and S2 stand.
 
 Plots
 -----

@@ -132,3 +132,8 @@ The note "Standby operating point in gmin stepping" held for the sample it was t
 - Gmin stepping first failed on samples 14, 15 and 26, which then went through source stepping and the transient op as well, and the 40 runs took 2,608 cpu-s against about 1,000.
 
 The bench keeps source stepping's full run before the transient op (``gminsteps=0``, the default steps), which gave a value on all 40 samples at ff in run F and again after these trials, with source stepping finding the point on 39 of them and the transient op on sample 1 (3.6 minutes for the 40 on eight cores). The transient op does not hold the stored states as the DC solution does: with a shunt of 1 fS on every node it flipped 9 cells of sample 36, and at the ff_hot_wcs crossing it flipped 5 cells of sample 32. The bench prints ``flipped_cells`` for that reason.
+
+Multiplied neighbours without their boost capacitors
+----------------------------------------------------
+
+To save time the write bench's 15 neighbour columns were tried as five instances with a multiplier of 3. ngspice multiplies the transistors and plain capacitors inside an instance, but not the kit's cap_cmim, whose capacitor is a model device inside its own subcircuit: a lone cap_cmim of 1.5 um square with 15 fF beside it drew 48.6 uA under a 1 V/ns ramp with m=3 against 18.6 uA with m=1, against the 55.8 uA that three copies draw. The neighbours then hung 10 boost capacitors on BIT_EN instead of 30, and each neighbour's bit line had a third of its coupling. The figures at tt 1.0 V hardly moved (BIT_EN fall 39.28 against 39.14 ps, undershoot -156.25 against -155.91 mV), which is why the single comparison run did not show it. The bench has the 15 neighbours again. Run H and the crossing run C were made with the multiplied neighbours; their write figures are superseded by run I. The read bench's multiplied cell holds transistors alone, which a 15-fold wordline current confirmed.

@@ -85,7 +85,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
    * - D5
      - The write bench loaded REL like a masked word, which hid the load of 15 writing NOR gates.
      - serious
-     - The neighbour columns write a full word and their selected-row cells are checked. The 15 are five neighbour instances that stand for three columns each (multiplier 3), so five selected-row cells a sample are checked. The masked case moves to the macro bench.
+     - The neighbour columns write a full word and their selected-row cells are checked. The masked case moves to the macro bench.
      - write bench: release lead and gap on every sample; macro bench masked write
    * - D6
      - At ss 0.9 V -40 C the boost edge came after WLEN fell, and the wordline fell after PRE_N.
@@ -110,7 +110,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
    * - D10
      - CI took 87 minutes and would grow with the extracted column, the model and the flow.
      - serious
-     - Rows longest run first, cheaper benches (saved nodes, stored-state starts, a coarser read step, trapezoidal integration and 200 ps steps in the macro bench, neighbour columns and the read row's other cells as multiplied instances, 5 mV butterfly steps), and the CPU table kept.
+     - Rows longest run first, cheaper benches (saved nodes, stored-state starts, a coarser read step, trapezoidal integration and 200 ps steps in the macro bench, the read row's other cells as one multiplied instance, 5 mV butterfly steps), and the CPU table kept.
      - the CPU table and the CI wall time of each whole run: 47 minutes in run H
    * - D11
      - Sense-amplifier wells on the collapsed VDDP would be forward-biased by the precharged bit lines.
