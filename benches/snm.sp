@@ -52,7 +52,7 @@ set wr_vecnames
 let vmax = @vdd[dc]
 
 * butterfly at read
-* Steps of 5 mV move the margins by 0.1 mV at most against 2 mV (tt), in 60 % of the time.
+* Steps of 5 mV move the margins by 0.1 mV at most against 2 mV (tt), in 60 % of the analysis time.
 alter Rq 1
 dc Vq 0 $&vmax 5m
 wrdata snm_q.dat v(q) v(qb)

@@ -1,7 +1,7 @@
 CPU budget
 ==========
 
-Every run is one ngspice thread. The table gives the seconds of one run of each bench in the whole CI run H (see the README's results), measured from each run's start to the last file it wrote while eight runs shared the eight cores, and the cpu-seconds of the bench in that run.
+Every run is one ngspice thread. The table gives the seconds of one run of each bench in the whole CI run I (see the README's results), measured from each run's start to the last file it wrote while eight runs shared the eight cores, and the cpu-seconds of the bench in that run.
 
 .. list-table::
    :header-rows: 1
@@ -13,47 +13,47 @@ Every run is one ngspice thread. The table gives the seconds of one run of each 
      - Netlist of the column
    * - macro
      - 5
-     - 1,212 to 1,358
-     - 6,560
+     - 1,203 to 1,310
+     - 6,318
      - schematic copy
    * - write
      - 440 (5 corners x 2 supplies x 40, and 40 at 0.9 V)
-     - 10.6 (7 to 18)
-     - 4,677
+     - 13.8 (9 to 22)
+     - 6,053
      - extraction
    * - energy
      - 40
-     - 57 (46 to 85)
-     - 2,284
+     - 55 (47 to 64)
+     - 2,204
      - schematic copy
    * - read
      - 200
-     - 8.2 (6 to 13)
-     - 1,642
+     - 8.0 (6 to 13)
+     - 1,603
      - extraction
    * - leakage
      - 40
-     - 33 (19 to 125)
-     - 1,340
+     - 34 (19 to 108)
+     - 1,345
      - extraction
    * - offset
      - 40
-     - 22
-     - 882
+     - 18
+     - 704
      - (sense amplifier)
    * - snm
      - 200
-     - 4.1 (2 to 7)
-     - 810
+     - 2.9 (2 to 5)
+     - 574
      - (bit cell)
    * - model
      - 5
-     - 53 wall, with two ngspice runs at a time
-     - about 530
+     - 57 wall, with two ngspice runs at a time
+     - about 570
      - extraction
    * - flow
      - 1
-     - 115 wall
+     - 104 wall
      - about 400 (from a single ``signoff sim`` run)
      - (OpenROAD)
    * - logic
@@ -63,8 +63,8 @@ Every run is one ngspice thread. The table gives the seconds of one run of each 
      - (Icarus)
    * - faults: ``bitcell_swapped_sizes`` (snm, 200 runs), ``boost_capacitor_oversized`` (netlists, layout and model, 5 runs), ``sae_one_period_early`` (logic)
      - 
-     - 407, 130 and 1 wall, on two cores each
-     - about 1,200
+     - 315, 127 and 1 wall, on two cores each
+     - about 900
      -
    * - column (DRC, LVS, extraction, column_write, layout fault)
      - 3 column_write runs
@@ -72,7 +72,7 @@ Every run is one ngspice thread. The table gives the seconds of one run of each 
      - under 60
      - extraction
 
-The whole CI run H took 47 minutes (2,831 s) wall: 40 minutes for the 18 rows, 7 minutes for the three faults, of which the snm bench's 200 runs for ``bitcell_swapped_sizes`` on two cores are the tail, and under a minute for the tools, the build, the tests and the column's own sign-off. The five macro runs start at once, since the locked rows stand longest run first, and share the machine with the energy and leakage runs for their first 20 minutes.
+The whole CI run I took 47 minutes (2,806 s) wall: 41 minutes for the 18 rows, 5 minutes for the three faults, of which the snm bench's 200 runs for ``bitcell_swapped_sizes`` on two cores are the tail, and under a minute for the tools, the build, the tests and the column's own sign-off. The five macro runs start at once, since the locked rows stand longest run first, and share the machine with the energy and leakage runs for their first 20 minutes.
 
 Run F took 105 minutes, and its macro runs 2,976 to 3,233 s each. A single macro run at tt on an otherwise idle machine took 1,259 s with the settings of run F, and the circuits of the commit before the drawn column took the same time over the first 60 ns of the bench (228 s against 232 s), so the circuits were not the cause. What else ran on the machine during run F was not recorded.
 

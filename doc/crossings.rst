@@ -37,7 +37,7 @@ Rows at a supply of their own (the undershoot at 1.0 and 1.32 V, the dip at 1.32
 Results
 -------
 
-The snm, write and read benches ran with 40 samples at each crossing as ``signoff sim crossings/rionblsram.toml snm write read --corner ss_cold_bcs,sf_cold_bcs,ff_hot_wcs,ff_hot_low -j 8 --out build/signoff/crossings`` (the first command of ``make crossings``), on the circuits and testbenches of run H (see the README's results), with the drawn column's extraction in the write and read benches. ``make crossings`` took 22.4 minutes wall and 150 cpu-minutes with its leakage part. Every row was met. An earlier run on the same circuits with the testbenches before their changes for CI time (41.5 minutes) gave the same worst figures within 0.7 mV and 1 ps.
+The snm, write and read benches ran with 40 samples at each crossing as ``signoff sim crossings/rionblsram.toml snm write read --corner ss_cold_bcs,sf_cold_bcs,ff_hot_wcs,ff_hot_low -j 8 --out build/signoff/crossings`` (the first command of ``make crossings``), on the present circuits, with the drawn column's extraction in the write and read benches (run C, 22.4 minutes wall and 150 cpu-minutes with its leakage part). That run's write bench had its neighbour columns as multiplied instances, which left most of their boost capacitors out (see the design failures), so the write bench ran again on the testbenches of run I as ``signoff sim crossings/rionblsram.toml write --corner ss_cold_bcs,sf_cold_bcs,ff_hot_wcs,ff_hot_low -j 8 --out build/signoff/crossings_write`` (run C2, 14 minutes). The write rows and the budgets below are from C2, the read and snm rows from C. Every row was met.
 
 .. list-table::
    :header-rows: 1
@@ -48,8 +48,8 @@ The snm, write and read benches ran with 40 samples at each crossing as ``signof
      - Where
    * - Undershoot (mV)
      - -300 to -80
-     - -223.71 to -142.78
-     - ff_hot_wcs 1.32 V (deepest), ss_cold_bcs 1.0 V (shallowest)
+     - -223.68 to -143.39
+     - ff_hot_wcs 1.32 V (deepest), sf_cold_bcs 1.0 V (shallowest)
    * - Write time, 1.0 V (ns)
      - 1.3
      - 0.179
@@ -92,43 +92,43 @@ The plan's budgets that no locked row gates were read from the same runs (range 
      - ff_hot_low
    * - Release lead, 1.0 V (ps)
      - positive
-     - -8.4 to 8.3
-     - 3.2 to 18.5
-     - 14.9 to 31.8
-     - 11.1 to 26.1
+     - -8.2 to 8.6
+     - 2.8 to 18.9
+     - 15.0 to 31.6
+     - 10.8 to 26.9
    * - Release lead, 0.9 V (ps)
      - positive
-     - -28.9 to -0.7
-     - -3.3 to 17.5
-     - 16.0 to 34.7
-     - 11.6 to 30.0
+     - -29.3 to -0.7
+     - -3.6 to 17.5
+     - 15.3 to 34.4
+     - 10.6 to 30.3
    * - Release gap, 1.0 V (ps)
      - 20 to 40
-     - 25.7 to 42.7
-     - 30.0 to 46.4
-     - 39.1 to 55.9
-     - 34.0 to 49.9
+     - 26.1 to 43.0
+     - 29.8 to 46.4
+     - 39.1 to 55.7
+     - 34.0 to 50.6
    * - Release gap, 1.32 V (ps)
      - 20 to 40
-     - 23.9 to 32.1
-     - 25.3 to 33.6
-     - 32.4 to 42.6
-     - 27.9 to 37.5
+     - 23.4 to 32.2
+     - 25.3 to 33.8
+     - 32.5 to 42.5
+     - 28.0 to 37.9
    * - BIT_EN fall, 1.0 V (ps)
      - 40 to 60 at ss
-     - 44.6 to 47.3
-     - 36.6 to 39.1
-     - 33.9 to 35.9
+     - 44.1 to 47.2
+     - 36.5 to 38.9
+     - 34.0 to 36.2
      - 31.8 to 33.7
    * - VDDP droop, 1.0 V (mV)
      - 30 at ss 1.0 V
-     - 28.9 to 30.2
-     - 29.5 to 31.8
-     - 32.8 to 35.6
+     - 28.8 to 30.2
+     - 29.6 to 31.7
+     - 32.8 to 35.7
      - 33.5 to 36.3
    * - VDDP droop, 1.32 V (mV)
      -
-     - 42.4 to 44.7
+     - 42.4 to 44.8
      - 42.8 to 45.7
      - 45.9 to 49.1
      - 47.2 to 50.5
@@ -139,12 +139,12 @@ The plan's budgets that no locked row gates were read from the same runs (range 
      - 1.54
      - 1.52
 
-The release lead is negative on the cold, weak-boost samples (ss_cold_bcs at 1.0 and 0.9 V, sf_cold_bcs at 0.9 V), and the release gap passes 40 ps on the fast crossings at 1.0 V. The two budgets pull against each other: at ss 1.0 V the lead needs a gap of at least BIT_EN's 90 % to 50 % time plus the pass gates' 50 % to 0.3 V time, about 35 ps, near the top of the 20 to 40 ps window, while the REL path, being made of gates, speeds up more than the BIT_EN path from cold to hot. Neither budget binds a locked row: the low bit line is 6 to 46 mV below ground when the pass gates are at 50 % (``bl_at_release_mv``), so no coupled charge is lost through a driver that is still on, and every undershoot and write-time row is met. The VDDP droop exceeds 30 mV at 1.32 V and on the fast crossings, where the supply's headroom is larger.
+The release lead is negative on the cold, weak-boost samples (ss_cold_bcs at 1.0 and 0.9 V, sf_cold_bcs at 0.9 V), and the release gap passes 40 ps on the fast crossings at 1.0 V. The two budgets pull against each other: at ss 1.0 V the lead needs a gap of at least BIT_EN's 90 % to 50 % time plus the pass gates' 50 % to 0.3 V time, about 35 ps, near the top of the 20 to 40 ps window, while the REL path, being made of gates, speeds up more than the BIT_EN path from cold to hot. Neither budget binds a locked row: the low bit line is 5 to 47 mV below ground when the pass gates are at 50 % (``bl_at_release_mv``), so no coupled charge is lost through a driver that is still on, and every undershoot and write-time row is met. The VDDP droop exceeds 30 mV at 1.32 V and on the fast crossings, where the supply's headroom is larger.
 
 Leakage
 -------
 
-The leakage bench ran with 40 samples at the two fast, hot crossings as ``signoff sim crossings/rionblsram.toml leakage --corner ff_hot_wcs,ff_hot_low -j 8 --out build/signoff/crossings_leakage`` (the second command of ``make crossings``), with the drawn column in every column of the macro. The ff row is that of run H.
+The leakage bench ran with 40 samples at the two fast, hot crossings as ``signoff sim crossings/rionblsram.toml leakage --corner ff_hot_wcs,ff_hot_low -j 8 --out build/signoff/crossings_leakage`` (the second command of ``make crossings``), with the drawn column in every column of the macro. The ff row is that of run I.
 
 .. list-table::
    :header-rows: 1
@@ -154,7 +154,7 @@ The leakage bench ran with 40 samples at the two fast, hot crossings as ``signof
      - Columns' share
      - Periphery's share
      - Cells flipped
-   * - ff (85 C, 1.32 V, passives bcs), run H
+   * - ff (85 C, 1.32 V, passives bcs), run I
      - 1.483 to 1.561
      - 0.951 to 1.024
      - 0.518 to 0.567

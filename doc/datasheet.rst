@@ -113,7 +113,7 @@ You enter standby after an operation's precharge and leave it one period before 
 
 Q is not held through standby, because the output latch is on VDDP. The stored data are kept. The sequencer raises STBY when its standby request is high and no operation is pending.
 
-From a fully collapsed standby (VDDP at 0 and the cells' ground at 0.25 V), VDDP, the cells' ground of the two end columns and their bit lines are back within 20 mV of their levels 0.66 to 1.30 ns after STBY falls over the five corners, the longest at ss 1.0 V -40 C (macro testbench, schematic copy of the column, run H), and 1.09 ns at tt 1.0 V 85 C.
+From a fully collapsed standby (VDDP at 0 and the cells' ground at 0.25 V), VDDP, the cells' ground of the two end columns and their bit lines are back within 20 mV of their levels 0.66 to 1.30 ns after STBY falls over the five corners, the longest at ss 1.0 V -40 C (macro testbench, schematic copy of the column, run I), and 1.09 ns at tt 1.0 V 85 C.
 
 Operating conditions
 --------------------
@@ -144,7 +144,7 @@ The macro is verified at five corners, each at its own temperature and passives:
 Results
 -------
 
-Every figure below is the worst of 40 mismatch samples over the five corners in run H, the whole sign-off described in the project overview (section Results), unless the row names another run. "Extracted column" means that the written column is its Magic extraction (capacitance only) and the rest of the testbench is schematic.
+Every figure below is the worst of 40 mismatch samples over the five corners in run I, the whole sign-off described in the project overview (section Results), unless the row names another run. "Extracted column" means that the written column is its Magic extraction (capacitance only) and the rest of the testbench is schematic.
 
 .. list-table::
    :header-rows: 1
@@ -157,7 +157,7 @@ Every figure below is the worst of 40 mismatch samples over the five corners in 
      - Source
    * - Far bit-line undershoot, 1.0 and 1.32 V, every corner (mV)
      - -300 to -80
-     - -222.4 to -145.5
+     - -222.0 to -145.5
      - ss 1.32 V, ff 1.0 V
      - extracted column
    * - Write time, 1.0 V, every corner (ns)
@@ -182,7 +182,7 @@ Every figure below is the worst of 40 mismatch samples over the five corners in 
      - schematic bit cell
    * - Unselected-cell dip, ff 85 C 1.32 V (mV)
      - 250
-     - 9.6
+     - 9.7
      - ff
      - extracted column
    * - Unselected cells flipped, ff 85 C 1.32 V
@@ -217,7 +217,7 @@ Every figure below is the worst of 40 mismatch samples over the five corners in 
      - schematic
    * - Model against transistors, write time error (%)
      - 15
-     - 4.1
+     - 3.8
      - ss
      - model and extracted column
    * - Largest voltage across a device, 1.32 V, nominal (V)
@@ -246,10 +246,10 @@ The runs are these.
      - ``signoff sim signoff/rionblsram.toml leakage --corner ff --samples 0``, with the drawn column in every column of the macro.
    * - S6
      - ``signoff sim signoff/rionblsram.toml write read --corner tt,ss,ff --samples 0 --at vdd=1.0,1.16,1.32 -j 3``, on the present circuits and testbenches, for the plots.
-   * - H
+   * - I
      - The whole sign-off of the project overview, section Results, with the drawn column's extraction in the column testbenches.
 
-Runs S1 to S5 were made before the last change to the sense amplifier's output stage, whose low inverters now take their pull-up source from SAE. That change moved the read access at ss 1.0 V from 2.015 to 2.057 ns (nominal) and the write energy from 2.584 pJ in run S4 to about 2.10 pJ in run H. It does not touch the write path, so the figures of S1 and S2 stand.
+Runs S1 to S5 were made before the last change to the sense amplifier's output stage, whose low inverters now take their pull-up source from SAE. That change moved the read access at ss 1.0 V from 2.015 to 2.057 ns (nominal) and the write energy from 2.584 pJ in run S4 to about 2.10 pJ in run I. It does not touch the write path, so the figures of S1 and S2 stand.
 
 Plots
 -----
@@ -542,7 +542,7 @@ The snm testbench ramps the bit line of a cell that holds 1, with the wordline h
 
 The assist adds 146 to 164 mV at 1.0 V, which is 36 to 61 % of the cell's own margin. The smallest margin is at sf -40 C, where the weak pass gate meets the strong pull-up. A nominal cell flips within 0.15 ns at every corner, before the boost edge, which comes 0.70 to 0.95 ns after the wordline at 1.0 V, so the assist does not shorten the nominal write time (run S1 gives 0.150 ns with it and 0.149 ns without it at ss). It is there for the mismatch tail, whose cells the 40-sample runs cover.
 
-The sense-amplifier offset is untrimmed. Its sigma over 40 samples at tt is 16.6 mV in run H. The read testbench's bit-line split at SAE was 749 mV or more at 1.0 V in run S6, against the 100 mV that the design budgets as six offset sigmas.
+The sense-amplifier offset is untrimmed. Its sigma over 40 samples at tt is 16.6 mV in run I. The read testbench's bit-line split at SAE was 749 mV or more at 1.0 V in run S6, against the 100 mV that the design budgets as six offset sigmas.
 
 Device stress
 ~~~~~~~~~~~~~

@@ -136,4 +136,4 @@ The bench keeps source stepping's full run before the transient op (``gminsteps=
 Multiplied neighbours without their boost capacitors
 ----------------------------------------------------
 
-To save time the write bench's 15 neighbour columns were tried as five instances with a multiplier of 3. ngspice multiplies the transistors and plain capacitors inside an instance, but not the kit's cap_cmim, whose capacitor is a model device inside its own subcircuit: a lone cap_cmim of 1.5 um square with 15 fF beside it drew 48.6 uA under a 1 V/ns ramp with m=3 against 18.6 uA with m=1, against the 55.8 uA that three copies draw. The neighbours then hung 10 boost capacitors on BIT_EN instead of 30, and each neighbour's bit line had a third of its coupling. The figures at tt 1.0 V hardly moved (BIT_EN fall 39.28 against 39.14 ps, undershoot -156.25 against -155.91 mV), which is why the single comparison run did not show it. The bench has the 15 neighbours again. Run H and the crossing run C were made with the multiplied neighbours; their write figures are superseded by run I. The read bench's multiplied cell holds transistors alone, which a 15-fold wordline current confirmed.
+To save time the write bench's 15 neighbour columns were tried as five instances with a multiplier of 3. ngspice multiplies the transistors and plain capacitors inside an instance, but not the kit's cap_cmim, whose capacitor is a model device inside its own subcircuit: a lone cap_cmim of 1.5 um square with 15 fF beside it drew 48.6 uA under a 1 V/ns ramp with m=3 against 18.6 uA with m=1, against the 55.8 uA that three copies draw. The neighbours then hung 10 boost capacitors on BIT_EN instead of 30, and each neighbour's bit line had a third of its coupling. The figures at tt 1.0 V hardly moved (BIT_EN fall 39.28 against 39.14 ps, undershoot -156.25 against -155.91 mV), which is why the single comparison run did not show it. The bench has the 15 neighbours again. Run H and the crossing run C were made with the multiplied neighbours; their write figures are superseded by run I and by the crossing run C2. The read bench's multiplied cell holds transistors alone, which a 15-fold wordline current confirmed.

@@ -111,7 +111,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - CI took 87 minutes and would grow with the extracted column, the model and the flow.
      - serious
      - Rows longest run first, cheaper benches (saved nodes, stored-state starts, a coarser read step, trapezoidal integration and 200 ps steps in the macro bench, the read row's other cells as one multiplied instance, 5 mV butterfly steps), and the CPU table kept.
-     - the CPU table and the CI wall time of each whole run: 47 minutes in run H
+     - the CPU table and the CI wall time of each whole run: 47 minutes in run I
    * - D11
      - Sense-amplifier wells on the collapsed VDDP would be forward-biased by the precharged bit lines.
      - serious

@@ -22,36 +22,36 @@ Between operations the macro can be put in standby. A footer in each column then
 
 ## Results
 
-The column benches (write, read, leakage, model and the column's own `column_write`) simulate the drawn column as its Magic extraction, capacitance only. The energy and macro benches take the schematic copy of the column, the snm bench the schematic bit cell and the offset bench the schematic sense amplifier. Each corner runs at its own temperature and passives: tt 27 C, ss -40 C with passives wcs, ff 85 C with passives bcs, sf -40 C and fs 85 C. The column "Schematic column" holds the figures of the last whole sign-off before the column was drawn (run E, older sizes), and "Drawn column" those of the present circuits (run H and the crossing run C), each the worst of 40 samples unless stated. The sign-off table labels the macro's rows "met on the schematic", since its configuration is of kind models, but the cells file of every column run shows the column as extracted by Magic.
+The column benches (write, read, leakage, model and the column's own `column_write`) simulate the drawn column as its Magic extraction, capacitance only. The energy and macro benches take the schematic copy of the column, the snm bench the schematic bit cell and the offset bench the schematic sense amplifier. Each corner runs at its own temperature and passives: tt 27 C, ss -40 C with passives wcs, ff 85 C with passives bcs, sf -40 C and fs 85 C. The column "Schematic column" holds the figures of the last whole sign-off before the column was drawn (run E, older sizes), and "Drawn column" those of the present circuits (run I and the crossing runs C and C2), each the worst of 40 samples unless stated. The sign-off table labels the macro's rows "met on the schematic", since its configuration is of kind models, but the cells file of every column run shows the column as extracted by Magic.
 
 | Figure | Limit | Schematic column | Drawn column | Where (drawn) |
 |---|---|---|---|---|
-| Far bit-line undershoot, 1.0 and 1.32 V, every corner (mV) | -300 to -80 | -233.1 (E) | -222.4 to -145.5 (H) | ss 1.32 V, ff 1.0 V |
-| Far bit-line undershoot at the four crossings (mV) | -300 to -80 | -235.4 to -145.1 (older run C) | -223.7 to -142.8 (C) | ff 85 C 1.32 V wcs, ss -40 C 1.0 V bcs |
-| Write time, 1.0 V, every corner (ns) | 1.3 | 0.131 (E) | 0.184 (H) | ss |
-| Write time with the assist off, 1.0 V (ns) | printed only | 0.127 (E) | 0.189 (H) | ss |
-| Column write time, drawn column alone, 1.0 V (ns) | 1.3 | | 0.276 (H) | ss |
-| Read access, 1.0 V, every corner (ns) | 3.5 | 1.855 (E) | 2.085 (H) | ss |
-| Read SNM, 1.0 V, every corner (mV) | 80 | 134.4 (E) | 134.4 (H) | ff |
-| Unselected-cell dip, ff 85 C 1.32 V (mV) | 250 | 10.2 (E) | 9.6 (H) | ff |
-| Unselected cells flipped, ff 85 C 1.32 V | 0 | 0 (E) | 0 (H) | ff |
-| Write failures, ss 0.9 V -40 C (stretch) | 0 | 0 (E) | 0 (H) | ss |
-| Standby leakage, ff 85 C 1.32 V (nA per bit) | 2 | 1.556 (E) | 1.561 (H) | ff |
-| Write energy per word, tt 1.2 V (pJ), schematic copy | 2.5 | 2.252 (E) | 2.099 (H) | tt |
-| Checkerboard, inverse and masked write, 16x16 macro, wrong bits, schematic copy | 0 | 0 (E) | 0 (H) | tt, ss, ff, sf, fs |
-| Wake-up from the collapsed standby state, 16x16 macro, schematic copy (ns) | printed only | | 0.663 to 1.295 (H) | ss |
-| Sense-amplifier offset, untrimmed, sigma (mV), schematic | printed only | not measured (E) | 16.6 (H) | |
-| Model against transistors, write time error (%) | 15 | | 4.1 (H) | ss |
-| Model's undershoot at 1.0 V (mV) | at most -80 | | -149.7 (H) | ff |
-| Model's undershoot at 1.32 V (mV) | at least -300 | | -221.3 (H) | ss |
-| Sequencer bench around the model, failures | 0 | | 0 (H) | |
-| Sequencer reset test, unknown outputs | 0 | | 0 (H) | |
-| Sequencer after the stock flow, setup and hold slack, 5 % derate (ns) | at least 0 | | 0.049 and 0.093 (H) | slow and fast Liberty |
-| Sequencer after the stock flow, routing violations | 0 | | 0 (H) | |
+| Far bit-line undershoot, 1.0 and 1.32 V, every corner (mV) | -300 to -80 | -233.1 (E) | -222.0 to -145.5 (I) | ss 1.32 V, ff 1.0 V |
+| Far bit-line undershoot at the four crossings (mV) | -300 to -80 | -235.4 to -145.1 (older run C) | -223.7 to -143.4 (C2) | ff 85 C 1.32 V wcs, sf -40 C 1.0 V bcs |
+| Write time, 1.0 V, every corner (ns) | 1.3 | 0.131 (E) | 0.184 (I) | ss |
+| Write time with the assist off, 1.0 V (ns) | printed only | 0.127 (E) | 0.189 (I) | ss |
+| Column write time, drawn column alone, 1.0 V (ns) | 1.3 | | 0.276 (I) | ss |
+| Read access, 1.0 V, every corner (ns) | 3.5 | 1.855 (E) | 2.085 (I) | ss |
+| Read SNM, 1.0 V, every corner (mV) | 80 | 134.4 (E) | 134.4 (I) | ff |
+| Unselected-cell dip, ff 85 C 1.32 V (mV) | 250 | 10.2 (E) | 9.7 (I) | ff |
+| Unselected cells flipped, ff 85 C 1.32 V | 0 | 0 (E) | 0 (I) | ff |
+| Write failures, ss 0.9 V -40 C (stretch) | 0 | 0 (E) | 0 (I) | ss |
+| Standby leakage, ff 85 C 1.32 V (nA per bit) | 2 | 1.556 (E) | 1.561 (I) | ff |
+| Write energy per word, tt 1.2 V (pJ), schematic copy | 2.5 | 2.252 (E) | 2.099 (I) | tt |
+| Checkerboard, inverse and masked write, 16x16 macro, wrong bits, schematic copy | 0 | 0 (E) | 0 (I) | tt, ss, ff, sf, fs |
+| Wake-up from the collapsed standby state, 16x16 macro, schematic copy (ns) | printed only | | 0.663 to 1.295 (I) | ss |
+| Sense-amplifier offset, untrimmed, sigma (mV), schematic | printed only | not measured (E) | 16.6 (I) | |
+| Model against transistors, write time error (%) | 15 | | 3.8 (I) | ss |
+| Model's undershoot at 1.0 V (mV) | at most -80 | | -149.9 (I) | ff |
+| Model's undershoot at 1.32 V (mV) | at least -300 | | -220.7 (I) | ss |
+| Sequencer bench around the model, failures | 0 | | 0 (I) | |
+| Sequencer reset test, unknown outputs | 0 | | 0 (I) | |
+| Sequencer after the stock flow, setup and hold slack, 5 % derate (ns) | at least 0 | | 0.049 and 0.093 (I) | slow and fast Liberty |
+| Sequencer after the stock flow, routing violations | 0 | | 0 (I) | |
 
-Run C is `make crossings` on the circuits and testbenches of run H (22.4 minutes with its leakage part), whose results and the plan's unlocked budgets (release lead and gap, BIT_EN fall, VDDP droop) are in `doc/crossings.rst`, with the leakage runs at the hot crossings. Run E is the whole `.ci/run` on a clean clone with an empty HOME at the commit "Write path: 2 um drivers and 0.5 um pass gates, ...", on the schematic column. Run H is the whole `.ci/run` on a clean clone with an empty HOME at the commit "Leakage notes: source stepping finds 39 of the 40 operating points at ff": 47 minutes (2,831 s) wall on 8 cores, ending SIGNOFF PASS on the column and SIGNOFF PASS on the macro. The cost of each bench is in `doc/cpu.rst`. Two earlier whole runs on clean clones are named in the documents: run F at the commit "Drawn column in the macro's sign-off: ..." (105 minutes, SIGNOFF PASS on both), and run G at the commit "CI time: trapezoidal macro transient ..." (40 minutes, SIGNOFF FAIL, because one leakage sample gave no value; see `doc/design_failures.rst`). The datasheet in `doc/datasheet.rst` gives the timing, standby and design note.
+Run C is `make crossings` on the present circuits (22.4 minutes with its leakage part), and run C2 its write part again on the testbenches of run I; their results and the plan's unlocked budgets (release lead and gap, BIT_EN fall, VDDP droop) are in `doc/crossings.rst`, with the leakage runs at the hot crossings. Run E is the whole `.ci/run` on a clean clone with an empty HOME at the commit "Write path: 2 um drivers and 0.5 um pass gates, ...", on the schematic column. Run I is the whole `.ci/run` on a clean clone with an empty HOME at the commit "Write bench: 15 separate neighbour columns again, ...": 47 minutes (2,806 s) wall on 8 cores, ending SIGNOFF PASS on the column and SIGNOFF PASS on the macro. The cost of each bench is in `doc/cpu.rst`. Three earlier whole runs on clean clones are named in the documents: run F at the commit "Drawn column in the macro's sign-off: ..." (105 minutes, SIGNOFF PASS on both), and run G at the commit "CI time: trapezoidal macro transient ..." (40 minutes, SIGNOFF FAIL, because one leakage sample gave no value), and run H at the commit "Leakage notes: ..." (47 minutes, SIGNOFF PASS on both, with the write bench's neighbour MIMs under-counted); see `doc/design_failures.rst`. The datasheet in `doc/datasheet.rst` gives the timing, standby and design note.
 
-Not met: the plan's wake-up budget of 1.2 ns is missed at ss 1.0 V -40 C (1.295 ns in run H, inside the one period that the sequencer leaves). Its other case, 1.0 V 85 C, gives 1.089 ns at tt with no wrong bits (`signoff sim signoff/rionblsram.toml macro --corner tt --samples 0 --at vdd=1.0 --at temp=85`). The plan's release-lead and release-gap budgets are missed on some crossing samples (see the crossing results), and the array's 0.5 nA per bit share of the leakage budget is not met (0.8 to 1.0 nA per bit for the columns).
+Not met: the plan's wake-up budget of 1.2 ns is missed at ss 1.0 V -40 C (1.295 ns in run I, inside the one period that the sequencer leaves). Its other case, 1.0 V 85 C, gives 1.089 ns at tt with no wrong bits (`signoff sim signoff/rionblsram.toml macro --corner tt --samples 0 --at vdd=1.0 --at temp=85`). The plan's release-lead and release-gap budgets are missed on some crossing samples (see the crossing results), and the array's 0.5 nA per bit share of the leakage budget is not met (0.8 to 1.0 nA per bit for the columns).
 
 ## Verification
 
