@@ -11,18 +11,19 @@ all: netlists rtl layout
 
 netlists: $(NETLISTS) build/netlist/column.spice build/netlist/rionblsram_schematic.spice
 
-# The column with its leaf cells, for its own configuration. The estimated bit-line wire loads
-# are left out, since the drawn column's extraction supplies them.
+# The column with its leaf cells, for its own configuration. The estimated bit-line wires and
+# the row-wire tracks are left out, since the drawn column's extraction supplies them.
 COLUMN_CELLS := bitcell precharge write_driver sense_amp array_footer
 build/netlist/column.spice: spice/column.spice $(COLUMN_CELLS:%=build/netlist/%.spice)
-	{ cat $(COLUMN_CELLS:%=build/netlist/%.spice); grep -v '^Cwire_' spice/column.spice; } > $@
+	{ cat $(COLUMN_CELLS:%=build/netlist/%.spice); grep -v '^Cwire_\|^\.include' spice/column.spice; } > $@
 
 # The macro with a schematic copy of the column under its own name, for the energy bench,
 # since the write energy is specified on the schematic while the configuration simulates the
 # drawn column's extraction. The copy keeps the estimated bit-line wire loads.
-build/netlist/rionblsram_schematic.spice: spice/column.spice spice/row_decoder.spice spice/rionblsram.spice | build/netlist
+build/netlist/rionblsram_schematic.spice: spice/column.spice spice/row_tracks.spice spice/row_decoder.spice spice/rionblsram.spice | build/netlist
 	{ echo '* rionblsram with the schematic column, written by make from spice/'; \
-	  sed 's/^\.subckt column /.subckt column_schematic /; s/^\.ends column$$/.ends column_schematic/' spice/column.spice; \
+	  cat spice/row_tracks.spice; \
+	  grep -v '^\.include' spice/column.spice | sed 's/^\.subckt column /.subckt column_schematic /; s/^\.ends column$$/.ends column_schematic/'; \
 	  cat spice/row_decoder.spice; \
 	  grep -v '^\.include' spice/rionblsram.spice | sed 's/ column$$/ column_schematic/'; } > $@
 	grep -q 'column_schematic$$' $@

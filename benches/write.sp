@@ -84,10 +84,10 @@ Xn13 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour
 Xn14 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour
 Xn15 wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour
 
-* wordline, release and boost wires, 48 um each
-Cwl15 wl15 0 7f
-Crel rel 0 7f
-Cbit_en bit_en 0 7f
+* the neighbours' shares of the row wires, as the drawn column extracts
+Cwl15 wl15 0 {15*track_wl}
+Crel rel 0 {15*track_rel}
+Cbit_en bit_en 0 {15*track_bit_en}
 
 * A written column reduced to its row-15 cell and periphery. The 15 cells left out and
 * the wire are a fixed 15 fF on each bit line, the rest of the 21 fF that this bench

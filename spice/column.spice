@@ -2,6 +2,7 @@
 
 * boost capacitor side, shared with the write bench's copies of it
 .param boost_side=1.5u
+.include row_tracks.spice
 
 .subckt column BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + PRE_N NSEL D REL BIT_EN SAE Q STBY_N VDD VDDP VSS
@@ -47,5 +48,25 @@ XCbb BLB BIT_EN cap_cmim w={boost_side} l={boost_side}
 * bit-line wire, 40 um of Metal2 each
 Cwire_bl BL VSS 5.6f
 Cwire_blb BLB VSS 5.6f
+
+* one column's share of the row wires, as the drawn column extracts
+Cwire_wl0 WL0 VSS {track_wl}
+Cwire_wl1 WL1 VSS {track_wl}
+Cwire_wl2 WL2 VSS {track_wl}
+Cwire_wl3 WL3 VSS {track_wl}
+Cwire_wl4 WL4 VSS {track_wl}
+Cwire_wl5 WL5 VSS {track_wl}
+Cwire_wl6 WL6 VSS {track_wl}
+Cwire_wl7 WL7 VSS {track_wl}
+Cwire_wl8 WL8 VSS {track_wl}
+Cwire_wl9 WL9 VSS {track_wl}
+Cwire_wl10 WL10 VSS {track_wl}
+Cwire_wl11 WL11 VSS {track_wl}
+Cwire_wl12 WL12 VSS {track_wl}
+Cwire_wl13 WL13 VSS {track_wl}
+Cwire_wl14 WL14 VSS {track_wl}
+Cwire_wl15 WL15 VSS {track_wl}
+Cwire_rel REL VSS {track_rel}
+Cwire_bit_en BIT_EN VSS {track_bit_en}
 
 .ends column

@@ -34,25 +34,5 @@ Xcol13 BL13 BLB13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL
 Xcol14 BL14 BLB14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N NSEL14 D14 REL BIT_EN SAE Q14 STBY_N VDD VDDP VSS column
 Xcol15 BL15 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N NSEL15 D15 REL BIT_EN SAE Q15 STBY_N VDD VDDP VSS column
 
-* wordline wires, 48 um of Metal3 across 16 columns of 3 um
-Cwl0 WL0 VSS 7f
-Cwl1 WL1 VSS 7f
-Cwl2 WL2 VSS 7f
-Cwl3 WL3 VSS 7f
-Cwl4 WL4 VSS 7f
-Cwl5 WL5 VSS 7f
-Cwl6 WL6 VSS 7f
-Cwl7 WL7 VSS 7f
-Cwl8 WL8 VSS 7f
-Cwl9 WL9 VSS 7f
-Cwl10 WL10 VSS 7f
-Cwl11 WL11 VSS 7f
-Cwl12 WL12 VSS 7f
-Cwl13 WL13 VSS 7f
-Cwl14 WL14 VSS 7f
-Cwl15 WL15 VSS 7f
-
-* release and boost wires, 48 um each along the column periphery
-Crel REL VSS 7f
-Cbit_en BIT_EN VSS 7f
+* Every column carries its own share of the row wires, so the level adds none.
 .ends
