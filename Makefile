@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists rtl macro logic flow test crossings clean
+.PHONY: all netlists rtl macro logic flow test crossings clean generated
 
 all: netlists rtl layout
 
@@ -36,6 +36,10 @@ build/netlist/%.spice: xschem/%.sch | build/netlist
 
 build/netlist:
 	mkdir -p $@
+
+# repeated deck lines, committed; the tests check that they are current
+generated:
+	$(PYTHON) benches/generate.py
 
 macro: all
 	signoff sim signoff/rionblsram.toml macro --corner tt --samples 0

@@ -1,0 +1,59 @@
+"""Repeated deck lines: per-row and per-column instances, initial conditions and saved nodes."""
+
+import sys
+from pathlib import Path
+
+ROWS = COLUMNS = 16
+FOLDER = Path(__file__).resolve().parent / "generated"
+
+
+def header(name):
+    return [f"* written by benches/generate.py (edit the generator, not this file): {name}"]
+
+
+def checkerboard_high(row, column):
+    """The storage node that holds 1 in the checkerboard that the standby benches start from."""
+    return "qb" if (row + column) % 2 == 0 else "q"
+
+
+def cell_node(column, row, side):
+    return f"xmacro.xcol{column}.xcell{row}_{side}"
+
+
+def leakage():
+    lines = header("standby leakage bench: pins, loads, stored checkerboard and saved nodes")
+
+    lines += ["", "* data pins held low, and one kit inverter on each output"]
+    lines += [f"Xbuf_d{bit} d{bit} 0 vpin 0 sg13g2_buf_4" for bit in range(COLUMNS)]
+    lines += [f"Xload{bit} qn{bit} q{bit} vpin 0 sg13g2_inv_1" for bit in range(COLUMNS)]
+
+    lines += ["", "* checkerboard, high nodes held through the operating point"]
+    for row in range(ROWS):
+        nodes = [cell_node(column, row, checkerboard_high(row, column)) for column in range(COLUMNS)]
+        lines.append(".ic " + " ".join(f"v({node})={{vdd}}" for node in nodes))
+
+    lines += ["", "* rails near their settled levels"]
+    lines.append(".ic " + " ".join(f"v(xmacro.xcol{column}.vssa)=0.33" for column in range(COLUMNS)) + " v(xmacro.vddp)=0.016")
+
+    lines += ["", "* rails and every cell's high node, for measure/leakage.py"]
+    lines.append(".save v(vdd) v(xmacro.vddp) " + " ".join(f"v(xmacro.xcol{column}.vssa)" for column in range(COLUMNS)))
+    for row in range(ROWS):
+        lines.append(".save " + " ".join(f"v({cell_node(column, row, checkerboard_high(row, column))})" for column in range(COLUMNS)))
+    return lines
+
+
+FILES = {"leakage.inc": leakage}
+
+
+def main():
+    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else FOLDER
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, make in FILES.items():
+        path = folder / name
+        path.write_text("\n".join(make()) + "\n")
+        print(f"generate: wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
