@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and hand calculation against the kit's model cards and stdcell Liberty. A second reading of the plan and the specification added case S1. The first landing was then reviewed by reading its netlists and by single runs, which added cases D1 to D10, and the standby mode that D1 calls for was reviewed again (D11 to D15). The table keeps each failing case, the fix that the design now carries, and the bench or run that covers it. Where a run is named, its figures are in the README's results table.
+The plan was reviewed before any circuit was drawn, by reading and hand calculation against the kit's model cards and stdcell Liberty. A second reading of the plan and the specification added case S1. The first landing was then reviewed by reading its netlists and by single runs, which added cases D1 to D10, and the standby mode that D1 calls for was reviewed again (D11 to D15). The signed-off version was reviewed by reading and by single runs (V1 to V8), and the plan of its second version once more (W1 to W5). The table keeps each failing case, the fix that the design now carries, and the bench or run that covers it. Where a run is named, its figures are in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -137,6 +137,71 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - moderate
      - The settled state comes from an operating point with the stored states and the rails held (source stepping, or ngspice's transient op on the samples where source stepping fails), checked by a 2 us transient that prints the drift and any flipped cell. Wake-up starts from a forced collapsed state.
      - leakage bench; macro bench from the collapsed state at every corner
+   * - V1
+     - The assist buys nothing in the specified range: at ss 1.0 V -40 C the cell flips 0.151 ns after the wordline with the assist and 0.150 ns without, about 0.8 ns before BIT_EN falls, and the assist costs 0.93 of the 2.09 pJ a word.
+     - serious
+     - The cell keeps its sizes (W1). The assist's worth is measured as write margin and write Vmin, with and without it, and its energy is budgeted at 0.5 pJ a word above the unassisted write.
+     - write bench: ``write_time_ns`` and ``write_time_noassist_ns`` at every corner; snm bench: ``write_trip_mv``; ``make assist`` (write Vmin and margin, recorded in the datasheet); energy bench: ``write_energy_noassist_pj`` beside ``write_energy_pj``
+   * - V2
+     - The benches loaded the row wires for a 3 um pitch on the 11.84 um drawn column. With the drawn pitch's wire the release lead at ss 1.0 V fell from +3.5 to -22 ps, and to -52 ps at ss 0.9 V.
+     - serious
+     - Every row wire carries one extracted column track per column (``spice/row_tracks.spice``, written by ``layout/row_tracks.py`` from the extraction), and REL is retimed against that load.
+     - rows ``release_lead`` (every corner at 1.0 V) and ``release_lead_0v9`` (ss 0.9 V), 40 samples
+   * - V3
+     - The wordline was still open when precharge started: at ss 0.9 V its far end fell under 10 % 0.35 ns after PRE_N fell with the drawn loads.
+     - serious
+     - The wordline's fall path is made as strong as its rise in the row driver, the predecoder and the replica row.
+     - rows ``wordline_closed`` (every corner at 1.0 V) and ``wordline_closed_0v9`` (ss 0.9 V), 40 samples
+   * - V4
+     - Retention through standby was never read back: the macro bench booted with every cell at 0 and wrote each row before reading it, and the benches started from VSSA at 0.25 V where the settled level is 0.39 to 0.56 V at -40 C.
+     - serious
+     - The macro bench starts from the corner's own settled standby with a pattern in every row, wakes and reads every row back before it writes.
+     - macro bench at every corner (``function`` row, retention reads counted in ``errors``); row ``hold_margin`` at every corner at 1.0 and 1.32 V, 40 samples
+   * - V5
+     - A failed sense or a stalled write could pass: an output that crossed half supply and fell back gave a finite access time, and a write that stalled at 1.32 V printed nan beside finite figures while no row at 1.32 V read ``write_fail``.
+     - serious
+     - An output counts only if it stays valid to the end of its window, and every failure count is read by a row at every supply that its bench runs.
+     - tests of the read and write measurements on synthetic cases of both kinds; rows ``write_failures``, ``unselected_flips``, ``unselected_flips_0v9`` and ``read_hold_errors``
+   * - V6
+     - The sequencer was timed at the slow Liberty's 1.08 V, not at the macro's 1.0 V, and the reset test watched the outputs only from the first falling edge after reset.
+     - moderate
+     - A delay ratio from kit stdcells simulated at ss 1.0 V, -40 and 85 C, against the Liberty's own corner, is applied as a derate in a second timing pass, and the outputs are known from reset's assertion.
+     - row ``sequencer_setup_slack_1v0``; reset test from reset's assertion
+   * - V7
+     - Smaller findings: the read bench's 15 load cells were one multiplied instance, ``column_write`` and the write bench disagreed at ss without an explanation, the assisted write of a 1 was never simulated, and the ``boost`` bench ran under no row.
+     - moderate
+     - The load cells are 15 instances, the column bench's comments explain the difference, the write bench also writes a 1 with the assist, and the ``boost`` bench is removed.
+     - read bench; column bench; write bench
+   * - V8
+     - Style: leaf schematics without wires, decks unrolled index by index, runners mixed with readers, and the sequencer's port list copied into four testbenches.
+     - moderate
+     - Repeated deck lines come from ``benches/generate.py``, which the tests check, per-cell counts move into the measurement scripts, the runners move to ``benches/``, and the testbenches share one harness. Leaves changed here are redrawn with wires.
+     - ``tests/test_generated.py``; the measurement tests
+   * - W1
+     - A longer pass gate does not move the write trip on this kit (257 mV at 0.18 um, 256 mV at 0.30 um, sf -40 C 1.0 V), because of the reverse short-channel effect, and a 1.2 um pass gate doubles the tile.
+     - serious
+     - The cell keeps its sizes; the assist's worth is shown as write margin and write Vmin.
+     - ``make assist``
+   * - W2
+     - At a trip near 0 V the transient boost could not write the worst sample, since the landed write path is about 2.8 kohm and a stalled cell holds the line near +30 mV at release.
+     - serious
+     - The cell stays (W1). The write bench prints the write path's resistance, and the Vmin search shows where the assist starts to matter.
+     - write bench: ``write_path_ohm``; ``make assist``
+   * - W3
+     - A replica row of real cells would sit on every bit line and cut the undershoot from about -88 to -30 mV.
+     - serious
+     - The replica row's cells have no bit-line contacts (a layout item of the pitch-matched column).
+     - open: the replica row is not drawn yet, so no run covers it; the schematic replica row has gate loads only
+   * - W4
+     - The 64x16 bank's full pattern costs about five hours a run.
+     - serious
+     - The bank's function row in CI runs a short pattern; the full pattern is a make target.
+     - open: the 64-row bank is not built yet
+   * - W5
+     - The assist's logic cannot fit the first draft's 0.13 pJ: REL, BIT_EN's drivers, the replica row and the chain take about 0.6 pJ as sized and 0.35 pJ at minimal sizes.
+     - serious
+     - The assist's budget is 0.5 pJ a word above the unassisted write, and a word with the assist at most 1.7 pJ.
+     - energy bench: ``write_energy_pj`` beside ``write_energy_noassist_pj``
 
 The covering runs are ``signoff run signoff/rionblsram.toml`` in CI (40 samples at each corner, the column benches on the drawn column's extraction) and ``make crossings`` (40 samples at each of four crossings), whose figures are in the crossing results. Their figures against each case:
 
