@@ -42,7 +42,8 @@ def main():
         # Compile and run one bench
         image = work / f"{name}.vvp"
         print(f"logic: compiling {name}", flush=True)
-        compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), *[str(ROOT / source) for source in sources]],
+        compiled = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT), "-o", str(image),
+                                   *[str(ROOT / source) for source in sources]],
                                   capture_output=True, text=True)
         if compiled.returncode != 0:
             print(compiled.stdout + compiled.stderr)

@@ -4,9 +4,6 @@
 
 module logic_tb;
 
-    localparam int PERIOD = 1600;
-    localparam int HALF = PERIOD / 2;
-
     // The request side is registered on the rising edge, so requests and reset
     // change this long after it.
     localparam int DRIVE = 100;
@@ -27,49 +24,21 @@ module logic_tb;
         logic        assist;
     } operation_t;
 
-    logic        clock = 1'b0;
-    logic        reset = 1'b1;
-    logic        request_valid = 1'b0;
-    logic        request_ready;
-    logic        request_write = 1'b0;
-    logic [3:0]  request_address = '0;
-    logic [15:0] request_data = '0;
-    logic [15:0] request_mask = '0;
-    logic        request_assist = 1'b0;
-    logic        standby_request = 1'b0;
+`include "benches/sequencer_harness.svh"
 
-    logic [3:0]  A;
-    logic [15:0] D;
-    logic [15:0] NSEL;
-    logic        WE;
-    logic        ASSIST;
-    logic        WLEN;
-    logic        PRE_N;
-    logic        SAE;
-    logic        STBY;
     logic [15:0] Q;
 
-    sequencer dut (
-        .clock           (clock),
-        .reset           (reset),
-        .request_valid   (request_valid),
-        .request_ready   (request_ready),
-        .request_write   (request_write),
-        .request_address (request_address),
-        .request_data    (request_data),
-        .request_mask    (request_mask),
-        .request_assist  (request_assist),
-        .standby_request (standby_request),
-        .A               (A),
-        .D               (D),
-        .NSEL            (NSEL),
-        .WE              (WE),
-        .ASSIST          (ASSIST),
-        .WLEN            (WLEN),
-        .PRE_N           (PRE_N),
-        .SAE             (SAE),
-        .STBY            (STBY)
-    );
+    // Hold reset with no request from time 0
+    initial begin
+        reset = 1'b1;
+        request_valid = 1'b0;
+        request_write = 1'b0;
+        request_address = '0;
+        request_data = '0;
+        request_mask = '0;
+        request_assist = 1'b0;
+        standby_request = 1'b0;
+    end
 
     rionblsram_model #(.VDD(1.0)) macro (
         .A      (A),
@@ -84,8 +53,6 @@ module logic_tb;
         .Q      (Q)
     );
 
-    always #(HALF) clock = ~clock;
-
     // Scoreboard state. Unknown bits of the expected memory are not compared.
     logic [15:0] expected [0:15];
     int          failures = 0;
@@ -99,6 +66,7 @@ module logic_tb;
     longint      hold_start = 0;
     longint      last_accept = -1;
     operation_t  last_operation;
+    int          excused = 0;
 
     task automatic fail(string message);
         failures++;
@@ -241,14 +209,20 @@ module logic_tb;
     endtask
 
     // Reset at a moment of the last operation, counted from its wordline edge. The
-    // bits that an interrupted write selected are no longer known.
+    // bits that an interrupted write selected are no longer known. Reset closes the
+    // wordline at once, so the model flags a write that it cuts short, and that one
+    // flag is expected.
     task automatic reset_at(string where, int offset);
         longint      moment = last_accept + PERIOD + offset;
         logic [15:0] word;
         logic [15:0] mask;
+        int          flagged;
+        bit          cut;
 
         $display("logic_tb: reset %s, %0d ps from the wordline edge", where, offset);
         #(moment - $time);
+        flagged = macro.errors;
+        cut = last_operation.write && WLEN === 1'b1;
         reset = 1'b1;
         generation++;
         holding = 1'b0;
@@ -265,6 +239,10 @@ module logic_tb;
         #(DRIVE);
         reset = 1'b0;
         last_accept = -1;
+        if (cut && macro.errors == flagged + 1) begin
+            excused++;
+            $display("logic_tb: reset cut the write's wordline short, as expected");
+        end
         if (STBY !== 1'b0 || WLEN !== 1'b0 || SAE !== 1'b0 || NSEL !== 16'h0000 || WE !== 1'b0 || PRE_N !== 1'b0)
             fail($sformatf("%s: outputs not idle after reset", where));
     endtask
@@ -320,7 +298,7 @@ module logic_tb;
     initial begin
         #(TIME_LIMIT);
         fail("time limit reached");
-        $display("failures = %0d", failures + macro.errors);
+        $display("failures = %0d", failures + macro.errors - excused);
         $fatal(1, "logic_tb: stopped at the time limit");
     end
 
@@ -414,8 +392,9 @@ module logic_tb;
 
         if (sense_times.size() != 0)
             fail($sformatf("%0d reads never raised SAE", sense_times.size()));
-        $display("logic_tb: %0d writes, %0d reads, %0d checks of Q, %0d model errors", writes, reads, checks, macro.errors);
-        failures += macro.errors;
+        $display("logic_tb: %0d writes, %0d reads, %0d checks of Q, %0d model errors, %0d of them cut short by reset",
+                 writes, reads, checks, macro.errors, excused);
+        failures += macro.errors - excused;
         $display("failures = %0d", failures);
         $finish;
     end

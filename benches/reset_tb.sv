@@ -8,66 +8,43 @@
 module reset_case #(
     parameter int SCENARIO = 0,
     parameter int OFFSET = 0
-) (
-    input logic clock
 );
 
-    localparam int PERIOD = 1600;
     localparam int DRIVE = 100;
 
-    logic        reset = 1'b0;
-    logic        request_valid = 1'b0;
-    logic        request_ready;
-    logic        request_write = 1'b0;
-    logic [3:0]  request_address = 4'd9;
-    logic [15:0] request_data = 16'hA55A;
-    logic [15:0] request_mask = 16'hFFFF;
-    logic        request_assist = 1'b1;
-    logic        standby_request = 1'b0;
-
-    logic [3:0]  A;
-    logic [15:0] D;
-    logic [15:0] NSEL;
-    logic        WE;
-    logic        ASSIST;
-    logic        WLEN;
-    logic        PRE_N;
-    logic        SAE;
-    logic        STBY;
+`include "benches/sequencer_harness.svh"
 
     logic [9:0]  unknown = '0;
     bit          watching = 1'b0;
     bit          done = 1'b0;
 
-    sequencer dut (
-        .clock           (clock),
-        .reset           (reset),
-        .request_valid   (request_valid),
-        .request_ready   (request_ready),
-        .request_write   (request_write),
-        .request_address (request_address),
-        .request_data    (request_data),
-        .request_mask    (request_mask),
-        .request_assist  (request_assist),
-        .standby_request (standby_request),
-        .A               (A),
-        .D               (D),
-        .NSEL            (NSEL),
-        .WE              (WE),
-        .ASSIST          (ASSIST),
-        .WLEN            (WLEN),
-        .PRE_N           (PRE_N),
-        .SAE             (SAE),
-        .STBY            (STBY)
-    );
+    // Leave reset low from power-up until the case asserts it
+    initial begin
+        reset = 1'b0;
+        request_valid = 1'b0;
+        request_write = 1'b0;
+        request_address = 4'd9;
+        request_data = 16'hA55A;
+        request_mask = 16'hFFFF;
+        request_assist = 1'b1;
+        standby_request = 1'b0;
+    end
 
-    // Sample every output each 50 ps once reset has reached every register
-    always #50 begin
+    // Judge every output while watching, at each change once its time step has
+    // settled, and every 50 ps
+    task automatic judge();
         if (watching)
             unknown |= {$isunknown(A), $isunknown(D), $isunknown(NSEL), $isunknown(WE), $isunknown(ASSIST),
                         $isunknown(WLEN), $isunknown(PRE_N), $isunknown(SAE), $isunknown(STBY),
                         $isunknown(request_ready)};
+    endtask
+
+    always @(A or D or NSEL or WE or ASSIST or WLEN or PRE_N or SAE or STBY or request_ready or watching) begin
+        #0;
+        judge();
     end
+
+    always #50 judge();
 
     // Offer one request until it is taken, and return at the accepting edge
     task automatic issue(logic write);
@@ -86,19 +63,14 @@ module reset_case #(
         #(DRIVE);
     endtask
 
-    // Assert reset at the offset from now, and watch from the edges after it
+    // Assert reset at the offset from now and watch from that moment. The watch
+    // starts with the outputs' own update, so it judges the levels that reset gives.
     task automatic reset_from(longint reference);
         #(reference + OFFSET - $time);
         reset = 1'b1;
         request_valid = 1'b0;
-        // Watch from the first falling edge after a rising edge has taken reset, since
-        // the falling-edge outputs copy values that the rising edge resets. At power-up
-        // they are unknown until then.
-        @(posedge clock);
-        @(negedge clock);
-        #1;
-        watching = 1'b1;
-        after_edges(2);
+        watching <= 1'b1;
+        after_edges(3);
         reset = 1'b0;
     endtask
 
@@ -155,13 +127,10 @@ endmodule
 
 module reset_tb;
 
-    localparam int PERIOD = 1600;
     localparam int CASES = 40;
+    localparam int TIME_LIMIT = 160_000;
 
-    logic clock = 1'b0;
     int   unknown_outputs = 0;
-
-    always #(PERIOD / 2) clock = ~clock;
 
     function automatic string name_of(int scenario);
         case (scenario)
@@ -188,7 +157,7 @@ module reset_tb;
 
     // Count each output of each case that was unknown
     for (genvar index = 0; index < CASES; index++) begin : cases
-        reset_case #(.SCENARIO(scenario_of(index)), .OFFSET(offset_of(index))) run (.clock(clock));
+        reset_case #(.SCENARIO(scenario_of(index)), .OFFSET(offset_of(index))) run ();
 
         initial begin
             wait (run.done);
@@ -203,7 +172,7 @@ module reset_tb;
         $display("reset_tb: %0d cases", CASES);
         fork
             wait (finished == CASES);
-            #(100 * PERIOD);
+            #(TIME_LIMIT);
         join_any
         if (finished != CASES)
             $fatal(1, "reset_tb: %0d of %0d cases finished", finished, CASES);

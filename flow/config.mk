@@ -17,6 +17,13 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.02
 
+# Repair against the macro's 1.0 V rail, with the cells a little slower than the
+# flow bench's stdcell chain finds there
+export SEQUENCER_REPAIR_RATIO = 1.35
+
+# Pins leave their registers and gates without port buffers
+export DONT_BUFFER_PORTS = 1
+
 # Floorplan and placement
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.6

@@ -13,7 +13,7 @@ read_spef $results/6_final.spef
 # Report each corner's worst path of every group
 foreach corner {slow fast} {
   puts "corner $corner setup"
-  report_checks -scenes $corner -path_delay max -format full_clock_expanded -digits 4
+  report_checks -scenes $corner -path_delay max -format full_clock_expanded -fields {input_pin fanout capacitance slew} -digits 4
   puts "corner $corner hold"
   report_checks -scenes $corner -path_delay min -format full_clock_expanded -digits 4
 }

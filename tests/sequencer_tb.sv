@@ -4,9 +4,6 @@
 
 module sequencer_tb;
 
-    localparam int PERIOD = 1600;
-    localparam int HALF = PERIOD / 2;
-
     typedef struct packed {
         logic        write;
         logic [3:0]  address;
@@ -15,56 +12,25 @@ module sequencer_tb;
         logic        assist;
     } operation_t;
 
-    logic        clock = 1'b0;
-    logic        reset = 1'b1;
-    logic        request_valid = 1'b0;
-    logic        request_ready;
-    logic        request_write = 1'b0;
-    logic [3:0]  request_address = '0;
-    logic [15:0] request_data = '0;
-    logic [15:0] request_mask = '0;
-    logic        request_assist = 1'b0;
-    logic        standby_request = 1'b0;
+`include "benches/sequencer_harness.svh"
 
-    logic [3:0]  A;
-    logic [15:0] D;
-    logic [15:0] NSEL;
-    logic        WE;
-    logic        ASSIST;
-    logic        WLEN;
-    logic        PRE_N;
-    logic        SAE;
-    logic        STBY;
+    // Hold reset with no request from time 0
+    initial begin
+        reset = 1'b1;
+        request_valid = 1'b0;
+        request_write = 1'b0;
+        request_address = '0;
+        request_data = '0;
+        request_mask = '0;
+        request_assist = 1'b0;
+        standby_request = 1'b0;
+    end
 
     int          failures = 0;
     int          checks = 0;
     logic [9:0]  unknown = '0;
     bit          watching = 1'b0;
     longint      last_accept = -1;
-
-    sequencer dut (
-        .clock           (clock),
-        .reset           (reset),
-        .request_valid   (request_valid),
-        .request_ready   (request_ready),
-        .request_write   (request_write),
-        .request_address (request_address),
-        .request_data    (request_data),
-        .request_mask    (request_mask),
-        .request_assist  (request_assist),
-        .standby_request (standby_request),
-        .A               (A),
-        .D               (D),
-        .NSEL            (NSEL),
-        .WE              (WE),
-        .ASSIST          (ASSIST),
-        .WLEN            (WLEN),
-        .PRE_N           (PRE_N),
-        .SAE             (SAE),
-        .STBY            (STBY)
-    );
-
-    always #(HALF) clock = ~clock;
 
     // Compare one output, and count a mismatch
     task automatic expect_value(string where, string name, logic [15:0] actual, logic [15:0] expected);

@@ -1,4 +1,9 @@
+import sys
+from pathlib import Path
+
 import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import model
 from model import BenchError, expected, figures, flatten_probes, read_table, run_model, table_row, through, write_table

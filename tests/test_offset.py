@@ -5,11 +5,14 @@ from pathlib import Path
 
 import pytest
 
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
 import offset
 from offset import SimulationError, decision, search
 
-CASES = Path(__file__).resolve().parent / "cases"
-SCRIPT = Path(__file__).resolve().parent.parent / "measure" / "offset.py"
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "benches" / "offset.py"
 
 
 def comparator(flip, calls=None):

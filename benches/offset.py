@@ -5,47 +5,13 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from string import Template
 
 # search range and resolution of the split V(BL) - V(BLB), in volts
 LIMIT = 0.08
 RESOLUTION = 0.5e-3
 
-# Split the bit lines around a level 50 mV under the supply, as a read that just meets its 100 mV split leaves them.
-DECK = """sense-amplifier offset, split {step_mv:+.4f} mV
-.include "{header}"
-.include "{netlist}"
-.include "{stdcells}"
-
-.param step={step:.7e}
-Vdd vdd 0 {{vdd}}
-
-* bit lines behind a source resistance, precharged and then split
-Vbl bl_source 0 PWL(0 {{vdd}} 0.2n {{vdd}} 0.5n {{vdd - 0.05 + step / 2}})
-Vblb blb_source 0 PWL(0 {{vdd}} 0.2n {{vdd}} 0.5n {{vdd - 0.05 - step / 2}})
-XRbl bl_source bl 0 rppd w=0.5u l=4u
-XRblb blb_source blb 0 rppd w=0.5u l=4u
-Cbl bl 0 14f
-Cblb blb 0 14f
-
-* sense enable and output load as in the column
-Vsae sae_in 0 PWL(0 0 0.975n 0 1.025n {{vdd}})
-Xsae_buffer sae sae_in vdd 0 sg13g2_buf_2
-Xsense bl blb sae q vdd vdd 0 sense_amp
-Xq_buffer q_out q vdd 0 sg13g2_buf_2
-
-* Start Q opposite to the side that the split favours, so that a decision must move it.
-.ic {initial}
-
-.control
-set num_threads=1
-tran 1p 3.5n
-meas tran q_end find v(q) at=3.4n
-meas tran sense_end find v(xsense.sense) at=3.4n
-meas tran sense_b_end find v(xsense.sense_b) at=3.4n
-meas tran supply find v(vdd) at=3.4n
-.endc
-.end
-"""
+DECK = Path(__file__).resolve().parent / "offset.sp"
 
 FAILURE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|failed\s*$", re.I | re.M)
 
@@ -103,8 +69,9 @@ def search(decide, limit=LIMIT, resolution=RESOLUTION):
 def simulate(step, folder, number):
     """Run one deck with the given split and return its decision."""
     deck = folder / f"offset_{number:02d}.sp"
-    deck.write_text(DECK.format(
-        step=step, step_mv=step * 1e3, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+    deck.write_text(Template(DECK.read_text()).substitute(
+        step=f"{step:.7e}", step_mv=f"{step * 1e3:+.4f}", header=os.environ["SIGNOFF_HEADER"],
+        netlist=os.environ["SIGNOFF_NETLIST"],
         stdcells=Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"),
         initial="v(q)=0" if step > 0 else "v(xsense.q_n)=0"))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)

@@ -1,0 +1,57 @@
+// Sequencer harness
+
+    localparam int PERIOD = 1600;
+    localparam int HALF = PERIOD / 2;
+
+    // Run the 625 MHz bench clock. A co-simulation, whose clock and reset come
+    // from the analog side, defines SEQUENCER_HARNESS_CLOCK_INPUT and drives both.
+`ifdef SEQUENCER_HARNESS_CLOCK_INPUT
+    logic        clock;
+`else
+    logic        clock = 1'b0;
+
+    always #(HALF) clock = ~clock;
+`endif
+
+    // Set by the including bench from time 0
+    logic        reset;
+    logic        request_valid;
+    logic        request_write;
+    logic [3:0]  request_address;
+    logic [15:0] request_data;
+    logic [15:0] request_mask;
+    logic        request_assist;
+    logic        standby_request;
+
+    logic        request_ready;
+    logic [3:0]  A;
+    logic [15:0] D;
+    logic [15:0] NSEL;
+    logic        WE;
+    logic        ASSIST;
+    logic        WLEN;
+    logic        PRE_N;
+    logic        SAE;
+    logic        STBY;
+
+    sequencer dut (
+        .clock           (clock),
+        .reset           (reset),
+        .request_valid   (request_valid),
+        .request_ready   (request_ready),
+        .request_write   (request_write),
+        .request_address (request_address),
+        .request_data    (request_data),
+        .request_mask    (request_mask),
+        .request_assist  (request_assist),
+        .standby_request (standby_request),
+        .A               (A),
+        .D               (D),
+        .NSEL            (NSEL),
+        .WE              (WE),
+        .ASSIST          (ASSIST),
+        .WLEN            (WLEN),
+        .PRE_N           (PRE_N),
+        .SAE             (SAE),
+        .STBY            (STBY)
+    );
