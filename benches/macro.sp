@@ -1,4 +1,4 @@
-rionblsram checkerboard and inverse through the sequencer
+rionblsram retention read, checkerboard and inverse through the sequencer
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
@@ -124,27 +124,28 @@ Xload_q13 load_q13 q13 vdd 0 sg13g2_inv_1
 Xload_q14 load_q14 q14 vdd 0 sg13g2_inv_1
 Xload_q15 load_q15 q15 vdd 0 sg13g2_inv_1
 
-* Start in standby from a collapsed state: VDDP discharged, VSSA raised, every cell
-* holding 0. Only the high nodes are held, since the low ones sit on VSSA.
-.ic v(xmacro.xcol0.xcell0_qb)={vdd} v(xmacro.xcol1.xcell0_qb)={vdd} v(xmacro.xcol2.xcell0_qb)={vdd} v(xmacro.xcol3.xcell0_qb)={vdd} v(xmacro.xcol4.xcell0_qb)={vdd} v(xmacro.xcol5.xcell0_qb)={vdd} v(xmacro.xcol6.xcell0_qb)={vdd} v(xmacro.xcol7.xcell0_qb)={vdd} v(xmacro.xcol8.xcell0_qb)={vdd} v(xmacro.xcol9.xcell0_qb)={vdd} v(xmacro.xcol10.xcell0_qb)={vdd} v(xmacro.xcol11.xcell0_qb)={vdd} v(xmacro.xcol12.xcell0_qb)={vdd} v(xmacro.xcol13.xcell0_qb)={vdd} v(xmacro.xcol14.xcell0_qb)={vdd} v(xmacro.xcol15.xcell0_qb)={vdd}
-.ic v(xmacro.xcol0.xcell1_qb)={vdd} v(xmacro.xcol1.xcell1_qb)={vdd} v(xmacro.xcol2.xcell1_qb)={vdd} v(xmacro.xcol3.xcell1_qb)={vdd} v(xmacro.xcol4.xcell1_qb)={vdd} v(xmacro.xcol5.xcell1_qb)={vdd} v(xmacro.xcol6.xcell1_qb)={vdd} v(xmacro.xcol7.xcell1_qb)={vdd} v(xmacro.xcol8.xcell1_qb)={vdd} v(xmacro.xcol9.xcell1_qb)={vdd} v(xmacro.xcol10.xcell1_qb)={vdd} v(xmacro.xcol11.xcell1_qb)={vdd} v(xmacro.xcol12.xcell1_qb)={vdd} v(xmacro.xcol13.xcell1_qb)={vdd} v(xmacro.xcol14.xcell1_qb)={vdd} v(xmacro.xcol15.xcell1_qb)={vdd}
-.ic v(xmacro.xcol0.xcell2_qb)={vdd} v(xmacro.xcol1.xcell2_qb)={vdd} v(xmacro.xcol2.xcell2_qb)={vdd} v(xmacro.xcol3.xcell2_qb)={vdd} v(xmacro.xcol4.xcell2_qb)={vdd} v(xmacro.xcol5.xcell2_qb)={vdd} v(xmacro.xcol6.xcell2_qb)={vdd} v(xmacro.xcol7.xcell2_qb)={vdd} v(xmacro.xcol8.xcell2_qb)={vdd} v(xmacro.xcol9.xcell2_qb)={vdd} v(xmacro.xcol10.xcell2_qb)={vdd} v(xmacro.xcol11.xcell2_qb)={vdd} v(xmacro.xcol12.xcell2_qb)={vdd} v(xmacro.xcol13.xcell2_qb)={vdd} v(xmacro.xcol14.xcell2_qb)={vdd} v(xmacro.xcol15.xcell2_qb)={vdd}
-.ic v(xmacro.xcol0.xcell3_qb)={vdd} v(xmacro.xcol1.xcell3_qb)={vdd} v(xmacro.xcol2.xcell3_qb)={vdd} v(xmacro.xcol3.xcell3_qb)={vdd} v(xmacro.xcol4.xcell3_qb)={vdd} v(xmacro.xcol5.xcell3_qb)={vdd} v(xmacro.xcol6.xcell3_qb)={vdd} v(xmacro.xcol7.xcell3_qb)={vdd} v(xmacro.xcol8.xcell3_qb)={vdd} v(xmacro.xcol9.xcell3_qb)={vdd} v(xmacro.xcol10.xcell3_qb)={vdd} v(xmacro.xcol11.xcell3_qb)={vdd} v(xmacro.xcol12.xcell3_qb)={vdd} v(xmacro.xcol13.xcell3_qb)={vdd} v(xmacro.xcol14.xcell3_qb)={vdd} v(xmacro.xcol15.xcell3_qb)={vdd}
-.ic v(xmacro.xcol0.xcell4_qb)={vdd} v(xmacro.xcol1.xcell4_qb)={vdd} v(xmacro.xcol2.xcell4_qb)={vdd} v(xmacro.xcol3.xcell4_qb)={vdd} v(xmacro.xcol4.xcell4_qb)={vdd} v(xmacro.xcol5.xcell4_qb)={vdd} v(xmacro.xcol6.xcell4_qb)={vdd} v(xmacro.xcol7.xcell4_qb)={vdd} v(xmacro.xcol8.xcell4_qb)={vdd} v(xmacro.xcol9.xcell4_qb)={vdd} v(xmacro.xcol10.xcell4_qb)={vdd} v(xmacro.xcol11.xcell4_qb)={vdd} v(xmacro.xcol12.xcell4_qb)={vdd} v(xmacro.xcol13.xcell4_qb)={vdd} v(xmacro.xcol14.xcell4_qb)={vdd} v(xmacro.xcol15.xcell4_qb)={vdd}
-.ic v(xmacro.xcol0.xcell5_qb)={vdd} v(xmacro.xcol1.xcell5_qb)={vdd} v(xmacro.xcol2.xcell5_qb)={vdd} v(xmacro.xcol3.xcell5_qb)={vdd} v(xmacro.xcol4.xcell5_qb)={vdd} v(xmacro.xcol5.xcell5_qb)={vdd} v(xmacro.xcol6.xcell5_qb)={vdd} v(xmacro.xcol7.xcell5_qb)={vdd} v(xmacro.xcol8.xcell5_qb)={vdd} v(xmacro.xcol9.xcell5_qb)={vdd} v(xmacro.xcol10.xcell5_qb)={vdd} v(xmacro.xcol11.xcell5_qb)={vdd} v(xmacro.xcol12.xcell5_qb)={vdd} v(xmacro.xcol13.xcell5_qb)={vdd} v(xmacro.xcol14.xcell5_qb)={vdd} v(xmacro.xcol15.xcell5_qb)={vdd}
-.ic v(xmacro.xcol0.xcell6_qb)={vdd} v(xmacro.xcol1.xcell6_qb)={vdd} v(xmacro.xcol2.xcell6_qb)={vdd} v(xmacro.xcol3.xcell6_qb)={vdd} v(xmacro.xcol4.xcell6_qb)={vdd} v(xmacro.xcol5.xcell6_qb)={vdd} v(xmacro.xcol6.xcell6_qb)={vdd} v(xmacro.xcol7.xcell6_qb)={vdd} v(xmacro.xcol8.xcell6_qb)={vdd} v(xmacro.xcol9.xcell6_qb)={vdd} v(xmacro.xcol10.xcell6_qb)={vdd} v(xmacro.xcol11.xcell6_qb)={vdd} v(xmacro.xcol12.xcell6_qb)={vdd} v(xmacro.xcol13.xcell6_qb)={vdd} v(xmacro.xcol14.xcell6_qb)={vdd} v(xmacro.xcol15.xcell6_qb)={vdd}
-.ic v(xmacro.xcol0.xcell7_qb)={vdd} v(xmacro.xcol1.xcell7_qb)={vdd} v(xmacro.xcol2.xcell7_qb)={vdd} v(xmacro.xcol3.xcell7_qb)={vdd} v(xmacro.xcol4.xcell7_qb)={vdd} v(xmacro.xcol5.xcell7_qb)={vdd} v(xmacro.xcol6.xcell7_qb)={vdd} v(xmacro.xcol7.xcell7_qb)={vdd} v(xmacro.xcol8.xcell7_qb)={vdd} v(xmacro.xcol9.xcell7_qb)={vdd} v(xmacro.xcol10.xcell7_qb)={vdd} v(xmacro.xcol11.xcell7_qb)={vdd} v(xmacro.xcol12.xcell7_qb)={vdd} v(xmacro.xcol13.xcell7_qb)={vdd} v(xmacro.xcol14.xcell7_qb)={vdd} v(xmacro.xcol15.xcell7_qb)={vdd}
-.ic v(xmacro.xcol0.xcell8_qb)={vdd} v(xmacro.xcol1.xcell8_qb)={vdd} v(xmacro.xcol2.xcell8_qb)={vdd} v(xmacro.xcol3.xcell8_qb)={vdd} v(xmacro.xcol4.xcell8_qb)={vdd} v(xmacro.xcol5.xcell8_qb)={vdd} v(xmacro.xcol6.xcell8_qb)={vdd} v(xmacro.xcol7.xcell8_qb)={vdd} v(xmacro.xcol8.xcell8_qb)={vdd} v(xmacro.xcol9.xcell8_qb)={vdd} v(xmacro.xcol10.xcell8_qb)={vdd} v(xmacro.xcol11.xcell8_qb)={vdd} v(xmacro.xcol12.xcell8_qb)={vdd} v(xmacro.xcol13.xcell8_qb)={vdd} v(xmacro.xcol14.xcell8_qb)={vdd} v(xmacro.xcol15.xcell8_qb)={vdd}
-.ic v(xmacro.xcol0.xcell9_qb)={vdd} v(xmacro.xcol1.xcell9_qb)={vdd} v(xmacro.xcol2.xcell9_qb)={vdd} v(xmacro.xcol3.xcell9_qb)={vdd} v(xmacro.xcol4.xcell9_qb)={vdd} v(xmacro.xcol5.xcell9_qb)={vdd} v(xmacro.xcol6.xcell9_qb)={vdd} v(xmacro.xcol7.xcell9_qb)={vdd} v(xmacro.xcol8.xcell9_qb)={vdd} v(xmacro.xcol9.xcell9_qb)={vdd} v(xmacro.xcol10.xcell9_qb)={vdd} v(xmacro.xcol11.xcell9_qb)={vdd} v(xmacro.xcol12.xcell9_qb)={vdd} v(xmacro.xcol13.xcell9_qb)={vdd} v(xmacro.xcol14.xcell9_qb)={vdd} v(xmacro.xcol15.xcell9_qb)={vdd}
-.ic v(xmacro.xcol0.xcell10_qb)={vdd} v(xmacro.xcol1.xcell10_qb)={vdd} v(xmacro.xcol2.xcell10_qb)={vdd} v(xmacro.xcol3.xcell10_qb)={vdd} v(xmacro.xcol4.xcell10_qb)={vdd} v(xmacro.xcol5.xcell10_qb)={vdd} v(xmacro.xcol6.xcell10_qb)={vdd} v(xmacro.xcol7.xcell10_qb)={vdd} v(xmacro.xcol8.xcell10_qb)={vdd} v(xmacro.xcol9.xcell10_qb)={vdd} v(xmacro.xcol10.xcell10_qb)={vdd} v(xmacro.xcol11.xcell10_qb)={vdd} v(xmacro.xcol12.xcell10_qb)={vdd} v(xmacro.xcol13.xcell10_qb)={vdd} v(xmacro.xcol14.xcell10_qb)={vdd} v(xmacro.xcol15.xcell10_qb)={vdd}
-.ic v(xmacro.xcol0.xcell11_qb)={vdd} v(xmacro.xcol1.xcell11_qb)={vdd} v(xmacro.xcol2.xcell11_qb)={vdd} v(xmacro.xcol3.xcell11_qb)={vdd} v(xmacro.xcol4.xcell11_qb)={vdd} v(xmacro.xcol5.xcell11_qb)={vdd} v(xmacro.xcol6.xcell11_qb)={vdd} v(xmacro.xcol7.xcell11_qb)={vdd} v(xmacro.xcol8.xcell11_qb)={vdd} v(xmacro.xcol9.xcell11_qb)={vdd} v(xmacro.xcol10.xcell11_qb)={vdd} v(xmacro.xcol11.xcell11_qb)={vdd} v(xmacro.xcol12.xcell11_qb)={vdd} v(xmacro.xcol13.xcell11_qb)={vdd} v(xmacro.xcol14.xcell11_qb)={vdd} v(xmacro.xcol15.xcell11_qb)={vdd}
-.ic v(xmacro.xcol0.xcell12_qb)={vdd} v(xmacro.xcol1.xcell12_qb)={vdd} v(xmacro.xcol2.xcell12_qb)={vdd} v(xmacro.xcol3.xcell12_qb)={vdd} v(xmacro.xcol4.xcell12_qb)={vdd} v(xmacro.xcol5.xcell12_qb)={vdd} v(xmacro.xcol6.xcell12_qb)={vdd} v(xmacro.xcol7.xcell12_qb)={vdd} v(xmacro.xcol8.xcell12_qb)={vdd} v(xmacro.xcol9.xcell12_qb)={vdd} v(xmacro.xcol10.xcell12_qb)={vdd} v(xmacro.xcol11.xcell12_qb)={vdd} v(xmacro.xcol12.xcell12_qb)={vdd} v(xmacro.xcol13.xcell12_qb)={vdd} v(xmacro.xcol14.xcell12_qb)={vdd} v(xmacro.xcol15.xcell12_qb)={vdd}
-.ic v(xmacro.xcol0.xcell13_qb)={vdd} v(xmacro.xcol1.xcell13_qb)={vdd} v(xmacro.xcol2.xcell13_qb)={vdd} v(xmacro.xcol3.xcell13_qb)={vdd} v(xmacro.xcol4.xcell13_qb)={vdd} v(xmacro.xcol5.xcell13_qb)={vdd} v(xmacro.xcol6.xcell13_qb)={vdd} v(xmacro.xcol7.xcell13_qb)={vdd} v(xmacro.xcol8.xcell13_qb)={vdd} v(xmacro.xcol9.xcell13_qb)={vdd} v(xmacro.xcol10.xcell13_qb)={vdd} v(xmacro.xcol11.xcell13_qb)={vdd} v(xmacro.xcol12.xcell13_qb)={vdd} v(xmacro.xcol13.xcell13_qb)={vdd} v(xmacro.xcol14.xcell13_qb)={vdd} v(xmacro.xcol15.xcell13_qb)={vdd}
-.ic v(xmacro.xcol0.xcell14_qb)={vdd} v(xmacro.xcol1.xcell14_qb)={vdd} v(xmacro.xcol2.xcell14_qb)={vdd} v(xmacro.xcol3.xcell14_qb)={vdd} v(xmacro.xcol4.xcell14_qb)={vdd} v(xmacro.xcol5.xcell14_qb)={vdd} v(xmacro.xcol6.xcell14_qb)={vdd} v(xmacro.xcol7.xcell14_qb)={vdd} v(xmacro.xcol8.xcell14_qb)={vdd} v(xmacro.xcol9.xcell14_qb)={vdd} v(xmacro.xcol10.xcell14_qb)={vdd} v(xmacro.xcol11.xcell14_qb)={vdd} v(xmacro.xcol12.xcell14_qb)={vdd} v(xmacro.xcol13.xcell14_qb)={vdd} v(xmacro.xcol14.xcell14_qb)={vdd} v(xmacro.xcol15.xcell14_qb)={vdd}
-.ic v(xmacro.xcol0.xcell15_qb)={vdd} v(xmacro.xcol1.xcell15_qb)={vdd} v(xmacro.xcol2.xcell15_qb)={vdd} v(xmacro.xcol3.xcell15_qb)={vdd} v(xmacro.xcol4.xcell15_qb)={vdd} v(xmacro.xcol5.xcell15_qb)={vdd} v(xmacro.xcol6.xcell15_qb)={vdd} v(xmacro.xcol7.xcell15_qb)={vdd} v(xmacro.xcol8.xcell15_qb)={vdd} v(xmacro.xcol9.xcell15_qb)={vdd} v(xmacro.xcol10.xcell15_qb)={vdd} v(xmacro.xcol11.xcell15_qb)={vdd} v(xmacro.xcol12.xcell15_qb)={vdd} v(xmacro.xcol13.xcell15_qb)={vdd} v(xmacro.xcol14.xcell15_qb)={vdd} v(xmacro.xcol15.xcell15_qb)={vdd}
+* Start in the settled standby state with the inverse checkerboard in every row. The high
+* nodes are held through the operating point, and the low nodes, the floating bit lines and
+* VSSA are left to it, so the cells sit on the footer's own DC level at this corner. VDDP is
+* held at 0 V: left free, it settles near 26 mV at tt, and at ss -40 C gmin stepping, source
+* stepping and the transient operating point all fail on the periphery's floating nodes.
+.ic v(xmacro.xcol0.xcell0_qb)={vdd} v(xmacro.xcol1.xcell0_q)={vdd} v(xmacro.xcol2.xcell0_qb)={vdd} v(xmacro.xcol3.xcell0_q)={vdd} v(xmacro.xcol4.xcell0_qb)={vdd} v(xmacro.xcol5.xcell0_q)={vdd} v(xmacro.xcol6.xcell0_qb)={vdd} v(xmacro.xcol7.xcell0_q)={vdd} v(xmacro.xcol8.xcell0_qb)={vdd} v(xmacro.xcol9.xcell0_q)={vdd} v(xmacro.xcol10.xcell0_qb)={vdd} v(xmacro.xcol11.xcell0_q)={vdd} v(xmacro.xcol12.xcell0_qb)={vdd} v(xmacro.xcol13.xcell0_q)={vdd} v(xmacro.xcol14.xcell0_qb)={vdd} v(xmacro.xcol15.xcell0_q)={vdd}
+.ic v(xmacro.xcol0.xcell1_q)={vdd} v(xmacro.xcol1.xcell1_qb)={vdd} v(xmacro.xcol2.xcell1_q)={vdd} v(xmacro.xcol3.xcell1_qb)={vdd} v(xmacro.xcol4.xcell1_q)={vdd} v(xmacro.xcol5.xcell1_qb)={vdd} v(xmacro.xcol6.xcell1_q)={vdd} v(xmacro.xcol7.xcell1_qb)={vdd} v(xmacro.xcol8.xcell1_q)={vdd} v(xmacro.xcol9.xcell1_qb)={vdd} v(xmacro.xcol10.xcell1_q)={vdd} v(xmacro.xcol11.xcell1_qb)={vdd} v(xmacro.xcol12.xcell1_q)={vdd} v(xmacro.xcol13.xcell1_qb)={vdd} v(xmacro.xcol14.xcell1_q)={vdd} v(xmacro.xcol15.xcell1_qb)={vdd}
+.ic v(xmacro.xcol0.xcell2_qb)={vdd} v(xmacro.xcol1.xcell2_q)={vdd} v(xmacro.xcol2.xcell2_qb)={vdd} v(xmacro.xcol3.xcell2_q)={vdd} v(xmacro.xcol4.xcell2_qb)={vdd} v(xmacro.xcol5.xcell2_q)={vdd} v(xmacro.xcol6.xcell2_qb)={vdd} v(xmacro.xcol7.xcell2_q)={vdd} v(xmacro.xcol8.xcell2_qb)={vdd} v(xmacro.xcol9.xcell2_q)={vdd} v(xmacro.xcol10.xcell2_qb)={vdd} v(xmacro.xcol11.xcell2_q)={vdd} v(xmacro.xcol12.xcell2_qb)={vdd} v(xmacro.xcol13.xcell2_q)={vdd} v(xmacro.xcol14.xcell2_qb)={vdd} v(xmacro.xcol15.xcell2_q)={vdd}
+.ic v(xmacro.xcol0.xcell3_q)={vdd} v(xmacro.xcol1.xcell3_qb)={vdd} v(xmacro.xcol2.xcell3_q)={vdd} v(xmacro.xcol3.xcell3_qb)={vdd} v(xmacro.xcol4.xcell3_q)={vdd} v(xmacro.xcol5.xcell3_qb)={vdd} v(xmacro.xcol6.xcell3_q)={vdd} v(xmacro.xcol7.xcell3_qb)={vdd} v(xmacro.xcol8.xcell3_q)={vdd} v(xmacro.xcol9.xcell3_qb)={vdd} v(xmacro.xcol10.xcell3_q)={vdd} v(xmacro.xcol11.xcell3_qb)={vdd} v(xmacro.xcol12.xcell3_q)={vdd} v(xmacro.xcol13.xcell3_qb)={vdd} v(xmacro.xcol14.xcell3_q)={vdd} v(xmacro.xcol15.xcell3_qb)={vdd}
+.ic v(xmacro.xcol0.xcell4_qb)={vdd} v(xmacro.xcol1.xcell4_q)={vdd} v(xmacro.xcol2.xcell4_qb)={vdd} v(xmacro.xcol3.xcell4_q)={vdd} v(xmacro.xcol4.xcell4_qb)={vdd} v(xmacro.xcol5.xcell4_q)={vdd} v(xmacro.xcol6.xcell4_qb)={vdd} v(xmacro.xcol7.xcell4_q)={vdd} v(xmacro.xcol8.xcell4_qb)={vdd} v(xmacro.xcol9.xcell4_q)={vdd} v(xmacro.xcol10.xcell4_qb)={vdd} v(xmacro.xcol11.xcell4_q)={vdd} v(xmacro.xcol12.xcell4_qb)={vdd} v(xmacro.xcol13.xcell4_q)={vdd} v(xmacro.xcol14.xcell4_qb)={vdd} v(xmacro.xcol15.xcell4_q)={vdd}
+.ic v(xmacro.xcol0.xcell5_q)={vdd} v(xmacro.xcol1.xcell5_qb)={vdd} v(xmacro.xcol2.xcell5_q)={vdd} v(xmacro.xcol3.xcell5_qb)={vdd} v(xmacro.xcol4.xcell5_q)={vdd} v(xmacro.xcol5.xcell5_qb)={vdd} v(xmacro.xcol6.xcell5_q)={vdd} v(xmacro.xcol7.xcell5_qb)={vdd} v(xmacro.xcol8.xcell5_q)={vdd} v(xmacro.xcol9.xcell5_qb)={vdd} v(xmacro.xcol10.xcell5_q)={vdd} v(xmacro.xcol11.xcell5_qb)={vdd} v(xmacro.xcol12.xcell5_q)={vdd} v(xmacro.xcol13.xcell5_qb)={vdd} v(xmacro.xcol14.xcell5_q)={vdd} v(xmacro.xcol15.xcell5_qb)={vdd}
+.ic v(xmacro.xcol0.xcell6_qb)={vdd} v(xmacro.xcol1.xcell6_q)={vdd} v(xmacro.xcol2.xcell6_qb)={vdd} v(xmacro.xcol3.xcell6_q)={vdd} v(xmacro.xcol4.xcell6_qb)={vdd} v(xmacro.xcol5.xcell6_q)={vdd} v(xmacro.xcol6.xcell6_qb)={vdd} v(xmacro.xcol7.xcell6_q)={vdd} v(xmacro.xcol8.xcell6_qb)={vdd} v(xmacro.xcol9.xcell6_q)={vdd} v(xmacro.xcol10.xcell6_qb)={vdd} v(xmacro.xcol11.xcell6_q)={vdd} v(xmacro.xcol12.xcell6_qb)={vdd} v(xmacro.xcol13.xcell6_q)={vdd} v(xmacro.xcol14.xcell6_qb)={vdd} v(xmacro.xcol15.xcell6_q)={vdd}
+.ic v(xmacro.xcol0.xcell7_q)={vdd} v(xmacro.xcol1.xcell7_qb)={vdd} v(xmacro.xcol2.xcell7_q)={vdd} v(xmacro.xcol3.xcell7_qb)={vdd} v(xmacro.xcol4.xcell7_q)={vdd} v(xmacro.xcol5.xcell7_qb)={vdd} v(xmacro.xcol6.xcell7_q)={vdd} v(xmacro.xcol7.xcell7_qb)={vdd} v(xmacro.xcol8.xcell7_q)={vdd} v(xmacro.xcol9.xcell7_qb)={vdd} v(xmacro.xcol10.xcell7_q)={vdd} v(xmacro.xcol11.xcell7_qb)={vdd} v(xmacro.xcol12.xcell7_q)={vdd} v(xmacro.xcol13.xcell7_qb)={vdd} v(xmacro.xcol14.xcell7_q)={vdd} v(xmacro.xcol15.xcell7_qb)={vdd}
+.ic v(xmacro.xcol0.xcell8_qb)={vdd} v(xmacro.xcol1.xcell8_q)={vdd} v(xmacro.xcol2.xcell8_qb)={vdd} v(xmacro.xcol3.xcell8_q)={vdd} v(xmacro.xcol4.xcell8_qb)={vdd} v(xmacro.xcol5.xcell8_q)={vdd} v(xmacro.xcol6.xcell8_qb)={vdd} v(xmacro.xcol7.xcell8_q)={vdd} v(xmacro.xcol8.xcell8_qb)={vdd} v(xmacro.xcol9.xcell8_q)={vdd} v(xmacro.xcol10.xcell8_qb)={vdd} v(xmacro.xcol11.xcell8_q)={vdd} v(xmacro.xcol12.xcell8_qb)={vdd} v(xmacro.xcol13.xcell8_q)={vdd} v(xmacro.xcol14.xcell8_qb)={vdd} v(xmacro.xcol15.xcell8_q)={vdd}
+.ic v(xmacro.xcol0.xcell9_q)={vdd} v(xmacro.xcol1.xcell9_qb)={vdd} v(xmacro.xcol2.xcell9_q)={vdd} v(xmacro.xcol3.xcell9_qb)={vdd} v(xmacro.xcol4.xcell9_q)={vdd} v(xmacro.xcol5.xcell9_qb)={vdd} v(xmacro.xcol6.xcell9_q)={vdd} v(xmacro.xcol7.xcell9_qb)={vdd} v(xmacro.xcol8.xcell9_q)={vdd} v(xmacro.xcol9.xcell9_qb)={vdd} v(xmacro.xcol10.xcell9_q)={vdd} v(xmacro.xcol11.xcell9_qb)={vdd} v(xmacro.xcol12.xcell9_q)={vdd} v(xmacro.xcol13.xcell9_qb)={vdd} v(xmacro.xcol14.xcell9_q)={vdd} v(xmacro.xcol15.xcell9_qb)={vdd}
+.ic v(xmacro.xcol0.xcell10_qb)={vdd} v(xmacro.xcol1.xcell10_q)={vdd} v(xmacro.xcol2.xcell10_qb)={vdd} v(xmacro.xcol3.xcell10_q)={vdd} v(xmacro.xcol4.xcell10_qb)={vdd} v(xmacro.xcol5.xcell10_q)={vdd} v(xmacro.xcol6.xcell10_qb)={vdd} v(xmacro.xcol7.xcell10_q)={vdd} v(xmacro.xcol8.xcell10_qb)={vdd} v(xmacro.xcol9.xcell10_q)={vdd} v(xmacro.xcol10.xcell10_qb)={vdd} v(xmacro.xcol11.xcell10_q)={vdd} v(xmacro.xcol12.xcell10_qb)={vdd} v(xmacro.xcol13.xcell10_q)={vdd} v(xmacro.xcol14.xcell10_qb)={vdd} v(xmacro.xcol15.xcell10_q)={vdd}
+.ic v(xmacro.xcol0.xcell11_q)={vdd} v(xmacro.xcol1.xcell11_qb)={vdd} v(xmacro.xcol2.xcell11_q)={vdd} v(xmacro.xcol3.xcell11_qb)={vdd} v(xmacro.xcol4.xcell11_q)={vdd} v(xmacro.xcol5.xcell11_qb)={vdd} v(xmacro.xcol6.xcell11_q)={vdd} v(xmacro.xcol7.xcell11_qb)={vdd} v(xmacro.xcol8.xcell11_q)={vdd} v(xmacro.xcol9.xcell11_qb)={vdd} v(xmacro.xcol10.xcell11_q)={vdd} v(xmacro.xcol11.xcell11_qb)={vdd} v(xmacro.xcol12.xcell11_q)={vdd} v(xmacro.xcol13.xcell11_qb)={vdd} v(xmacro.xcol14.xcell11_q)={vdd} v(xmacro.xcol15.xcell11_qb)={vdd}
+.ic v(xmacro.xcol0.xcell12_qb)={vdd} v(xmacro.xcol1.xcell12_q)={vdd} v(xmacro.xcol2.xcell12_qb)={vdd} v(xmacro.xcol3.xcell12_q)={vdd} v(xmacro.xcol4.xcell12_qb)={vdd} v(xmacro.xcol5.xcell12_q)={vdd} v(xmacro.xcol6.xcell12_qb)={vdd} v(xmacro.xcol7.xcell12_q)={vdd} v(xmacro.xcol8.xcell12_qb)={vdd} v(xmacro.xcol9.xcell12_q)={vdd} v(xmacro.xcol10.xcell12_qb)={vdd} v(xmacro.xcol11.xcell12_q)={vdd} v(xmacro.xcol12.xcell12_qb)={vdd} v(xmacro.xcol13.xcell12_q)={vdd} v(xmacro.xcol14.xcell12_qb)={vdd} v(xmacro.xcol15.xcell12_q)={vdd}
+.ic v(xmacro.xcol0.xcell13_q)={vdd} v(xmacro.xcol1.xcell13_qb)={vdd} v(xmacro.xcol2.xcell13_q)={vdd} v(xmacro.xcol3.xcell13_qb)={vdd} v(xmacro.xcol4.xcell13_q)={vdd} v(xmacro.xcol5.xcell13_qb)={vdd} v(xmacro.xcol6.xcell13_q)={vdd} v(xmacro.xcol7.xcell13_qb)={vdd} v(xmacro.xcol8.xcell13_q)={vdd} v(xmacro.xcol9.xcell13_qb)={vdd} v(xmacro.xcol10.xcell13_q)={vdd} v(xmacro.xcol11.xcell13_qb)={vdd} v(xmacro.xcol12.xcell13_q)={vdd} v(xmacro.xcol13.xcell13_qb)={vdd} v(xmacro.xcol14.xcell13_q)={vdd} v(xmacro.xcol15.xcell13_qb)={vdd}
+.ic v(xmacro.xcol0.xcell14_qb)={vdd} v(xmacro.xcol1.xcell14_q)={vdd} v(xmacro.xcol2.xcell14_qb)={vdd} v(xmacro.xcol3.xcell14_q)={vdd} v(xmacro.xcol4.xcell14_qb)={vdd} v(xmacro.xcol5.xcell14_q)={vdd} v(xmacro.xcol6.xcell14_qb)={vdd} v(xmacro.xcol7.xcell14_q)={vdd} v(xmacro.xcol8.xcell14_qb)={vdd} v(xmacro.xcol9.xcell14_q)={vdd} v(xmacro.xcol10.xcell14_qb)={vdd} v(xmacro.xcol11.xcell14_q)={vdd} v(xmacro.xcol12.xcell14_qb)={vdd} v(xmacro.xcol13.xcell14_q)={vdd} v(xmacro.xcol14.xcell14_qb)={vdd} v(xmacro.xcol15.xcell14_q)={vdd}
+.ic v(xmacro.xcol0.xcell15_q)={vdd} v(xmacro.xcol1.xcell15_qb)={vdd} v(xmacro.xcol2.xcell15_q)={vdd} v(xmacro.xcol3.xcell15_qb)={vdd} v(xmacro.xcol4.xcell15_q)={vdd} v(xmacro.xcol5.xcell15_qb)={vdd} v(xmacro.xcol6.xcell15_q)={vdd} v(xmacro.xcol7.xcell15_qb)={vdd} v(xmacro.xcol8.xcell15_q)={vdd} v(xmacro.xcol9.xcell15_qb)={vdd} v(xmacro.xcol10.xcell15_q)={vdd} v(xmacro.xcol11.xcell15_qb)={vdd} v(xmacro.xcol12.xcell15_q)={vdd} v(xmacro.xcol13.xcell15_qb)={vdd} v(xmacro.xcol14.xcell15_q)={vdd} v(xmacro.xcol15.xcell15_qb)={vdd}
 .ic v(xmacro.vddp)=0
-.ic v(xmacro.xcol0.vssa)=0.25 v(xmacro.xcol1.vssa)=0.25 v(xmacro.xcol2.vssa)=0.25 v(xmacro.xcol3.vssa)=0.25 v(xmacro.xcol4.vssa)=0.25 v(xmacro.xcol5.vssa)=0.25 v(xmacro.xcol6.vssa)=0.25 v(xmacro.xcol7.vssa)=0.25
-.ic v(xmacro.xcol8.vssa)=0.25 v(xmacro.xcol9.vssa)=0.25 v(xmacro.xcol10.vssa)=0.25 v(xmacro.xcol11.vssa)=0.25 v(xmacro.xcol12.vssa)=0.25 v(xmacro.xcol13.vssa)=0.25 v(xmacro.xcol14.vssa)=0.25 v(xmacro.xcol15.vssa)=0.25
 
 .control
 set num_threads=1
@@ -158,17 +159,24 @@ set wr_vecnames
 option reltol=1e-3 vntol=1e-4 abstol=1e-10 method=trap
 option klu
 
-* save what the measurement reads: Q, the timing pins, and the rails and far bit lines
-save vdd sae pre_n stby q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+ xmacro.vddp xmacro.xcol0.vssa xmacro.xcol15.vssa xmacro.bl0 xmacro.blb0 xmacro.bl15 xmacro.blb15
+* Give the analog solver back ngspice's usual trtol of 7, which the XSPICE bridges cut to 1.
+* On the short pattern at tt this moved every Q, SAE and VDDP edge by at most 17 ps and the
+* wake-up by 6 ps, in 63 % of the time.
+set xtrtol=7
 
-* Stop 1 ns after the last read is sampled, 4.7 ns after its SAE near 322.4 ns,
+* save what the measurement reads: Q, the timing pins, the rails and the far bit lines
+save vdd sae pre_n stby q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ xmacro.vddp xmacro.bl0 xmacro.blb0 xmacro.bl15 xmacro.blb15
++ xmacro.xcol0.vssa xmacro.xcol1.vssa xmacro.xcol2.vssa xmacro.xcol3.vssa xmacro.xcol4.vssa xmacro.xcol5.vssa xmacro.xcol6.vssa xmacro.xcol7.vssa xmacro.xcol8.vssa xmacro.xcol9.vssa xmacro.xcol10.vssa xmacro.xcol11.vssa xmacro.xcol12.vssa xmacro.xcol13.vssa xmacro.xcol14.vssa xmacro.xcol15.vssa
+
+* Stop 1 ns after the last read is sampled, 4.7 ns after its SAE near 391.2 ns,
 * to leave room for slow pin drivers at the slow corner.
-tran 200p 329n
+tran 200p 397n
 
 * write Q for measure/macro.py
 wrdata macro.dat v(vdd) v(sae) v(pre_n) v(stby)
-+ v(xmacro.vddp) v(xmacro.xcol0.vssa) v(xmacro.xcol15.vssa) v(xmacro.bl0) v(xmacro.blb0) v(xmacro.bl15) v(xmacro.blb15)
++ v(xmacro.vddp) v(xmacro.bl0) v(xmacro.blb0) v(xmacro.bl15) v(xmacro.blb15)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
++ v(xmacro.xcol0.vssa) v(xmacro.xcol1.vssa) v(xmacro.xcol2.vssa) v(xmacro.xcol3.vssa) v(xmacro.xcol4.vssa) v(xmacro.xcol5.vssa) v(xmacro.xcol6.vssa) v(xmacro.xcol7.vssa) v(xmacro.xcol8.vssa) v(xmacro.xcol9.vssa) v(xmacro.xcol10.vssa) v(xmacro.xcol11.vssa) v(xmacro.xcol12.vssa) v(xmacro.xcol13.vssa) v(xmacro.xcol14.vssa) v(xmacro.xcol15.vssa)
 .endc
 .end

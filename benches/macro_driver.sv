@@ -1,27 +1,26 @@
-// rionblsram checkerboard driver
+// rionblsram macro bench driver
 
 `timescale 1ps / 1ps
 
 // d_cosim lists the ports in order, most significant bit first. Icarus ports
 // must be 32 bits wide at most, so the pins are split in two vectors that
 // keep the macro's pin order.
-module macro_driver (
+module macro_driver #(
+    // Rows that each pass visits. Fewer than 16 give a short pattern for trials;
+    // the deck's stop time and measure/macro.py --rows must then match.
+    parameter int ROWS = 16
+) (
     input  logic [1:0]  control,
     output logic [19:0] word_pins,
     output logic [21:0] control_pins
 );
 
-    localparam int OPERATIONS = 64;
+    localparam int PASSES = 5;
 
     // Start in standby, as the sequencer would leave the macro after a long idle
     // time: the pins hold STBY and PRE_N high from time zero until the sequencer
     // itself enters standby, which it leaves after BOOT_STANDBY periods.
     localparam int BOOT_STANDBY = 2;
-
-    // Pause in standby after the checkerboard is read back. The pause counts
-    // from the last read's acceptance, so three of its periods finish that read.
-    localparam int STANDBY_AFTER = 32;
-    localparam int STANDBY_PAUSE = 6;
 
     // One write of the inverse pass keeps the masked bits of the checkerboard
     localparam logic [3:0]  MASKED_ROW = 4'd6;
@@ -29,13 +28,11 @@ module macro_driver (
 
     logic        clock;
     logic        reset;
-    logic [6:0]  operation;
-    logic [1:0]  pass;
+    logic [2:0]  pass;
     logic [3:0]  row;
+    logic        inverse;
     logic [15:0] word;
     logic [15:0] mask;
-    logic [2:0]  pause;
-    logic        pausing;
     logic        booted = 1'b0;
     logic [1:0]  boot_count;
     logic        booting;
@@ -54,27 +51,27 @@ module macro_driver (
 
     assign {reset, clock} = control;
 
-    // Walk the passes: checkerboard, read back, inverse, read back
-    assign pass          = operation[5:4];
-    assign row           = operation[3:0];
-    assign word          = (row[0] ? 16'hAAAA : 16'h5555) ^ {16{pass[1]}};
-    assign mask          = (pass == 2'd2 && row == MASKED_ROW) ? MASK : 16'hFFFF;
-    assign pausing       = (operation == STANDBY_AFTER) && (pause < STANDBY_PAUSE);
+    // Walk the passes: read back the pattern held through standby (the inverse
+    // checkerboard), then checkerboard, read back, inverse, read back
+    assign inverse       = (pass >= 3'd3);
+    assign word          = (row[0] ? 16'hAAAA : 16'h5555) ^ {16{inverse}};
+    assign mask          = (pass == 3'd3 && row == MASKED_ROW) ? MASK : 16'hFFFF;
     assign booting       = (boot_count < BOOT_STANDBY);
-    assign request_valid = (operation < OPERATIONS) && !pausing && !booting;
+    assign request_valid = (pass < PASSES) && !booting;
 
     always_ff @(posedge clock) begin
         if (reset) begin
-            operation  <= '0;
-            pause      <= '0;
+            pass       <= '0;
+            row        <= '0;
             boot_count <= '0;
         end else begin
             if (booted && booting)
                 boot_count <= boot_count + 1'b1;
-            if (request_valid && request_ready)
-                operation <= operation + 1'b1;
-            if (pausing)
-                pause <= pause + 1'b1;
+            if (request_valid && request_ready) begin
+                row <= (row == ROWS - 1) ? 4'd0 : row + 1'b1;
+                if (row == ROWS - 1)
+                    pass <= pass + 1'b1;
+            end
         end
     end
 
@@ -83,12 +80,12 @@ module macro_driver (
         .reset           (reset),
         .request_valid   (request_valid),
         .request_ready   (request_ready),
-        .request_write   (!pass[0]),
+        .request_write   (pass == 3'd1 || pass == 3'd3),
         .request_address (row),
         .request_data    (word),
         .request_mask    (mask),
         .request_assist  (1'b1),
-        .standby_request (pausing || booting),
+        .standby_request (booting),
         .A               (A),
         .D               (D),
         .NSEL            (NSEL),
@@ -109,11 +106,12 @@ module macro_driver (
     assign word_pins    = {A, D};
     assign control_pins = {NSEL, WE, ASSIST, WLEN, !(PRE_N || !booted), SAE, !(STBY || !booted)};
 
-    function automatic string pass_name(logic [1:0] number);
+    function automatic string pass_name(logic [2:0] number);
         case (number)
-            2'd0:    return "write checkerboard";
-            2'd1:    return "read checkerboard";
-            2'd2:    return $sformatf("write inverse, row %0d masked", MASKED_ROW);
+            3'd0:    return "read the pattern held in standby";
+            3'd1:    return "write checkerboard";
+            3'd2:    return "read checkerboard";
+            3'd3:    return $sformatf("write inverse, row %0d masked", MASKED_ROW);
             default: return "read inverse";
         endcase
     endfunction
@@ -121,8 +119,8 @@ module macro_driver (
     // Report each pass and each standby edge as it comes
     always @(posedge clock) begin
         if (!reset && request_valid && request_ready && row == 0)
-            $display("macro_driver: pass %0d of 4, %s, starts at %0t ps", pass + 1, pass_name(pass), $time);
-        if (!reset && request_valid && request_ready && operation == OPERATIONS - 1)
+            $display("macro_driver: pass %0d of %0d, %s, %0d rows, starts at %0t ps", pass + 1, PASSES, pass_name(pass), ROWS, $time);
+        if (!reset && request_valid && request_ready && pass == PASSES - 1 && row == ROWS - 1)
             $display("macro_driver: last operation accepted at %0t ps", $time);
     end
 

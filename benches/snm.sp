@@ -62,10 +62,13 @@ dc Vqb 0 $&vmax 5m
 wrdata snm_qb.dat v(q) v(qb)
 alter Rqb 1e12
 
-* settle the standby column with its high nodes held and ramp the write cell's bit line
+* Solve the standby column with its high nodes held, then ramp the write cell's bit line.
+* VSSA is taken from the operating point, the DC solution of standby at this corner and
+* supply, since real settling takes milliseconds at cold. The drift over the 100 ns shows
+* that the point is a rest state and not a metastable one.
 tran 0.2n 100n
 let last = length(time) - 1
-let vssa_settled = v(vssa)[last]
+let vssa_settled = v(vssa)[0]
 let hold_vssa_mv = vssa_settled * 1e3
 let hold_vssa_drift_mv = (v(vssa)[last] - v(vssa)[0]) * 1e3
 print hold_vssa_mv hold_vssa_drift_mv

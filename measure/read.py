@@ -39,19 +39,23 @@ def held(data, begin, end, expected, half):
     return bool(np.all(q > half)) if expected else bool(np.all(q < half))
 
 
-def read_figures(data, start, stop, wordline_rises, half):
-    """One read between SAE rising at start and falling at stop: (expected Q, access in s or nan, split in V)."""
+def read_figures(data, start, stop, end, wordline_rises, half):
+    """One read between SAE rising at start and falling at stop, whose Q must hold until end.
+
+    Returns (expected Q, access in s or nan, split in V). An output that reaches the stored value and then
+    crosses back before end is a failed read, so its access is nan."""
     time = data["time"]
     wordline = last_before(wordline_rises, start)
     if wordline is None:
         raise WaveformError(f"no wordline rises before SAE at {start:.3e} s")
     expected = np.interp(wordline, time, data["cell"]) > half
 
-    # time the edge of Q towards the stored value
+    # time the edge of Q towards the stored value, and refuse one that falls back
     access = math.nan
     if (np.interp(wordline, time, data["q"]) > half) != expected:
         valid = first_after(edges(time, data["q"], half, expected), wordline)
-        if valid is not None and valid < stop:
+        back = first_after(edges(time, data["q"], half, not expected), wordline)
+        if valid is not None and valid < stop and (back is None or back > end):
             access = valid - wordline
 
     # measure the split towards the stored value at SAE rise
@@ -72,16 +76,18 @@ def measure(data):
 
     accesses, splits, errors = [], [], 0
     for start, stop in zip(sense_rises, sense_falls):
-        expected, access, split = read_figures(data, start, stop, wordline_rises, half)
-        accesses.append(access)
-        splits.append(split)
-
         # check Q through the next precharge, then through the following write
         first_check = first_after(precharge_ends, stop)
         write_end = first_after(write_ends, stop)
         second_check = first_after(precharge_ends, write_end) if write_end is not None else None
         if first_check is None or second_check is None:
             raise WaveformError(f"the read at {start:.3e} s is not followed by a precharge and a write with its precharge")
+
+        expected, access, split = read_figures(data, start, stop, second_check, wordline_rises, half)
+        if math.isnan(access):
+            print(f"read: the read at {start * 1e9:.2f} ns never reaches {int(expected)}, or does not hold it to {second_check * 1e9:.2f} ns")
+        accesses.append(access)
+        splits.append(split)
         errors += not held(data, stop, first_check, expected, half)
         errors += not held(data, first_check, second_check, expected, half)
 

@@ -46,16 +46,49 @@ def test_split_on_the_wrong_bit_line_is_negative():
 
 
 def test_glitch_in_precharge_is_counted():
-    print("read: Q disturbed as SAE falls")
+    print("read: Q disturbed as SAE falls, a hold error and a failed read")
     found = figures("read_precharge_glitch.dat", q_glitch=(read_cases.WLEN[0] + 2.5e-9, 0.1e-9))
     assert found["hold_errors"] == 1
-    assert found["access_ns"] == pytest.approx(2.1, abs=0.01)
+    assert math.isnan(found["access_ns"])
 
 
 def test_glitch_during_write_is_counted():
     print("read: Q disturbed by the following write")
     found = figures("read_write_glitch.dat", q_glitch=(read_cases.WLEN[1] + 0.5e-9, 0.2e-9))
     assert found["hold_errors"] == 1
+
+
+def test_output_that_falls_back_fails():
+    print("read: Q crosses half supply and falls back for good, in either read")
+    found = figures("read_fall_back_first.dat", fall_back=(0, 0.1e-9, None))
+    assert math.isnan(found["access_ns"])
+    assert found["hold_errors"] == 2
+    found = figures("read_fall_back_second.dat", fall_back=(1, 0.1e-9, None))
+    assert math.isnan(found["access_ns"])
+    assert found["hold_errors"] == 2
+
+
+def test_output_that_bounces_inside_sense_fails():
+    print("read: Q crosses, falls back and crosses again before SAE falls")
+    found = figures("read_bounce.dat", fall_back=(0, 0.1e-9, 0.15e-9))
+    assert math.isnan(found["access_ns"])
+    assert found["hold_errors"] == 0
+    assert found["split_mv"] == pytest.approx(150, abs=1)
+
+
+def test_late_bounce_of_the_faster_read_fails():
+    print("read: the faster read bounces after SAE, so the slower one's access is not the answer")
+    found = figures("read_late_bounce.dat", fall_back=(0, 0.7e-9, 0.2e-9))
+    assert math.isnan(found["access_ns"])
+    assert found["hold_errors"] == 1
+
+
+def test_access_is_timed_from_the_wordline_rise():
+    print("read: known access of each read alone, against the wordline's rise")
+    found = figures("read_slow_first.dat", accesses=(2.3e-9, 1.2e-9))
+    assert found["access_ns"] == pytest.approx(2.3, abs=0.01)
+    found = figures("read_slow_second.dat", accesses=(1.2e-9, 1.3e-9))
+    assert found["access_ns"] == pytest.approx(1.3, abs=0.01)
 
 
 def test_stuck_output_fails():

@@ -16,11 +16,13 @@ def pulse(time, rise, fall, level):
 
 
 def read_case(path, supply=1.0, accesses=(1.9e-9, 2.1e-9), splits=(0.15, 0.30), wrong_split=None,
-              q_glitch=None, q_flip=None, stuck_read=None, operations=4):
+              q_glitch=None, q_flip=None, stuck_read=None, fall_back=None, operations=4):
     """A read bench waveform. The far cell holds 0, is written to 1, then to 0.
 
     q_glitch = (start, width) pulls Q to the wrong side for a while, q_flip = time flips it for good,
-    stuck_read = read index whose Q never moves, wrong_split = read index whose low bit line is the wrong one.
+    stuck_read = read index whose Q never moves, wrong_split = read index whose low bit line is the wrong one,
+    fall_back = (read index, delay, width) returns Q to its old level that long after it crossed half supply,
+    for width seconds or, with None, until the next read moves it.
     """
     time = np.arange(0.0, WLEN[operations - 1] + 4.5e-9, 5e-12)
     wordline = sum(pulse(time, start + WORDLINE_DELAY, start + 1.6e-9 + WORDLINE_DELAY, supply) for start in WLEN[:operations])
@@ -55,6 +57,16 @@ def read_case(path, supply=1.0, accesses=(1.9e-9, 2.1e-9), splits=(0.15, 0.30), 
             target = supply if index == 1 else 0.0
             q = np.where(time >= WLEN[number] + WORDLINE_DELAY + accesses[index] - EDGE,
                          ramp(time, WLEN[number] + WORDLINE_DELAY + accesses[index], EDGE, supply - target, target), q)
+    if fall_back is not None:
+        index, delay, width = fall_back
+        crossed = WLEN[READS[index]] + WORDLINE_DELAY + accesses[index]
+        if width is not None:
+            end = crossed + delay + width
+        elif index + 1 < len(READS):
+            end = WLEN[READS[index + 1]] + WORDLINE_DELAY + accesses[index + 1] - EDGE
+        else:
+            end = np.inf
+        q = np.where((time > crossed + delay) & (time < end), supply - q, q)
     if q_glitch is not None:
         start, width = q_glitch
         q = np.where((time > start) & (time < start + width), supply - q, q)
