@@ -13,7 +13,6 @@ from waveform import WaveformError, crossings, read  # noqa: E402
 
 ROWS = 16
 BITS = 16
-COLUMNS_OF_MACRO = 16
 OPERATION = 4.8e-9
 MARGIN = 0.1e-9
 HIGH = 0.7
@@ -22,14 +21,14 @@ MASKED_ROW = 6
 MASK = 0xF0F0
 SETTLED = 0.02
 RAILS = ["v(xmacro.vddp)"]
-GROUNDS = [f"v(xmacro.xcol{column}.vssa)" for column in range(COLUMNS_OF_MACRO)]
+GROUNDS = [f"v(xmacro.xcol{column}.vssa)" for column in range(BITS)]
 BIT_LINES = ["v(xmacro.bl0)", "v(xmacro.blb0)", "v(xmacro.bl15)", "v(xmacro.blb15)"]
 COLUMNS = (["time", "v(vdd)", "v(sae)", "v(pre_n)", "v(stby)"] + [f"v(q{bit})" for bit in range(BITS)]
            + RAILS + GROUNDS + BIT_LINES)
 
 # ngspice's notes when the operating point needed help, or was replaced by a transient
 OPERATING_POINT_NOTES = {
-    "gmin stepping": re.compile(r"(?i)starting (dynamic )?gmin stepping"),
+    "gmin stepping": re.compile(r"(?i)starting (dynamic |true )?gmin stepping"),
     "source stepping": re.compile(r"(?i)starting source stepping"),
     "transient operating point": re.compile(r"(?i)transient op started"),
 }
