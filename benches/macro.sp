@@ -159,11 +159,6 @@ set wr_vecnames
 option reltol=1e-3 vntol=1e-4 abstol=1e-10 method=trap
 option klu
 
-* Give the analog solver back ngspice's usual trtol of 7, which the XSPICE bridges cut to 1.
-* On the short pattern at tt this moved every Q, SAE and VDDP edge by at most 17 ps and the
-* wake-up by 6 ps, in 63 % of the time.
-set xtrtol=7
-
 * save what the measurement reads: Q, the timing pins, the rails and the far bit lines
 save vdd sae pre_n stby q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + xmacro.vddp xmacro.bl0 xmacro.blb0 xmacro.bl15 xmacro.blb15
