@@ -1,10 +1,11 @@
 rionblsram write bench
 
 .include ../spice/column.spice
-.include ../spice/row_decoder.spice
 
-* operation starts (WLEN rise): assisted write of 0, then the same cell written back to 1 with the assist off
-.param t1=1.6n t2=6.4n tedge=50p
+* operation starts (WLEN rise): the far cell written to 0 and back to 1 with the assist, then to 0
+* with the assist off
+.param t1=1.2n t2=6.0n t3=10.8n tedge=50p
+.csparam run_vdd={vdd} t_second={t2} t_third={t3}
 
 * supplies, macro and pin drivers apart
 Vdd vdd 0 {vdd}
@@ -12,16 +13,20 @@ Vpin vpin 0 {vdd}
 
 * pin sources into kit buffers
 Vwlen_in wlen_in 0 pwl(0 0 {t1} 0 {t1+tedge} {vdd} {t1+1.6n} {vdd} {t1+1.6n+tedge} 0
-+ {t2} 0 {t2+tedge} {vdd} {t2+1.6n} {vdd} {t2+1.6n+tedge} 0)
++ {t2} 0 {t2+tedge} {vdd} {t2+1.6n} {vdd} {t2+1.6n+tedge} 0
++ {t3} 0 {t3+tedge} {vdd} {t3+1.6n} {vdd} {t3+1.6n+tedge} 0)
 Vpre_in pre_in 0 pwl(0 0 {t1-0.8n} 0 {t1-0.8n+tedge} {vdd} {t1+2.4n} {vdd} {t1+2.4n+tedge} 0
-+ {t2-0.8n} 0 {t2-0.8n+tedge} {vdd} {t2+2.4n} {vdd} {t2+2.4n+tedge} 0)
++ {t2-0.8n} 0 {t2-0.8n+tedge} {vdd} {t2+2.4n} {vdd} {t2+2.4n+tedge} 0
++ {t3-0.8n} 0 {t3-0.8n+tedge} {vdd} {t3+2.4n} {vdd} {t3+2.4n+tedge} 0)
 Vwe_in we_in 0 pwl(0 0 {t1-0.8n} 0 {t1-0.8n+tedge} {vdd} {t1+2.4n} {vdd} {t1+2.4n+tedge} 0
-+ {t2-0.8n} 0 {t2-0.8n+tedge} {vdd} {t2+2.4n} {vdd} {t2+2.4n+tedge} 0)
++ {t2-0.8n} 0 {t2-0.8n+tedge} {vdd} {t2+2.4n} {vdd} {t2+2.4n+tedge} 0
++ {t3-0.8n} 0 {t3-0.8n+tedge} {vdd} {t3+2.4n} {vdd} {t3+2.4n+tedge} 0)
 Vnsel_in nsel_in 0 pwl(0 0 {t1-0.8n} 0 {t1-0.8n+tedge} {vdd} {t1+1.6n} {vdd} {t1+1.6n+tedge} 0
-+ {t2-0.8n} 0 {t2-0.8n+tedge} {vdd} {t2+1.6n} {vdd} {t2+1.6n+tedge} 0)
-Vassist_in assist_in 0 pwl(0 {vdd} {t2-0.8n} {vdd} {t2-0.8n+tedge} 0)
-Vd_in d_in 0 pwl(0 0 {t2-0.8n} 0 {t2-0.8n+tedge} {vdd})
-Vd_word_in d_word_in 0 pwl(0 {vdd} {t2-0.8n} {vdd} {t2-0.8n+tedge} 0)
++ {t2-0.8n} 0 {t2-0.8n+tedge} {vdd} {t2+1.6n} {vdd} {t2+1.6n+tedge} 0
++ {t3-0.8n} 0 {t3-0.8n+tedge} {vdd} {t3+1.6n} {vdd} {t3+1.6n+tedge} 0)
+Vassist_in assist_in 0 pwl(0 {vdd} {t3-0.8n} {vdd} {t3-0.8n+tedge} 0)
+Vd_in d_in 0 pwl(0 0 {t2-0.8n} 0 {t2-0.8n+tedge} {vdd} {t3-0.8n} {vdd} {t3-0.8n+tedge} 0)
+Vd_word_in d_word_in 0 pwl(0 {vdd} {t2-0.8n} {vdd} {t2-0.8n+tedge} 0 {t3-0.8n} 0 {t3-0.8n+tedge} {vdd})
 Xbuf_wlen wlen wlen_in vpin 0 sg13g2_buf_4
 Xbuf_pre pre_n pre_in vpin 0 sg13g2_buf_4
 Xbuf_we we we_in vpin 0 sg13g2_buf_4
@@ -35,16 +40,46 @@ Xbuf_stby stby 0 vpin 0 sg13g2_buf_4
 Xbuf_address address vpin vpin 0 sg13g2_buf_2
 
 * header with standby low, feeding the periphery
-Xswitch stby wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl rel stby_n vddp vdd 0 power_switch
+Xswitch stby wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl15 rwl rel stby_n vddp vdd 0 power_switch
 
 * row 15 selected
-Xdecoder address address address address wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp 0 row_decoder
+* The 15 idle row drivers only load the predecoded lines and hold their wordlines low, so they are
+* stood in for by their NAND input gates on each line and one NMOS that holds the idle wordlines.
+Xpredecoder address address address address wlen pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 vddp 0 predecoder
+Xrow15 pa3 pb3 wl15 vddp 0 row_driver
+Xidle_pa0 pa0 vddp 0 idle_inputs_4
+Xidle_pa1 pa1 vddp 0 idle_inputs_4
+Xidle_pa2 pa2 vddp 0 idle_inputs_4
+Xidle_pa3 pa3 vddp 0 idle_inputs_3
+Xidle_pb0 pb0 vddp 0 idle_inputs_4
+Xidle_pb1 pb1 vddp 0 idle_inputs_4
+Xidle_pb2 pb2 vddp 0 idle_inputs_4
+Xidle_pb3 pb3 vddp 0 idle_inputs_3
+XMidle_hold wl_idle vddp 0 0 sg13_lv_nmos w=3u l=0.13u m=15
+Cpa0 pa0 0 5.8f
+Cpa1 pa1 0 5.8f
+Cpa2 pa2 0 5.8f
+Cpa3 pa3 0 5.8f
+Cpb0 pb0 0 5.8f
+Cpb1 pb1 0 5.8f
+Cpb2 pb2 0 5.8f
+Cpb3 pb3 0 5.8f
+
+* row NAND input gates of idle rows on one predecoded line, as in row_driver
+.subckt idle_inputs_4 line vdd vss
+XMp vdd line vdd vdd sg13_lv_pmos w=2.5u l=0.13u m=4
+XMn vss line vss vss sg13_lv_nmos w=3u l=0.13u m=4
+.ends
+.subckt idle_inputs_3 line vdd vss
+XMp vdd line vdd vdd sg13_lv_pmos w=2.5u l=0.13u m=3
+XMn vss line vss vss sg13_lv_nmos w=3u l=0.13u m=3
+.ends
 
 * boost generator
 Xboost wlen we assist pre_n rel bit_en rwl vddp 0 boost_generator
 
 * the written column
-Xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n nsel d rel bit_en sae q stby_n vdd vddp 0 column
+Xcol bl blb wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl15 pre_n nsel d rel bit_en sae q stby_n vdd vddp 0 column
 
 * Every cell of the column holds 1, so the unselected cells' high nodes face the bit line that goes low.
 * The neighbours' cells hold 0 and are written with the opposite data, so every bit of the word flips.
@@ -62,9 +97,17 @@ Xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl1
 * extracted column) and saves a fifth of the run.
 .option noopiter klu reltol=3e-4
 
+* write path resistance, driver NMOS and pass gate in series, from a copy of the write driver
+* that holds a bit line forced to 50 mV. The copy has its own mismatch draw.
+Xbuf_probe_high probe_high vpin vpin 0 sg13g2_buf_1
+Xbuf_probe_low probe_low 0 vpin 0 sg13g2_buf_1
+Vprobe_bl probe_bl 0 50m
+Vprobe_blb probe_blb 0 {vdd}
+Xprobe_driver probe_bl probe_blb probe_low probe_high probe_low vdd 0 write_driver
+
 * boost capacitance, from the current of a lone capacitor under a 10 mV/ns ramp
 * A transient probe, since an ac analysis would solve the whole bench's operating point once more.
-Vprobe_cb cbp 0 pwl(0 0 10n 0.1)
+Vprobe_cb cbp 0 pwl(0 0 20n 0.2)
 XCprobe cbp 0 cap_cmim w={boost_side} l={boost_side}
 
 * the other 15 columns of row 15, written with the rest of the word
@@ -104,17 +147,29 @@ Cblb blb vss 15f
 .ends
 
 .control
-save i(vprobe_cb) v(vdd) v(vddp) v(pre_n) v(wl15) v(bl) v(blb) v(bit_en) v(xcol.xdriver.pass) v(xcol.xcell15_q) v(xcol.xcell15_qb)
+save i(vprobe_cb) i(vprobe_bl) v(vdd) v(vddp) v(pre_n) v(wl15) v(bl) v(blb) v(bit_en) v(xcol.xdriver.pass) v(xcol.xcell15_q) v(xcol.xcell15_qb)
 + v(xcol.xcell0_q) v(xcol.xcell0_qb) v(xcol.xcell1_q) v(xcol.xcell1_qb) v(xcol.xcell2_q) v(xcol.xcell2_qb) v(xcol.xcell3_q) v(xcol.xcell3_qb) v(xcol.xcell4_q) v(xcol.xcell4_qb) v(xcol.xcell5_q) v(xcol.xcell5_qb) v(xcol.xcell6_q) v(xcol.xcell6_qb) v(xcol.xcell7_q) v(xcol.xcell7_qb) v(xcol.xcell8_q) v(xcol.xcell8_qb) v(xcol.xcell9_q) v(xcol.xcell9_qb) v(xcol.xcell10_q) v(xcol.xcell10_qb) v(xcol.xcell11_q) v(xcol.xcell11_qb) v(xcol.xcell12_q) v(xcol.xcell12_qb) v(xcol.xcell13_q) v(xcol.xcell13_qb) v(xcol.xcell14_q) v(xcol.xcell14_qb)
 + v(xn1.q) v(xn1.qb) v(xn2.q) v(xn2.qb) v(xn3.q) v(xn3.qb) v(xn4.q) v(xn4.qb) v(xn5.q) v(xn5.qb) v(xn6.q) v(xn6.qb) v(xn7.q) v(xn7.qb) v(xn8.q) v(xn8.qb) v(xn9.q) v(xn9.qb) v(xn10.q) v(xn10.qb) v(xn11.q) v(xn11.qb) v(xn12.q) v(xn12.qb) v(xn13.q) v(xn13.qb) v(xn14.q) v(xn14.qb) v(xn15.q) v(xn15.qb)
+
+* run three operations, or two at 1.32 V, where the unassisted write is not needed
 * The internal step is capped at 50 ps: against 20 ps the figures move by under 0.5 mV and 0.1 ps.
-tran 20p 9.2n 0 50p
+if run_vdd gt 1.1
+  let stop = t_second + 1.2e-9
+else
+  let stop = t_third + 1.2e-9
+end
+tran 20p $&stop 0 50p
 rusage time
+
+* probes at the end of the run
 let last = length(time) - 1
 let c_boost_ff = -i(vprobe_cb)[last] / 1e7 * 1e15
+let write_path_ohm = -0.05 / i(vprobe_bl)[last]
 set wr_singlescale
 set wr_vecnames
-wrdata boost_cap.dat c_boost_ff
+wrdata probes.dat c_boost_ff write_path_ohm
+
+* waveforms of the written column and the word
 let supply = v(vdd)
 let vddp = v(vddp)
 let pre_n = v(pre_n)

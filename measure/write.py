@@ -1,4 +1,4 @@
-"""Write figures of the column: undershoot, write time, release timing and disturb."""
+"""Write figures of the column"""
 
 import os
 import sys
@@ -9,8 +9,12 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from waveform import WaveformError, crossings, first_crossing, read, window  # noqa: E402
 
-# operations of the write bench, in order: the far cell written to 0 with the assist, then back to 1 without it
-ASSISTED, UNASSISTED = 0, 1
+# operations of the write bench, in order: the far cell written to 0 and back to 1 with the assist,
+# then to 0 without it
+ASSISTED, UNASSISTED = (0, 1), 2
+
+# the bench runs the unassisted write only below this supply
+FULL_RUN_BELOW = 1.1
 
 # the supply droop is taken from this long before the wordline's 50 % point, to catch its rise
 DROOP_LEAD = 0.3e-9
@@ -110,43 +114,88 @@ def disturb(data, supply):
     return max(dips), flips
 
 
+def operations(data, supply):
+    """(start, stop) of each operation, from one wordline rise to the next or to the end of the run."""
+    time = data["time"]
+    expected = len(ASSISTED) + (supply < FULL_RUN_BELOW)
+    rises = crossings(time, data["wl"], supply / 2, True)
+    if len(rises) < expected:
+        raise WaveformError(f"the write bench at {supply:.2f} V needs {expected} wordline pulses, and the waveform holds {len(rises)}")
+    bounds = rises[:expected] + [time[-1]]
+    return list(zip(bounds[:-1], bounds[1:]))
+
+
+def assisted(data, start, stop, supply, boost_ff):
+    """Figures of one assisted write: its write time (None if it stalls), failures and boost timing."""
+    time = data["time"]
+    wordline, taken = write_time(data, start, stop, supply / 2)
+    delay, lead, gap, level = release(data, wordline, stop, supply)
+    edge_start, _, edge_end = boost_edge(data, wordline, stop, supply)
+    inside = window(time, start, stop)
+    found = {"taken": taken, "fail": int(taken is None) + unwritten(data, start, stop, supply),
+             "undershoot": float(np.minimum(data["bl"], data["blb"])[inside].min()),
+             "delay": delay, "lead": lead, "gap": gap, "level": level, "fall": edge_end - edge_start,
+             "ratio": None, "c_bl": None}
+    if taken is not None:
+        found["ratio"] = coupling(data, wordline, stop, supply)
+        if boost_ff is not None:
+            found["c_bl"] = boost_ff * (1 - found["ratio"]) / found["ratio"]
+    return wordline, found
+
+
 def measure(data, boost_ff=None):
-    """Figures of one write bench run; boost_ff is one boost capacitor, which turns the coupling into C_BL."""
+    """Figures of one write bench run; boost_ff is one boost capacitor, which turns the coupling into C_BL.
+
+    A write that stalls leaves its write time out and counts in write_fail."""
     time, supply = data["time"], float(np.median(data["supply"]))
-    half = supply / 2
-    rises = crossings(time, data["wl"], half, True)
-    if len(rises) < 2:
-        raise WaveformError(f"the write bench needs two wordline pulses, and the waveform holds {len(rises)}")
-    bounds = rises[:2] + [time[-1]]
-    start, stop = bounds[ASSISTED], bounds[ASSISTED + 1]
+    spans = operations(data, supply)
     figures = {}
 
-    wordline, assisted = write_time(data, start, stop, half)
-    _, unassisted = write_time(data, bounds[UNASSISTED], bounds[UNASSISTED + 1], half)
-    figures["write_time_ns"] = assisted * 1e9 if assisted is not None else float("nan")
-    figures["write_time_noassist_ns"] = unassisted * 1e9 if unassisted is not None else float("nan")
-    figures["write_fail"] = int(assisted is None) + unwritten(data, start, stop, supply)
+    # assisted writes of 0 (BL boosted) and of 1 (BLB boosted)
+    writes = []
+    for number in ASSISTED:
+        wordline, found = assisted(data, *spans[number], supply, boost_ff)
+        writes.append(found)
+        if number == ASSISTED[0]:
+            first_wordline = wordline
+    figures["write_fail"] = sum(found["fail"] for found in writes)
+    if all(found["taken"] is not None for found in writes):
+        figures["write_time_ns"] = max(found["taken"] for found in writes) * 1e9
+    figures["undershoot_mv"] = writes[0]["undershoot"] * 1e3
+    figures["undershoot_blb_mv"] = writes[1]["undershoot"] * 1e3
 
-    inside = window(time, start, stop)
-    low = np.minimum(data["bl"], data["blb"])
-    figures["undershoot_mv"] = low[inside].min() * 1e3
+    # unassisted write, run below FULL_RUN_BELOW only
+    if len(spans) > len(ASSISTED):
+        _, taken = write_time(data, *spans[UNASSISTED], supply / 2)
+        figures["write_fail_noassist"] = int(taken is None)
+        if taken is not None:
+            figures["write_time_noassist_ns"] = taken * 1e9
 
-    delay, lead, gap, level = release(data, wordline, stop, supply)
-    figures |= {"bit_en_delay_ns": delay * 1e9, "release_lead_ps": lead * 1e12, "release_gap_ps": gap * 1e12, "bl_at_release_mv": level * 1e3}
-    edge_start, _, edge_end = boost_edge(data, wordline, stop, supply)
-    figures["bit_en_fall_ps"] = (edge_end - edge_start) * 1e12
-    margin, closed = closing(data, wordline, stop, supply)
+    # boost timing, worst of the two assisted writes
+    latest = min(writes, key=lambda found: found["lead"])
+    figures["bit_en_delay_ns"] = max(found["delay"] for found in writes) * 1e9
+    figures["release_lead_ps"] = latest["lead"] * 1e12
+    figures["release_gap_ps"] = min(found["gap"] for found in writes) * 1e12
+    figures["bl_at_release_mv"] = latest["level"] * 1e3
+    figures["bit_en_fall_ps"] = max(found["fall"] for found in writes) * 1e12
+
+    # wordline closing and VDDP droop in the first operation, the only one that always sees PRE_N fall
+    stop = spans[ASSISTED[0]][1]
+    margin, closed = closing(data, first_wordline, stop, supply)
     figures["edge_margin_ns"], figures["wl_close_ns"] = margin * 1e9, closed * 1e9
-    figures["vddp_droop_mv"] = droop(data, wordline, stop, supply) * 1e3
-    if assisted is not None:
-        ratio = coupling(data, wordline, stop, supply)
-        figures["ratio"] = ratio
-        if boost_ff is not None:
-            figures["c_bl_ff"] = boost_ff * (1 - ratio) / ratio
+    figures["vddp_droop_mv"] = droop(data, first_wordline, stop, supply) * 1e3
+
+    # coupling of each boost capacitor, from a write that completed
+    for found, suffix in zip(writes, ("", "_blb")):
+        if found["ratio"] is not None:
+            figures["ratio" + suffix] = found["ratio"]
+        if found["c_bl"] is not None:
+            figures[("c_bl" if not suffix else "c_blb") + "_ff"] = found["c_bl"]
 
     dip, flips = disturb(data, supply)
     figures["dip_mv"], figures["flips"] = dip * 1e3, flips
 
+    low = np.minimum(data["bl"], data["blb"])
     top = np.maximum(np.maximum(data["bl"], data["blb"]), data["supply"])
     figures["stress_v"] = float((top - np.minimum(low, 0.0)).max())
     return figures
@@ -160,8 +209,9 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         data = read(folder / "write.dat", ["time", "supply", "vddp", "pre_n", "wl", "q", "qb", "bl", "blb", "bit_en", "pg"])
-        boost = read(folder / "boost_cap.dat", ["c_boost_ff"], points=1)["c_boost_ff"]
-        figures = measure(data, float(boost[0]))
+        probes = read(folder / "probes.dat", ["c_boost_ff", "write_path_ohm"], points=1)
+        figures = measure(data, float(probes["c_boost_ff"][0]))
+        figures["write_path_ohm"] = float(probes["write_path_ohm"][0])
     except WaveformError as error:
         print(f"error: {error}")
         return 1

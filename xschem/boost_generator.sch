@@ -12,20 +12,19 @@ T {delay chain} 2140 -760 0 0 0.3 0.3 {}
 T {reset-dominant set-reset gate, FIRE_N = !((TAP | FIRE) & PRE_N)} 2140 -160 0 0 0.3 0.3 {}
 T {release path, one stage shorter than the boost path} 2140 440 0 0 0.3 0.3 {}
 T {boost path} 2140 1040 0 0 0.3 0.3 {}
-T {3.25 um rppd, about 1.8 kohm: an RC delay that shrinks less with VDD than a gate delay, so the release gap moves less from 1.0 to 1.32 V} 1800 1400 0 0 0.2 0.2 {}
 T {static, set 0.8 ns before WLEN} 40 -690 0 0 0.2 0.2 {}
 T {drives one replica gate input} 600 -690 0 0 0.2 0.2 {}
-T {1.5 um as in the PA gate} 40 -290 0 0 0.2 0.2 {}
+T {2.5 um as in the PA gate} 40 -290 0 0 0.2 0.2 {}
 T {4 um as in the PA gate, WLEN on top} 40 -130 0 0 0.2 0.2 {}
-T {as the PA driver} 600 -290 0 0 0.2 0.2 {}
+T {10 um p and 3 um n as the PA driver} 600 -290 0 0 0.2 0.2 {}
 T {three more row NAND inputs, as on a PA line} 1160 -290 0 0 0.2 0.2 {}
 T {40 um predecoded line, estimate} 1160 20 0 0 0.2 0.2 {}
 T {as row_driver, PB input tied high} 40 510 0 0 0.2 0.2 {}
 T {as row_driver} 600 510 0 0 0.2 0.2 {}
 T {32 access gates of a row, half with both ends high} 1160 510 0 0 0.2 0.2 {}
-T {48 um wordline, estimate} 1160 820 0 0 0.2 0.2 {}
+T {16 wordline tracks of the drawn column, 1.27 fF each} 1160 820 0 0 0.2 0.2 {}
 T {small, adds little to the replica load} 2280 -690 0 0 0.2 0.2 {}
-T {0.48 um long, places the boost edge 0.8 ns after the wordline at tt 1.0 V} 2560 -690 0 0 0.2 0.2 {}
+T {0.38 um long, places the boost edge 0.8 ns after the wordline at tt 1.0 V} 2560 -690 0 0 0.2 0.2 {}
 T {sharpens the slow chain edge} 3120 -690 0 0 0.2 0.2 {}
 T {set input, 2 um n pulls FIRE_N down} 2280 -90 0 0 0.2 0.2 {}
 T {feedback, 0.3 um n only holds FIRE_N low} 2560 -90 0 0 0.2 0.2 {}
@@ -34,7 +33,7 @@ T {small feedback inverter} 3120 -90 0 0 0.2 0.2 {}
 T {first release stage, wide for matching against BIT1} 2280 510 0 0 0.2 0.2 {}
 T {drives the REL driver gate} 2560 510 0 0 0.2 0.2 {}
 T {24 um p for 16 write-driver NOR inputs and the extracted columns' REL wire, so PASS is off before BIT_EN leaves 90 % at ss 1.0 V} 2840 510 0 0 0.2 0.2 {}
-T {0.17 um channel, slows BIT1 against REL1, 2.3 um wide for matching} 2280 1110 0 0 0.2 0.2 {}
+T {0.32 um channel puts BIT_EN about 65 ps behind PASS at ss 1.0 and 0.9 V, a gate delay that tracks the release path with supply} 2280 1110 0 0 0.2 0.2 {}
 T {predriver, 3 um p for the reset} 2560 1110 0 0 0.2 0.2 {}
 T {sharp BIT_EN_N rise, so BIT_EN leaves 90 % soon after PASS is off} 2840 1110 0 0 0.2 0.2 {}
 T {26 um n gives a 42 ps fall at ss 1.0 V into 32 MIMs of 1.5 um, 6 um p restores it in precharge} 3120 1110 0 0 0.2 0.2 {}
@@ -68,7 +67,7 @@ C {lab_pin.sym} 580 -470 0 0 {name=l21 lab=ARM}
 C {lab_pin.sym} 540 -440 0 0 {name=l22 lab=ARM_N}
 C {lab_pin.sym} 580 -410 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 580 -440 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=Mrpa_wlen_p l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=Mrpa_wlen_p l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} -20 -200 0 0 {name=l26 lab=WLEN}
 C {lab_pin.sym} 20 -170 0 0 {name=l27 lab=RPA_N}
@@ -88,22 +87,22 @@ C {lab_pin.sym} 20 90 0 0 {name=l37 lab=RPA_S}
 C {lab_pin.sym} -20 120 0 0 {name=l38 lab=ARM}
 C {lab_pin.sym} 20 150 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 20 120 0 0 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -200 0 0 {name=Mrpa_drv_p l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -200 0 0 {name=Mrpa_drv_p l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -230 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 540 -200 0 0 {name=l42 lab=RPA_N}
 C {lab_pin.sym} 580 -170 0 0 {name=l43 lab=RPA}
 C {lab_pin.sym} 580 -200 0 0 {name=l44 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -40 0 0 {name=Mrpa_drv_n l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -40 0 0 {name=Mrpa_drv_n l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -70 0 0 {name=l45 lab=RPA}
 C {lab_pin.sym} 540 -40 0 0 {name=l46 lab=RPA_N}
 C {lab_pin.sym} 580 -10 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 580 -40 0 0 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -200 0 0 {name=Mrpa_load_p l=0.13u w=1u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -200 0 0 {name=Mrpa_load_p l=0.13u w=2.5u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 -230 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 1100 -200 0 0 {name=l50 lab=RPA}
 C {lab_pin.sym} 1140 -170 0 0 {name=l51 lab=VDD}
 C {lab_pin.sym} 1140 -200 0 0 {name=l52 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -40 0 0 {name=Mrpa_load_n l=0.13u w=2.4u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -40 0 0 {name=Mrpa_load_n l=0.13u w=3u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 -70 0 0 {name=l53 lab=VSS}
 C {lab_pin.sym} 1100 -40 0 0 {name=l54 lab=RPA}
 C {lab_pin.sym} 1140 -10 0 0 {name=l55 lab=VSS}
@@ -111,7 +110,7 @@ C {lab_pin.sym} 1140 -40 0 0 {name=l56 lab=VSS}
 C {capa.sym} 1400 100 0 0 {name=Cpa_wire m=1 value=5.8f}
 C {lab_pin.sym} 1400 70 0 0 {name=l57 lab=RPA}
 C {lab_pin.sym} 1400 130 0 0 {name=l58 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=Mrow_pa_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=Mrow_pa_p l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} -20 600 0 0 {name=l60 lab=RPA}
 C {lab_pin.sym} 20 630 0 0 {name=l61 lab=RWL_N}
@@ -121,12 +120,12 @@ C {lab_pin.sym} 300 570 0 0 {name=l63 lab=VDD}
 C {lab_pin.sym} 260 600 0 0 {name=l64 lab=VDD}
 C {lab_pin.sym} 300 630 0 0 {name=l65 lab=RWL_N}
 C {lab_pin.sym} 300 600 0 0 {name=l66 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 760 0 0 {name=Mrow_pa_n l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 760 0 0 {name=Mrow_pa_n l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 730 0 0 {name=l67 lab=RWL_N}
 C {lab_pin.sym} -20 760 0 0 {name=l68 lab=RPA}
 C {lab_pin.sym} 20 790 0 0 {name=l69 lab=RWL_S}
 C {lab_pin.sym} 20 760 0 0 {name=l70 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 920 0 0 {name=Mrow_pb_n l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 920 0 0 {name=Mrow_pb_n l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 890 0 0 {name=l71 lab=RWL_S}
 C {lab_pin.sym} -20 920 0 0 {name=l72 lab=VDD}
 C {lab_pin.sym} 20 950 0 0 {name=l73 lab=VSS}
@@ -136,7 +135,7 @@ C {lab_pin.sym} 580 570 0 0 {name=l75 lab=VDD}
 C {lab_pin.sym} 540 600 0 0 {name=l76 lab=RWL_N}
 C {lab_pin.sym} 580 630 0 0 {name=l77 lab=RWL}
 C {lab_pin.sym} 580 600 0 0 {name=l78 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 760 0 0 {name=Mrow_drv_n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 760 0 0 {name=Mrow_drv_n l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 730 0 0 {name=l79 lab=RWL}
 C {lab_pin.sym} 540 760 0 0 {name=l80 lab=RWL_N}
 C {lab_pin.sym} 580 790 0 0 {name=l81 lab=VSS}
@@ -151,7 +150,7 @@ C {lab_pin.sym} 1140 730 0 0 {name=l87 lab=VSS}
 C {lab_pin.sym} 1100 760 0 0 {name=l88 lab=RWL}
 C {lab_pin.sym} 1140 790 0 0 {name=l89 lab=VSS}
 C {lab_pin.sym} 1140 760 0 0 {name=l90 lab=VSS}
-C {capa.sym} 1400 900 0 0 {name=Cwl_wire m=1 value=7f}
+C {capa.sym} 1400 900 0 0 {name=Cwl_wire m=1 value=20.3f}
 C {lab_pin.sym} 1400 870 0 0 {name=l91 lab=RWL}
 C {lab_pin.sym} 1400 930 0 0 {name=l92 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -600 0 0 {name=Mdelay0_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -164,22 +163,22 @@ C {lab_pin.sym} 2260 -470 0 0 {name=l97 lab=DELAY0}
 C {lab_pin.sym} 2220 -440 0 0 {name=l98 lab=RWL}
 C {lab_pin.sym} 2260 -410 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 2260 -440 0 0 {name=l100 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 -600 0 0 {name=Mdelay1_p l=0.48u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 -600 0 0 {name=Mdelay1_p l=0.38u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2540 -630 0 0 {name=l101 lab=VDD}
 C {lab_pin.sym} 2500 -600 0 0 {name=l102 lab=DELAY0}
 C {lab_pin.sym} 2540 -570 0 0 {name=l103 lab=DELAY1}
 C {lab_pin.sym} 2540 -600 0 0 {name=l104 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 -440 0 0 {name=Mdelay1_n l=0.48u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 -440 0 0 {name=Mdelay1_n l=0.38u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2540 -470 0 0 {name=l105 lab=DELAY1}
 C {lab_pin.sym} 2500 -440 0 0 {name=l106 lab=DELAY0}
 C {lab_pin.sym} 2540 -410 0 0 {name=l107 lab=VSS}
 C {lab_pin.sym} 2540 -440 0 0 {name=l108 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -600 0 0 {name=Mdelay2_p l=0.48u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -600 0 0 {name=Mdelay2_p l=0.38u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -630 0 0 {name=l109 lab=VDD}
 C {lab_pin.sym} 2780 -600 0 0 {name=l110 lab=DELAY1}
 C {lab_pin.sym} 2820 -570 0 0 {name=l111 lab=DELAY2}
 C {lab_pin.sym} 2820 -600 0 0 {name=l112 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -440 0 0 {name=Mdelay2_n l=0.48u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -440 0 0 {name=Mdelay2_n l=0.38u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -470 0 0 {name=l113 lab=DELAY2}
 C {lab_pin.sym} 2780 -440 0 0 {name=l114 lab=DELAY1}
 C {lab_pin.sym} 2820 -410 0 0 {name=l115 lab=VSS}
@@ -264,14 +263,14 @@ C {lab_pin.sym} 2820 730 0 0 {name=l177 lab=REL}
 C {lab_pin.sym} 2780 760 0 0 {name=l178 lab=REL_N}
 C {lab_pin.sym} 2820 790 0 0 {name=l179 lab=VSS}
 C {lab_pin.sym} 2820 760 0 0 {name=l180 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1200 0 0 {name=Mbit1_p l=0.17u w=2.32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1200 0 0 {name=Mbit1_p l=0.32u w=2.32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2260 1170 0 0 {name=l181 lab=VDD}
-C {lab_pin.sym} 2220 1200 0 0 {name=l182 lab=FIRE_D}
+C {lab_pin.sym} 2220 1200 0 0 {name=l182 lab=FIRE_N}
 C {lab_pin.sym} 2260 1230 0 0 {name=l183 lab=BIT1}
 C {lab_pin.sym} 2260 1200 0 0 {name=l184 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1360 0 0 {name=Mbit1_n l=0.17u w=1.16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1360 0 0 {name=Mbit1_n l=0.32u w=1.16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 1330 0 0 {name=l185 lab=BIT1}
-C {lab_pin.sym} 2220 1360 0 0 {name=l186 lab=FIRE_D}
+C {lab_pin.sym} 2220 1360 0 0 {name=l186 lab=FIRE_N}
 C {lab_pin.sym} 2260 1390 0 0 {name=l187 lab=VSS}
 C {lab_pin.sym} 2260 1360 0 0 {name=l188 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1200 0 0 {name=Mbit2_p l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -304,9 +303,6 @@ C {lab_pin.sym} 3100 1330 0 0 {name=l209 lab=BIT_EN}
 C {lab_pin.sym} 3060 1360 0 0 {name=l210 lab=BIT_EN_N}
 C {lab_pin.sym} 3100 1390 0 0 {name=l211 lab=VSS}
 C {lab_pin.sym} 3100 1360 0 0 {name=l212 lab=VSS}
-C {sg13g2_pr/rppd.sym} 2000 1280 0 0 {name=Rgap w=0.5e-6 l=3.25e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 1250 0 0 {name=l213 lab=FIRE_N}
-C {lab_pin.sym} 2000 1310 0 0 {name=l214 lab=FIRE_D}
 C {ipin.sym} -500 -800 0 0 {name=p1 lab=WLEN}
 C {ipin.sym} -500 -770 0 0 {name=p2 lab=WE}
 C {ipin.sym} -500 -740 0 0 {name=p3 lab=ASSIST}

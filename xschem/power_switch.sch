@@ -11,7 +11,7 @@ T {standby clamps} -100 -100 0 0 0.3 0.3 {}
 T {drives 48 um of footer gates and the header driver on wake-up, 0.18 um long to leak a third in standby} 40 -530 0 0 0.2 0.2 {}
 T {16 um for the wake-up at ss -40 C, the largest standby leaker after the header} 320 -530 0 0 0.2 0.2 {}
 T {0.25 um long leaks a sixth of 0.13 um, 180 um brings VDDP within 20 mV 1.13 ns after STBY falls at ss 1.0 V -40 C} 740 -530 0 0 0.2 0.2 {}
-T {about 3 pF of gate on VDDP} 1040 -530 0 0 0.2 0.2 {}
+T {about 3.6 pF of gate on VDDP, 60 um so that VDDP droops under 30 mV at ss 1.0 V with the drawn REL and BIT_EN wires} 1040 -530 0 0 0.2 0.2 {}
 T {minimum, only holds a floating line low} 40 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -460 0 0 {name=Mstby_p l=0.18u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -490 0 0 {name=l1 lab=VDD}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 720 -490 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 680 -460 0 0 {name=l18 lab=HEADER_OFF}
 C {lab_pin.sym} 720 -430 0 0 {name=l19 lab=VDDP}
 C {lab_pin.sym} 720 -460 0 0 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -320 0 0 {name=Mdecouple l=5u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -320 0 0 {name=Mdecouple l=5u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -350 0 0 {name=l21 lab=VSS}
 C {lab_pin.sym} 980 -320 0 0 {name=l22 lab=VDDP}
 C {lab_pin.sym} 1020 -290 0 0 {name=l23 lab=VSS}

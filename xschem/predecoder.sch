@@ -14,11 +14,11 @@ T {PB drivers} -100 1620 0 0 0.3 0.3 {}
 T {drives two decode inputs, not critical} 40 -640 0 0 0.2 0.2 {}
 T {series pair, DEC has 0.8 ns to rise} 40 -230 0 0 0.2 0.2 {}
 T {DEC has 0.8 ns to fall} 40 120 0 0 0.2 0.2 {}
-T {weak, PA fall is not critical} 40 270 0 0 0.2 0.2 {}
+T {2.5 um, PA_N rises fast when WLEN falls, so the wordline closes in time} 40 270 0 0 0.2 0.2 {}
 T {WLEN on top, pulls PA_N down fast} 40 420 0 0 0.2 0.2 {}
 T {DEC is static by the time WLEN rises} 40 580 0 0 0.2 0.2 {}
-T {4 row NAND inputs and 40 um of wire} 40 770 0 0 0.2 0.2 {}
-T {weak, PA fall is not critical} 40 930 0 0 0.2 0.2 {}
+T {10 um for the four row NAND inputs, grown for their fall path, and 40 um of wire} 40 770 0 0 0.2 0.2 {}
+T {3 um, PA falls as fast as it rises} 40 930 0 0 0.2 0.2 {}
 T {address path, not critical} 40 1170 0 0 0.2 0.2 {}
 T {settles 0.8 ns before WLEN} 40 1670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=Ma0_inv_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -141,7 +141,7 @@ C {lab_pin.sym} 1980 50 0 0 {name=l93 lab=DEC3}
 C {lab_pin.sym} 1940 80 0 0 {name=l94 lab=A0_N}
 C {lab_pin.sym} 1980 110 0 0 {name=l95 lab=VSS}
 C {lab_pin.sym} 1980 80 0 0 {name=l96 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=Mpa0_nand_pw l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=Mpa0_nand_pw l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l97 lab=VDD}
 C {lab_pin.sym} -20 300 0 0 {name=l98 lab=WLEN}
 C {lab_pin.sym} 20 330 0 0 {name=l99 lab=PA0_N}
@@ -161,7 +161,7 @@ C {lab_pin.sym} 20 590 0 0 {name=l109 lab=PA0_S}
 C {lab_pin.sym} -20 620 0 0 {name=l110 lab=DEC0}
 C {lab_pin.sym} 20 650 0 0 {name=l111 lab=VSS}
 C {lab_pin.sym} 20 620 0 0 {name=l112 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 300 0 0 {name=Mpa1_nand_pw l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 300 0 0 {name=Mpa1_nand_pw l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 270 0 0 {name=l113 lab=VDD}
 C {lab_pin.sym} 540 300 0 0 {name=l114 lab=WLEN}
 C {lab_pin.sym} 580 330 0 0 {name=l115 lab=PA1_N}
@@ -181,7 +181,7 @@ C {lab_pin.sym} 580 590 0 0 {name=l125 lab=PA1_S}
 C {lab_pin.sym} 540 620 0 0 {name=l126 lab=DEC1}
 C {lab_pin.sym} 580 650 0 0 {name=l127 lab=VSS}
 C {lab_pin.sym} 580 620 0 0 {name=l128 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 300 0 0 {name=Mpa2_nand_pw l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 300 0 0 {name=Mpa2_nand_pw l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 270 0 0 {name=l129 lab=VDD}
 C {lab_pin.sym} 1100 300 0 0 {name=l130 lab=WLEN}
 C {lab_pin.sym} 1140 330 0 0 {name=l131 lab=PA2_N}
@@ -201,7 +201,7 @@ C {lab_pin.sym} 1140 590 0 0 {name=l141 lab=PA2_S}
 C {lab_pin.sym} 1100 620 0 0 {name=l142 lab=DEC2}
 C {lab_pin.sym} 1140 650 0 0 {name=l143 lab=VSS}
 C {lab_pin.sym} 1140 620 0 0 {name=l144 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 300 0 0 {name=Mpa3_nand_pw l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 300 0 0 {name=Mpa3_nand_pw l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 270 0 0 {name=l145 lab=VDD}
 C {lab_pin.sym} 1660 300 0 0 {name=l146 lab=WLEN}
 C {lab_pin.sym} 1700 330 0 0 {name=l147 lab=PA3_N}
@@ -221,42 +221,42 @@ C {lab_pin.sym} 1700 590 0 0 {name=l157 lab=PA3_S}
 C {lab_pin.sym} 1660 620 0 0 {name=l158 lab=DEC3}
 C {lab_pin.sym} 1700 650 0 0 {name=l159 lab=VSS}
 C {lab_pin.sym} 1700 620 0 0 {name=l160 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=Mpa0_drv_p l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=Mpa0_drv_p l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l161 lab=VDD}
 C {lab_pin.sym} -20 800 0 0 {name=l162 lab=PA0_N}
 C {lab_pin.sym} 20 830 0 0 {name=l163 lab=PA0}
 C {lab_pin.sym} 20 800 0 0 {name=l164 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=Mpa0_drv_n l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=Mpa0_drv_n l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 0 {name=l165 lab=PA0}
 C {lab_pin.sym} -20 960 0 0 {name=l166 lab=PA0_N}
 C {lab_pin.sym} 20 990 0 0 {name=l167 lab=VSS}
 C {lab_pin.sym} 20 960 0 0 {name=l168 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 800 0 0 {name=Mpa1_drv_p l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 800 0 0 {name=Mpa1_drv_p l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 770 0 0 {name=l169 lab=VDD}
 C {lab_pin.sym} 540 800 0 0 {name=l170 lab=PA1_N}
 C {lab_pin.sym} 580 830 0 0 {name=l171 lab=PA1}
 C {lab_pin.sym} 580 800 0 0 {name=l172 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 960 0 0 {name=Mpa1_drv_n l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 960 0 0 {name=Mpa1_drv_n l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 930 0 0 {name=l173 lab=PA1}
 C {lab_pin.sym} 540 960 0 0 {name=l174 lab=PA1_N}
 C {lab_pin.sym} 580 990 0 0 {name=l175 lab=VSS}
 C {lab_pin.sym} 580 960 0 0 {name=l176 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 800 0 0 {name=Mpa2_drv_p l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 800 0 0 {name=Mpa2_drv_p l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 770 0 0 {name=l177 lab=VDD}
 C {lab_pin.sym} 1100 800 0 0 {name=l178 lab=PA2_N}
 C {lab_pin.sym} 1140 830 0 0 {name=l179 lab=PA2}
 C {lab_pin.sym} 1140 800 0 0 {name=l180 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 960 0 0 {name=Mpa2_drv_n l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 960 0 0 {name=Mpa2_drv_n l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 930 0 0 {name=l181 lab=PA2}
 C {lab_pin.sym} 1100 960 0 0 {name=l182 lab=PA2_N}
 C {lab_pin.sym} 1140 990 0 0 {name=l183 lab=VSS}
 C {lab_pin.sym} 1140 960 0 0 {name=l184 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 800 0 0 {name=Mpa3_drv_p l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 800 0 0 {name=Mpa3_drv_p l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 770 0 0 {name=l185 lab=VDD}
 C {lab_pin.sym} 1660 800 0 0 {name=l186 lab=PA3_N}
 C {lab_pin.sym} 1700 830 0 0 {name=l187 lab=PA3}
 C {lab_pin.sym} 1700 800 0 0 {name=l188 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 960 0 0 {name=Mpa3_drv_n l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 960 0 0 {name=Mpa3_drv_n l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 930 0 0 {name=l189 lab=PA3}
 C {lab_pin.sym} 1660 960 0 0 {name=l190 lab=PA3_N}
 C {lab_pin.sym} 1700 990 0 0 {name=l191 lab=VSS}
