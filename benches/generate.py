@@ -42,7 +42,32 @@ def leakage():
     return lines
 
 
-FILES = {"leakage.inc": leakage}
+def macro():
+    lines = header("macro bench: pin buffers, output loads and the stored pattern of the standby start")
+
+    lines += ["", "* address, data and write-enable pins through kit buffers"]
+    lines += [f"Xbuffer_a{bit} a{bit} bridge_a{bit} vdd 0 sg13g2_buf_2" for bit in range(4)]
+    lines += [f"Xbuffer_d{bit} d{bit} bridge_d{bit} vdd 0 sg13g2_buf_2" for bit in range(COLUMNS)]
+    lines += [f"Xbuffer_nsel{bit} nsel{bit} bridge_nsel{bit} vdd 0 sg13g2_buf_2" for bit in range(COLUMNS)]
+
+    lines += ["", "* one gate on each Q"]
+    lines += [f"Xload_q{bit} load_q{bit} q{bit} vdd 0 sg13g2_inv_1" for bit in range(COLUMNS)]
+
+    lines += ["", "* the inverse checkerboard, high nodes held through the operating point"]
+    for row in range(ROWS):
+        nodes = [cell_node(column, row, checkerboard_high(row, column)) for column in range(COLUMNS)]
+        lines.append(".ic " + " ".join(f"v({node})={{vdd}}" for node in nodes))
+    return lines
+
+
+def read_row():
+    lines = header("read bench: the rest of the selected row, each cell its own mismatch sample")
+    lines += [f"Xrow{column} vdd vdd wl15 row{column}_q row{column}_qb vdd 0 0 bitcell" for column in range(1, COLUMNS)]
+    lines.append(".ic " + " ".join(f"v(row{column}_q)=0" for column in range(1, COLUMNS)))
+    return lines
+
+
+FILES = {"leakage.inc": leakage, "macro.inc": macro, "read_row.inc": read_row}
 
 
 def main():

@@ -36,21 +36,7 @@ Xaddress_buffer address vdd vdd 0 sg13g2_buf_2
 Xdecoder address address address address wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp 0 row_decoder
 
 * rest of row 15, each cell its own mismatch sample, and the neighbours' shares of the wordline
-Xrow1 vdd vdd wl15 row1_q row1_qb vdd 0 0 bitcell
-Xrow2 vdd vdd wl15 row2_q row2_qb vdd 0 0 bitcell
-Xrow3 vdd vdd wl15 row3_q row3_qb vdd 0 0 bitcell
-Xrow4 vdd vdd wl15 row4_q row4_qb vdd 0 0 bitcell
-Xrow5 vdd vdd wl15 row5_q row5_qb vdd 0 0 bitcell
-Xrow6 vdd vdd wl15 row6_q row6_qb vdd 0 0 bitcell
-Xrow7 vdd vdd wl15 row7_q row7_qb vdd 0 0 bitcell
-Xrow8 vdd vdd wl15 row8_q row8_qb vdd 0 0 bitcell
-Xrow9 vdd vdd wl15 row9_q row9_qb vdd 0 0 bitcell
-Xrow10 vdd vdd wl15 row10_q row10_qb vdd 0 0 bitcell
-Xrow11 vdd vdd wl15 row11_q row11_qb vdd 0 0 bitcell
-Xrow12 vdd vdd wl15 row12_q row12_qb vdd 0 0 bitcell
-Xrow13 vdd vdd wl15 row13_q row13_qb vdd 0 0 bitcell
-Xrow14 vdd vdd wl15 row14_q row14_qb vdd 0 0 bitcell
-Xrow15 vdd vdd wl15 row15_q row15_qb vdd 0 0 bitcell
+.include generated/read_row.inc
 Cwordline_wire wl15 0 {15*track_wl}
 
 * column under test, read from its far row
@@ -66,7 +52,6 @@ Xq_buffer q_out q vdd 0 sg13g2_buf_2
 .ic v(xcol.xcell0_qb)=0 v(xcol.xcell1_qb)=0 v(xcol.xcell2_qb)=0 v(xcol.xcell3_qb)=0 v(xcol.xcell4_qb)=0
 .ic v(xcol.xcell5_qb)=0 v(xcol.xcell6_qb)=0 v(xcol.xcell7_qb)=0 v(xcol.xcell8_qb)=0 v(xcol.xcell9_qb)=0
 .ic v(xcol.xcell10_qb)=0 v(xcol.xcell11_qb)=0 v(xcol.xcell12_qb)=0 v(xcol.xcell13_qb)=0 v(xcol.xcell14_qb)=0
-.ic v(row1_q)=0 v(row2_q)=0 v(row3_q)=0 v(row4_q)=0 v(row5_q)=0 v(row6_q)=0 v(row7_q)=0 v(row8_q)=0 v(row9_q)=0 v(row10_q)=0 v(row11_q)=0 v(row12_q)=0 v(row13_q)=0 v(row14_q)=0 v(row15_q)=0
 * Start Q at 1, so that the first read of 0 has an edge to time.
 .ic v(xcol.xsense.q_n)=0
 

@@ -4,29 +4,30 @@ rionblsram write bench
 
 * operation starts (WLEN rise): the far cell written to 0 and back to 1 with the assist, then to 0
 * with the assist off
-.param t1=1.2n t2=6.0n t3=10.8n tedge=50p
-.csparam run_vdd={vdd} t_second={t2} t_third={t3}
+* The wordline window is 1.6 ns, as the sequencer gives it; the write-Vmin search stretches it.
+.param window=1.6n t1={0.75*window} t2={t1+3*window} t3={t2+3*window} tedge=50p
+.csparam run_vdd={vdd} t_second={t2} t_third={t3} t_tail={0.75*window}
 
 * supplies, macro and pin drivers apart
 Vdd vdd 0 {vdd}
 Vpin vpin 0 {vdd}
 
 * pin sources into kit buffers
-Vwlen_in wlen_in 0 pwl(0 0 {t1} 0 {t1+tedge} {vdd} {t1+1.6n} {vdd} {t1+1.6n+tedge} 0
-+ {t2} 0 {t2+tedge} {vdd} {t2+1.6n} {vdd} {t2+1.6n+tedge} 0
-+ {t3} 0 {t3+tedge} {vdd} {t3+1.6n} {vdd} {t3+1.6n+tedge} 0)
-Vpre_in pre_in 0 pwl(0 0 {t1-0.8n} 0 {t1-0.8n+tedge} {vdd} {t1+2.4n} {vdd} {t1+2.4n+tedge} 0
-+ {t2-0.8n} 0 {t2-0.8n+tedge} {vdd} {t2+2.4n} {vdd} {t2+2.4n+tedge} 0
-+ {t3-0.8n} 0 {t3-0.8n+tedge} {vdd} {t3+2.4n} {vdd} {t3+2.4n+tedge} 0)
-Vwe_in we_in 0 pwl(0 0 {t1-0.8n} 0 {t1-0.8n+tedge} {vdd} {t1+2.4n} {vdd} {t1+2.4n+tedge} 0
-+ {t2-0.8n} 0 {t2-0.8n+tedge} {vdd} {t2+2.4n} {vdd} {t2+2.4n+tedge} 0
-+ {t3-0.8n} 0 {t3-0.8n+tedge} {vdd} {t3+2.4n} {vdd} {t3+2.4n+tedge} 0)
-Vnsel_in nsel_in 0 pwl(0 0 {t1-0.8n} 0 {t1-0.8n+tedge} {vdd} {t1+1.6n} {vdd} {t1+1.6n+tedge} 0
-+ {t2-0.8n} 0 {t2-0.8n+tedge} {vdd} {t2+1.6n} {vdd} {t2+1.6n+tedge} 0
-+ {t3-0.8n} 0 {t3-0.8n+tedge} {vdd} {t3+1.6n} {vdd} {t3+1.6n+tedge} 0)
-Vassist_in assist_in 0 pwl(0 {vdd} {t3-0.8n} {vdd} {t3-0.8n+tedge} 0)
-Vd_in d_in 0 pwl(0 0 {t2-0.8n} 0 {t2-0.8n+tedge} {vdd} {t3-0.8n} {vdd} {t3-0.8n+tedge} 0)
-Vd_word_in d_word_in 0 pwl(0 {vdd} {t2-0.8n} {vdd} {t2-0.8n+tedge} 0 {t3-0.8n} 0 {t3-0.8n+tedge} {vdd})
+Vwlen_in wlen_in 0 pwl(0 0 {t1} 0 {t1+tedge} {vdd} {t1+window} {vdd} {t1+window+tedge} 0
++ {t2} 0 {t2+tedge} {vdd} {t2+window} {vdd} {t2+window+tedge} 0
++ {t3} 0 {t3+tedge} {vdd} {t3+window} {vdd} {t3+window+tedge} 0)
+Vpre_in pre_in 0 pwl(0 0 {t1-window/2} 0 {t1-window/2+tedge} {vdd} {t1+1.5*window} {vdd} {t1+1.5*window+tedge} 0
++ {t2-window/2} 0 {t2-window/2+tedge} {vdd} {t2+1.5*window} {vdd} {t2+1.5*window+tedge} 0
++ {t3-window/2} 0 {t3-window/2+tedge} {vdd} {t3+1.5*window} {vdd} {t3+1.5*window+tedge} 0)
+Vwe_in we_in 0 pwl(0 0 {t1-window/2} 0 {t1-window/2+tedge} {vdd} {t1+1.5*window} {vdd} {t1+1.5*window+tedge} 0
++ {t2-window/2} 0 {t2-window/2+tedge} {vdd} {t2+1.5*window} {vdd} {t2+1.5*window+tedge} 0
++ {t3-window/2} 0 {t3-window/2+tedge} {vdd} {t3+1.5*window} {vdd} {t3+1.5*window+tedge} 0)
+Vnsel_in nsel_in 0 pwl(0 0 {t1-window/2} 0 {t1-window/2+tedge} {vdd} {t1+window} {vdd} {t1+window+tedge} 0
++ {t2-window/2} 0 {t2-window/2+tedge} {vdd} {t2+window} {vdd} {t2+window+tedge} 0
++ {t3-window/2} 0 {t3-window/2+tedge} {vdd} {t3+window} {vdd} {t3+window+tedge} 0)
+Vassist_in assist_in 0 pwl(0 {vdd} {t3-window/2} {vdd} {t3-window/2+tedge} 0)
+Vd_in d_in 0 pwl(0 0 {t2-window/2} 0 {t2-window/2+tedge} {vdd} {t3-window/2} {vdd} {t3-window/2+tedge} 0)
+Vd_word_in d_word_in 0 pwl(0 {vdd} {t2-window/2} {vdd} {t2-window/2+tedge} 0 {t3-window/2} 0 {t3-window/2+tedge} {vdd})
 Xbuf_wlen wlen wlen_in vpin 0 sg13g2_buf_4
 Xbuf_pre pre_n pre_in vpin 0 sg13g2_buf_4
 Xbuf_we we we_in vpin 0 sg13g2_buf_4
@@ -107,7 +108,7 @@ Xprobe_driver probe_bl probe_blb probe_low probe_high probe_low vdd 0 write_driv
 
 * boost capacitance, from the current of a lone capacitor under a 10 mV/ns ramp
 * A transient probe, since an ac analysis would solve the whole bench's operating point once more.
-Vprobe_cb cbp 0 pwl(0 0 20n 0.2)
+Vprobe_cb cbp 0 pwl(0 0 100n 1)
 XCprobe cbp 0 cap_cmim w={boost_side} l={boost_side}
 
 * the other 15 columns of row 15, written with the rest of the word
@@ -154,9 +155,9 @@ save i(vprobe_cb) i(vprobe_bl) v(vdd) v(vddp) v(pre_n) v(wl15) v(bl) v(blb) v(bi
 * run three operations, or two at 1.32 V, where the unassisted write is not needed
 * The internal step is capped at 50 ps: against 20 ps the figures move by under 0.5 mV and 0.1 ps.
 if run_vdd gt 1.1
-  let stop = t_second + 1.2e-9
+  let stop = t_second + t_tail
 else
-  let stop = t_third + 1.2e-9
+  let stop = t_third + t_tail
 end
 tran 20p $&stop 0 50p
 rusage time

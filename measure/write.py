@@ -168,6 +168,8 @@ def measure(data, boost_ff=None):
     if len(spans) > len(ASSISTED):
         _, taken = write_time(data, *spans[UNASSISTED], supply / 2)
         figures["write_fail_noassist"] = int(taken is None)
+        inside = window(data["time"], *spans[UNASSISTED])
+        figures["undershoot_noassist_mv"] = float(np.minimum(data["bl"], data["blb"])[inside].min()) * 1e3
         if taken is not None:
             figures["write_time_noassist_ns"] = taken * 1e9
 
@@ -210,7 +212,10 @@ def main():
     try:
         data = read(folder / "write.dat", ["time", "supply", "vddp", "pre_n", "wl", "q", "qb", "bl", "blb", "bit_en", "pg"])
         probes = read(folder / "probes.dat", ["c_boost_ff", "write_path_ohm"], points=1)
-        figures = measure(data, float(probes["c_boost_ff"][0]))
+        boost = float(probes["c_boost_ff"][0])
+        if not boost > 0:
+            raise WaveformError(f"the boost capacitor probe reads {boost} fF, so its ramp ended before the run")
+        figures = measure(data, boost)
         figures["write_path_ohm"] = float(probes["write_path_ohm"][0])
     except WaveformError as error:
         print(f"error: {error}")

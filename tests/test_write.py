@@ -25,6 +25,7 @@ def test_known_answers():
     assert found["write_time_noassist_ns"] == pytest.approx(1.1, abs=0.01)
     assert found["write_fail"] == 0
     assert found["write_fail_noassist"] == 0
+    assert found["undershoot_noassist_mv"] == pytest.approx(0, abs=1)
     assert found["undershoot_mv"] == pytest.approx(-150, abs=1)
     assert found["undershoot_blb_mv"] == pytest.approx(-170, abs=1)
     assert found["bit_en_delay_ns"] == pytest.approx(0.8, abs=0.01)
