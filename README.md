@@ -18,7 +18,7 @@ rionblsram is a 16 word by 16 bit single-port 6T SRAM hard macro on IHP SG13G2, 
 
 A word is one row, so a write reaches every column whose NSEL bit is set. The boost generator's replica wordline is a 17th row driver with the load of a real row, so its far end rises with the selected wordline's far end. It starts an inverter delay chain whose tap drives REL, which turns off the write drivers' pass gates, and one stage later the BIT_EN driver into the 32 boost capacitors.
 
-Between operations the macro can be put in standby. A footer in each column then lets the cells' ground VSSA rise to about 0.3 V, held by two minimum diodes in series, the bit lines float, and a 180 um PMOS header cuts the periphery supply VDDP (decoder, boost generator, write drivers, sense-amplifier output logic) from VDD, while clamps hold every wordline, the replica wordline and REL low. Every PMOS whose drain touches a bit line or a sense node has its n-well on VDD.
+Between operations the macro can be put in standby. A footer in each column then lets the cells' ground VSSA rise, held by two minimum diodes in series, to 0.16 to 0.59 V depending on the corner and supply (snm bench's operating point, 40 samples; about 0.3 V at tt), the bit lines float, and a 180 um PMOS header cuts the periphery supply VDDP (decoder, boost generator, write drivers, sense-amplifier output logic) from VDD, while clamps hold every wordline, the replica wordline and REL low. Every PMOS whose drain touches a bit line or a sense node has its n-well on VDD.
 
 ## Results
 
@@ -57,7 +57,11 @@ Not met: the plan's wake-up budget of 1.2 ns is missed at ss 1.0 V -40 C (1.295 
 
 The drawn column is simulated as its Magic extraction (capacitance only) wherever a bench holds a column: the write, read, leakage and model benches, and the column's own `column_write` bench in `signoff/column.toml`. Two benches take the schematic copy `column_schematic`, which the Makefile writes from `spice/column.spice` with its estimated bit-line wires. The energy bench does so because the specification sets write energy on the schematic. The macro bench does so for time, because one run on the 16 extracted columns took 42 cpu-minutes against about 20. The snm bench holds the schematic bit cell and the offset bench the schematic sense amplifier.
 
-The model bench (`measure/model.py`) simulates the column's write and read at 1.0, 1.16 and 1.32 V at the corner it runs at, writes the tables of write time, read access, bit-line and boost capacitance and release kick into its run folder, and runs the model (`model/rionblsram_model.sv`) in Icarus against the transistors' write time at 1.08 and 1.24 V. It also prints the model's undershoot, -r x VDD less the release kick, at 1.0 and 1.32 V, which two rows of the project's own hold to the specification's limits. The logic bench (`benches/logic.py`) runs the sequencer around the model with directed sequences and 400 random operations against a scoreboard, with tables at the slowest timing that the specification's rows allow, and the reset test, which reports any unknown output from the first falling edge after a rising edge has taken reset. The flow bench (`flow/flow.py`) takes `rtl/sequencer.sv` through the stock OpenROAD flow on the sg13g2 stdcells with the slow and fast Liberty corners and a 5 % derate. The flow's own `make lvs` fails as installed, so it is not used.
+The model bench (`benches/model.py`) simulates the column's write and read at 1.0, 1.16 and 1.32 V at the corner it runs at, writes the tables of write time, read access, bit-line and boost capacitance and release kick into its run folder, and runs the model (`model/rionblsram_model.sv`) in Icarus against the transistors' write time at 1.08 and 1.24 V. It also prints the model's undershoot, -r x VDD less the release kick, at 1.0 and 1.32 V, which two rows of the project's own hold to the specification's limits. The logic bench (`benches/logic.py`) runs the sequencer around the model with directed sequences and 400 random operations against a scoreboard, with tables at the slowest timing that the specification's rows allow, and the reset test, which reports any unknown output from the moment reset is asserted. Every register of the sequencer is reset asynchronously, so its outputs are known from then on. The flow bench (`flow/flow.py`) takes `rtl/sequencer.sv` through the stock OpenROAD flow on the sg13g2 stdcells with the slow and fast Liberty corners and a 5 % derate. The kit has no 1.0 V Liberty, so the flow bench also simulates a chain of kit stdcells along the worst setup path in ngspice at ss 1.0 V, -40 and 85 C and at the slow Liberty's own corner (1.08 V, 125 C), and times the routed design a second time with the worst delay ratio (1.32) as a derate. The flow's own `make lvs` fails as installed, so it is not used.
+
+The flow differs from the platform's defaults where the kit or the macro needs it. It times the slow and fast Liberty corners together and repairs hold with a 0.05 ns margin, because the stock flow repairs one corner only. Timing is repaired after the clock tree with the constraints read again, so that the propagated clock is seen. The clock tree's clusters hold at most 8 sinks with a root buffer every 100 um, because the Liberty's fanout limit of 8 binds the tree too. Routing tracks are set on the cells' 0.48 by 0.42 um grid with a layer adjustment of 0.3, because the platform's tracks miss that grid. Fill leaves out decap cells. Ports are left unbuffered, because a port buffer adds a gate to every pin's 0.6 ns budget. While the flow repairs, the data paths' cells are slowed to 1.35 times the slow Liberty, a little above the ratio that the stdcell chain finds at ss 1.0 V, so that repair works toward the macro's 1.0 V rail. Sign-off timing is taken without that factor at the slow and fast corners, and again at 1.0 V with the measured ratio.
+
+Every row wire carries the drawn pitch's load: each column, extracted or schematic, holds one column's share of every wordline, REL and BIT_EN (1.27, 4.12 and 1.93 fF, read from the drawn column's extraction by `layout/row_tracks.py` into `spice/row_tracks.spice`), the replica wordline carries 16 wordline shares, and the write and read benches add the shares of their 15 stand-in neighbour columns. The write bench writes the far cell to 0 and back to 1 with the assist, so that both boost capacitors couple on the extraction, and then to 0 with ASSIST low (below 1.1 V only). Rows of the project's own hold the release lead and the wordline's closing before PRE_N (every corner at 1.0 V, and ss 0.9 V), every failure count at every supply that its bench runs, BLB's undershoot, the hold margin at the settled standby VSSA (at least 50 mV, every corner at 1.0 and 1.32 V), the retention read of the macro bench, and the sequencer's setup slack at 1.0 V. The macro bench starts from the corner's own settled standby with the inverse checkerboard in every row (VDDP held at 0 V, VSSA left to the operating point), wakes, reads every row back, then writes and reads the checkerboard and its inverse with one masked row.
 
 Four planted faults are patches that `signoff run` applies to a copy, each beginning with a note that it is a deliberate test bug:
 
@@ -126,8 +130,8 @@ make crossings # the shortest benches at the crossings of the specification's ra
 | `crossings/` | The crossing corners of `make crossings`, outside CI |
 | `spice/` | Hand-written levels: column, row_decoder, rionblsram |
 | `rtl/` | The sequencer, synthesisable SystemVerilog |
-| `benches/` | ngspice decks, one per group of rows, and the stimulus of the macro bench |
-| `measure/` | Measurement scripts run after the decks, with their tests in `tests/` |
+| `benches/` | ngspice decks, one per group of rows, the runners of the model and offset benches, the stimulus of the macro bench, and `generate.py`, which writes the decks' repeated lines into `benches/generated/` |
+| `measure/` | Measurement scripts that read the decks' waveforms, with their tests in `tests/` |
 | `signoff/` | The sign-off configuration, the locked limits and the open items |
 | `model/` | The real-number SystemVerilog model of the macro and its own small testbench |
 | `flow/` | The script and settings that take the sequencer through the stock OpenROAD flow |
