@@ -8,6 +8,8 @@ Boost capacitor too large for the 1.32 V end of the undershoot row
 
 With the planned 1.45 um square cap_cmim the write bench gave -243 mV at tt 1.0 V and -274 mV at ff 1.32 V with the MIM at bcs (schematic, ``signoff sim signoff/rionblsram.toml write``, no mismatch). Scaled to ss 1.32 V with the MIM at wcs it would pass the -300 mV limit. The cause is the write driver's own release: when its pass gates turn off, their gate charge kicks the held bit line 50 to 70 mV below ground before BIT_EN falls, a term that the plan's coupling-ratio budget did not carry. The capacitor was cut to 1.15 um square, just above the kit's 1.14 um MIM minimum, which gave -283 mV at ss 1.32 V and -211 mV at ss 1.0 V. The effective coupling over the BIT_EN edge is now about 0.11, below the plan's window of 0.167 to 0.207, and the release kick supplies the rest of the undershoot.
 
+Fixed: the driver was resized (2 um drive, 0.5 um pass gates) and the capacitor sized on the extraction, 1.5 um square.
+
 Probe names in the write bench
 -------------------------------
 
@@ -23,15 +25,21 @@ Undershoot past -300 mV on the worst sample at ss 1.32 V
 
 With the 1.15 um capacitor and the larger REL driver, the worst of 40 samples at ss 1.32 V -40 C with the MIM at wcs reached -302.1 mV, against -299.6 mV or better in the other 39 (schematic, ``signoff run signoff/rionblsram.toml``). The cause is the same release kick as above, which grows with the supply and with a faster pass-gate edge. The capacitor is at the kit's minimum size, so the fix has to shrink the kick itself, for example with a narrower pass gate or a pass-gate edge that ends while the driver still conducts. The row stays open until then.
 
+Fixed: with the smaller write driver and the 1.5 um capacitor on the extraction the worst sample at ss 1.32 V is near -222 mV (run I).
+
 Release lead negative in some samples
 -------------------------------------
 
 The release lead (pass-gate gates at 0.3 V to BIT_EN at 90 %) was negative in 6 of 40 samples at ss 1.0 V -40 C on the boost generator's own bench, and -0.45 ps on the worst write-bench sample there. The gap between REL and BIT_EN is the difference of two path delays of about 200 ps each, so its sigma is about 6 ps. The stages that set the gap (the first BIT_EN stage, the first REL stage and the set-reset gate) are to be upsized for matching and the gap retuned.
 
+Fixed with the drawn row loads: see "Release late with the drawn row loads" below.
+
 BIT_EN after WLEN at 0.9 V
 --------------------------
 
 At ss 0.9 V -40 C the boost edge comes 0.125 ns after WLEN falls, although the wordline itself stays high 0.76 ns longer (boost generator bench, no mismatch). About 0.35 ns of fixed logic after the delay chain roughly doubles at 0.9 V, and a flatter, longer-channel chain gained only 20 ps. A delay element that varies less with the corner is needed for the 0.9 V stretch row.
+
+Fixed: at ss 0.9 V the boost edge now comes 1.32 ns after the wordline, 0.35 ns before WLEN falls (write bench, nominal).
 
 Metastable output latches in the leakage bench
 ----------------------------------------------
@@ -57,6 +65,8 @@ Array share over its budget with the narrow pull-up
 ---------------------------------------------------
 
 The 0.15 um wide, 0.18 um long pull-up leaks about 3.1 nA a micron at ff 85 C 1.32 V, not the 1.3 nA of a wide device, so the cells stay near 0.61 nA per bit even with VSSA at 0.35 V. Two minimum diodes in series now hold VSSA near 0.33 V (0.17 V with one), which brings the array share from 0.82 to 0.63 nA per bit. The array's budget of 0.5 nA per bit is not met without a change to the cell, although the whole macro meets the 2 nA limit.
+
+Open: the array's 0.5 nA per bit budget is not met; the 2 nA row is.
 
 VDDP late on wake-up
 --------------------
@@ -137,3 +147,38 @@ Multiplied neighbours without their boost capacitors
 ----------------------------------------------------
 
 To save time the write bench's 15 neighbour columns were tried as five instances with a multiplier of 3. ngspice multiplies the transistors and plain capacitors inside an instance, but not the kit's cap_cmim, whose capacitor is a model device inside its own subcircuit: a lone cap_cmim of 1.5 um square with 15 fF beside it drew 48.6 uA under a 1 V/ns ramp with m=3 against 18.6 uA with m=1, against the 55.8 uA that three copies draw. The neighbours then hung 10 boost capacitors on BIT_EN instead of 30, and each neighbour's bit line had a third of its coupling. The figures at tt 1.0 V hardly moved (BIT_EN fall 39.28 against 39.14 ps, undershoot -156.25 against -155.91 mV), which is why the single comparison run did not show it. The bench has the 15 neighbours again. Run H and the crossing run C were made with the multiplied neighbours; their write figures are superseded by run I and by the crossing run C2. The read bench's multiplied cell holds transistors alone, which a 15-fold wordline current confirmed.
+
+Release late with the drawn row loads
+-------------------------------------
+
+With the wire of the drawn pitch on every row line (16 extracted column tracks: REL 66 fF, BIT_EN 31 fF, the wordline 20 fF), the release lead at ss 1.0 V fell from +3.5 to -22.4 ps and to -51.8 ps at ss 0.9 V, and the low bit line was 54 mV below ground when the pass gates let go (write bench, nominal). The rppd gap resistor before BIT_EN's first stage was replaced by a 0.32 um long first stage, whose delay tracks the release path with supply, and the delay chain was shortened (0.38 um stages) to keep the edge near 0.8 ns at tt. The lead is now 17.8 to 34.9 ps at ss 1.0 V and 2.4 to 28.2 ps at ss 0.9 V over 40 samples. The release gap grew to 57 to 83 ps, over the plan's 20 to 40 ps budget, which no row holds. Fixed for the lead; the gap budget is open.
+
+Wordline open at precharge
+--------------------------
+
+At ss 0.9 V the far wordline fell under 10 % 0.35 ns after PRE_N fell, because the fall path was sized "not critical": a 1.5 um NMOS against an 8 um PMOS in the predecoder's driver, 1.5 um PMOS in its NAND, and 1.2 um in the row driver's NMOS. The fall devices now match the rise (predecoder NAND pull-ups 2.5 um, driver 10 um p and 3 um n, row driver NMOS 3 um, and the replica row alike), which closes the wordline 0.30 ns before PRE_N at ss 1.0 V and 0.044 ns before at ss 0.9 V (nominal). Fixed.
+
+Standby operating point of the macro with VDDP free
+---------------------------------------------------
+
+With the storage nodes held and VDDP left to the operating point, the macro bench's operating point failed at ss -40 C in gmin stepping, source stepping and ngspice's transient operating point, on the periphery's floating nodes. Left free at tt, VDDP settles at 25.6 mV. The bench now holds VDDP at 0 V through the operating point and leaves VSSA, the low storage nodes and the floating bit lines to it. Worked round.
+
+Macro transient at ff with trtol 7
+----------------------------------
+
+ngspice lowers trtol from 7 to 1 for the whole circuit when XSPICE devices are present, as the macro bench's bridges are. Giving it back 7 (``set xtrtol=7``) cut a tt run to 63 % of its time with every Q and SAE edge within 17 ps, but the ff run stopped with "timestep too small" at 121 ns in a kit pin buffer. Open: the bench runs at trtol 1.
+
+Wake-up from the settled standby at ss
+--------------------------------------
+
+From the settled standby at ss 1.0 V -40 C, wake-up takes 1.340 ns against the plan's 1.2 ns budget (nominal, macro bench), inside the one period that the sequencer leaves. The bit lines float near 0.835 V in standby there, and BLB0 is the last node to settle as the precharge restores 165 mV. Open: a stronger or earlier precharge in the column would meet the budget.
+
+Sequencer at 1.0 V
+------------------
+
+The second timing pass at 1.0 V (slow Liberty cells slowed by the 1.32 ratio of a kit stdcell chain at ss 1.0 V -40 C) first gave about -0.12 ns. Asynchronous reset made the release of reset to the falling-edge registers fail recovery by 0.25 ns, which a multicycle exception mends, since those registers still see their reset values at D on the first falling edge after release. Port buffers off with a larger repair margin made an internal path worse (-0.43 ns); a registered ready and request fields taken while ready brought it to -0.13 ns, and repair against 1.35 times the slow cells to -0.085 ns. Open: the row stands in the open items.
+
+Boost probe past its ramp
+-------------------------
+
+The write bench's boost-capacitor probe ramps for 20 ns, and the write-Vmin search's stretched window ran past it, so the probe read 0 fF and C_BL came out as -0 fF. The ramp is now 100 ns at the same slope, and the measurement refuses a probe that reads no capacitance. Fixed.
