@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists rtl macro logic flow test crossings clean generated
+.PHONY: all netlists rtl macro logic flow test crossings clean generated assist
 
 all: netlists rtl layout
 
@@ -64,6 +64,20 @@ CROSSINGS := ss_cold_bcs,sf_cold_bcs,ff_hot_wcs,ff_hot_low
 crossings: all
 	signoff sim crossings/rionblsram.toml snm write read --corner $(CROSSINGS) -j $(shell nproc) --out build/signoff/crossings
 	signoff sim crossings/rionblsram.toml leakage --corner ff_hot_wcs,ff_hot_low -j $(shell nproc) --out build/signoff/crossings_leakage
+
+# The assist's worth, outside CI: write Vmin at sf and ss -40 C with and without the assist, 40 samples,
+# the wordline window stretched as each supply needs, and the write margin at 1.0 V.
+JOBS ?= $(shell nproc)
+ASSIST_POINTS := 1.0:1.6n 0.95:1.6n 0.9:1.6n 0.85:2.4n 0.8:2.4n 0.75:3.2n 0.7:3.2n
+assist: all
+	rm -rf build/signoff/assist
+	mkdir -p build/signoff/assist
+	for point in $(ASSIST_POINTS); do \
+	  signoff sim signoff/rionblsram.toml write --corner sf,ss --samples 40 --at vdd=$${point%%:*} --at window=$${point##*:} \
+	    -j $(JOBS) --out build/signoff/assist/$${point%%:*} > build/signoff/assist/$${point%%:*}.log; \
+	done
+	signoff sim signoff/rionblsram.toml snm --corner sf,ss --samples 40 --at vdd=1.0 -j $(JOBS) --out build/signoff/assist/trip > build/signoff/assist/trip.log
+	$(PYTHON) measure/assist.py build/signoff/assist
 
 clean:
 	rm -rf build
