@@ -107,13 +107,49 @@ You enter standby after an operation's precharge and leave it one period before 
    * - Time
      - Standby
    * - entry
-     - STBY and PRE_N rise together, after the precharge of the last operation. The bit lines float, the cells' ground rises to about 0.3 V and the periphery supply VDDP is cut.
+     - STBY and PRE_N rise together, after the precharge of the last operation. The bit lines float, the cells' ground rises to its settled level (0.16 to 0.59 V, see below) and the periphery supply VDDP is cut.
    * - exit
      - STBY and PRE_N fall together at least one period (1.6 ns) before PRE_N rises for the next operation. VDDP, the cells' ground and the bit lines are restored within that period.
 
 Q is not held through standby, because the output latch is on VDDP. The stored data are kept. The sequencer raises STBY when its standby request is high and no operation is pending.
 
-From a fully collapsed standby (VDDP at 0 and the cells' ground at 0.25 V), VDDP, the cells' ground of the two end columns and their bit lines are back within 20 mV of their levels 0.66 to 1.30 ns after STBY falls over the five corners, the longest at ss 1.0 V -40 C (macro testbench, schematic copy of the column, run I), and 1.09 ns at tt 1.0 V 85 C.
+The cells' ground settles where the footer's two diodes carry the column's leakage. The snm testbench's operating point of a cell in standby gives these levels over 40 samples, and the hold margin (butterfly of the cell between VDD and that level) stays well above the 50 mV that the design holds it to.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settled ground, 1.0 V (mV)
+     - Settled ground, 1.32 V (mV)
+     - Worst hold margin, 1.0 V (mV)
+     - Worst hold margin, 1.32 V (mV)
+   * - tt 27 C
+     - 208 to 334
+     - 255 to 378
+     - 278.0
+     - 400.7
+   * - ss -40 C
+     - 386 to 506
+     - 471 to 590
+     - 191.4
+     - 305.6
+   * - ff 85 C
+     - 241 to 386
+     - 255 to 401
+     - 238.0
+     - 355.5
+   * - sf -40 C
+     - 404 to 555
+     - 450 to 589
+     - 128.0
+     - 272.0
+   * - fs 85 C
+     - 164 to 259
+     - 188 to 290
+     - 290.2
+     - 391.6
+
+These figures come from the schematic bit cell (run R1, ``signoff sim signoff/rionblsram.toml snm --samples 40`` at each corner and supply). The macro testbench starts once from each corner's settled standby, with the inverse checkerboard in every row, VDDP at 0 V and the cells' ground left to the operating point, and reads every row back before it writes. On the nominal sample (run R2, schematic copy of the column) no bit was lost at tt, ss, sf and fs, and VDDP, the cells' ground of all 16 columns and the end columns' bit lines were back within 20 mV 0.83 ns (tt), 1.34 ns (ss 1.0 V -40 C), 1.00 ns (sf) and 0.78 ns (fs) after STBY fell. The 1.34 ns at ss is inside the period that the sequencer leaves, but over the design's 1.2 ns budget, since the floating bit lines settle near 0.84 V there and the precharge restores the rest. Run R2 was made with a looser time-step control than the sign-off run uses; the sign-off run's figures replace it once it is made.
 
 Operating conditions
 --------------------
@@ -248,8 +284,12 @@ The runs are these.
      - ``signoff sim signoff/rionblsram.toml write read --corner tt,ss,ff --samples 0 --at vdd=1.0,1.16,1.32 -j 3``, on the present circuits and testbenches, for the plots.
    * - I
      - The whole sign-off of the project overview, section Results, with the drawn column's extraction in the column testbenches.
+   * - R1
+     - ``signoff sim signoff/rionblsram.toml snm --corner tt,ss,ff,sf,fs --samples 40 --at vdd=1.0,1.32``, hold margin at the operating point's settled ground, on the circuits of the drawn row loads.
+   * - R2
+     - ``signoff sim signoff/rionblsram.toml macro --corner tt,ss,sf,fs --samples 0`` with ``set xtrtol=7`` in the deck, on the macro testbench's standby start; the same setting stopped the ff run at 121 ns, so the committed testbench runs without it.
 
-Runs S1 to S5 were made before the last change to the sense amplifier's output stage, whose low inverters now take their pull-up source from SAE. That change moved the read access at ss 1.0 V from 2.015 to 2.057 ns (nominal) and the write energy from 2.584 pJ in run S4 to about 2.10 pJ in run I. It does not touch the write path, so the figures of S1 and S2 stand.
+Runs S1 to S6 and I were made before the row wires carried the drawn pitch's load and before the release was retimed and the wordline's fall path strengthened; their write figures are superseded wherever a newer run is named. Runs S1 to S5 were also made before the last change to the sense amplifier's output stage, whose low inverters now take their pull-up source from SAE. That change moved the read access at ss 1.0 V from 2.015 to 2.057 ns (nominal) and the write energy from 2.584 pJ in run S4 to about 2.10 pJ in run I. It does not touch the write path, so the figures of S1 and S2 stand.
 
 Plots
 -----
