@@ -89,6 +89,12 @@ set wr_vecnames
 option reltol=1e-3 vntol=1e-4 abstol=1e-10 method=trap
 option klu
 
+* Give the analog solver a trtol of 4, where the XSPICE bridges cut ngspice's usual 7 to 1. Over
+* the first 60 ns at tt every Q, SAE, PRE_N and STBY edge moved by at most 3 ps, in two thirds of
+* the time, and the whole pattern gave no wrong bit at tt and ff. A trtol of 7 moved the edges by
+* up to 17 ps and stopped the ff run on a time step too small.
+set xtrtol=4
+
 * save what the measurement reads: Q, the timing pins, the rails and the far bit lines
 save vdd sae pre_n stby q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + xmacro.vddp xmacro.bl0 xmacro.blb0 xmacro.bl15 xmacro.blb15
