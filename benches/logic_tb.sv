@@ -29,16 +29,7 @@ module logic_tb;
     logic [15:0] Q;
 
     // Hold reset with no request from time 0
-    initial begin
-        reset = 1'b1;
-        request_valid = 1'b0;
-        request_write = 1'b0;
-        request_address = '0;
-        request_data = '0;
-        request_mask = '0;
-        request_assist = 1'b0;
-        standby_request = 1'b0;
-    end
+    initial hold_idle(1'b1);
 
     rionblsram_model #(.VDD(1.0)) macro (
         .A      (A),

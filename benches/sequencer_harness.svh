@@ -55,3 +55,17 @@
         .SAE             (SAE),
         .STBY            (STBY)
     );
+
+`ifndef SEQUENCER_HARNESS_CLOCK_INPUT
+    // Drop every request, with reset at the given level
+    task automatic hold_idle(input logic reset_level);
+        reset = reset_level;
+        request_valid = 1'b0;
+        request_write = 1'b0;
+        request_address = '0;
+        request_data = '0;
+        request_mask = '0;
+        request_assist = 1'b0;
+        standby_request = 1'b0;
+    endtask
+`endif

@@ -15,16 +15,7 @@ module sequencer_tb;
 `include "benches/sequencer_harness.svh"
 
     // Hold reset with no request from time 0
-    initial begin
-        reset = 1'b1;
-        request_valid = 1'b0;
-        request_write = 1'b0;
-        request_address = '0;
-        request_data = '0;
-        request_mask = '0;
-        request_assist = 1'b0;
-        standby_request = 1'b0;
-    end
+    initial hold_idle(1'b1);
 
     int          failures = 0;
     int          checks = 0;
