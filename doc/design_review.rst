@@ -205,12 +205,16 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
 
 The covering runs are ``signoff run signoff/rionblsram.toml`` in CI (40 samples at each corner, the column benches on the drawn column's extraction) and ``make crossings`` (40 samples at each of four crossings), whose figures are in the crossing results. Their figures against each case:
 
-- R1 and R2: the low bit line is 8 to 47 mV below ground when the pass gates reach 50 %, so no coupled charge is lost through a driver still on. The release lead is negative on cold, weak-boost samples (down to -8.2 ps at ss -40 C 1.0 V with passives bcs, -29 ps at 0.9 V), and the release gap reaches 56 ps at ff 85 C 1.0 V, so neither plan budget is met on every sample. No locked row depends on them.
+- R1 and R2: with the drawn row loads and the retimed release, the release lead is 17.8 to 34.9 ps at ss 1.0 V -40 C and 2.4 to 28.2 ps at ss 0.9 V over 40 samples (write bench, extracted column, before the sign-off run of this version), and the low bit line is 7 to 13 mV below ground when the pass gates reach 50 %, so no coupled charge is lost through a driver still on. The release gap is 57 to 83 ps there, over the plan's 20 to 40 ps budget, which no row holds.
 - R5: at ff 85 C 1.32 V with passives wcs the undershoot reaches -223.7 mV and the unselected-cell dip 12.6 mV, with no flip.
 - R6: the boost edge comes 0.81 ns after the wordline at tt 1.0 V and 0.95 ns at ss 1.0 V -40 C (``signoff sim`` of the write bench without mismatch, extracted column).
 - R7: the extracted bit line is 19 to 22 fF as the write bench reads it, and the 1.5 um boost capacitors give a coupling ratio of 0.13 to 0.16.
 - R8: the largest device voltage in the column is 1.51 to 1.54 V at 1.32 V.
 - R9: the energy bench runs on the schematic copy ``column_schematic``.
+- V1: at ss 0.9 V -40 C, 9 of 40 samples fail to write with the assist off and none with it (write bench, extracted column). Without mismatch the unassisted write fails from ss 0.8 V and sf 0.7 V down, with the window stretched, while the assisted write completes down to ss 0.75 V and sf 0.65 V. The search over 40 samples is ``make assist``.
+- V3: the wordline closes 0.30 ns before PRE_N falls at ss 1.0 V and 0.044 ns before at ss 0.9 V (nominal).
+- V4: from each corner's settled standby the macro reads back every row with no wrong bit at tt, ss, sf and fs (nominal, trtol 7) and at tt and ff (nominal, trtol 4); the worst hold margin is 128.0 mV at sf 1.0 V over 40 samples.
+- V6: the stdcell chain is 1.32 times slower at ss 1.0 V -40 C than at the slow Liberty's corner, and the setup slack at 1.0 V is -0.085 ns, an open item.
 
 Cases that held
 ---------------
