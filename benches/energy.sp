@@ -2,9 +2,10 @@ rionblsram write energy bench
 
 .include ../build/netlist/rionblsram_schematic.spice
 
-* Two writes: 0x5555 to row 10, which holds 0xAAAA, then 0xAAAA to row 5, which holds 0x5555.
-* The second is measured over its whole operation, from PRE_N rising to the next PRE_N rising,
-* so that every address and data bit switches inside the window and every written cell flips.
+* Two measured writes, each over its whole operation from PRE_N rising to the next PRE_N rising:
+* 0xAAAA to row 5, which holds 0x5555, with the assist, then 0x5555 to row 10, which holds 0xAAAA,
+* with ASSIST low. Every address and data bit switches inside each window and every written cell flips.
+* The pins start at the second word's values, so the first write switches them as the second does.
 .param t1=4n t2=8.8n tedge=50p
 
 * supplies, macro and pin drivers apart
@@ -20,24 +21,24 @@ Vwe_in we_in 0 pwl(0 0 {t1-0.8n} 0 {t1-0.8n+tedge} {vdd} {t1+2.4n} {vdd} {t1+2.4
 + {t2-0.8n} 0 {t2-0.8n+tedge} {vdd} {t2+2.4n} {vdd} {t2+2.4n+tedge} 0)
 Vnsel_in nsel_in 0 pwl(0 0 {t1-0.8n} 0 {t1-0.8n+tedge} {vdd} {t1+1.6n} {vdd} {t1+1.6n+tedge} 0
 + {t2-0.8n} 0 {t2-0.8n+tedge} {vdd} {t2+1.6n} {vdd} {t2+1.6n+tedge} 0)
-Vrise_in rise_in 0 pwl(0 0 {t2-0.8n} 0 {t2-0.8n+tedge} {vdd})
-Vfall_in fall_in 0 pwl(0 {vdd} {t2-0.8n} {vdd} {t2-0.8n+tedge} 0)
-Vhigh_in high_in 0 {vdd}
+Vrise_in rise_in 0 pwl(0 0 {t1-0.8n} 0 {t1-0.8n+tedge} {vdd} {t2-0.8n} {vdd} {t2-0.8n+tedge} 0)
+Vfall_in fall_in 0 pwl(0 {vdd} {t1-0.8n} {vdd} {t1-0.8n+tedge} 0 {t2-0.8n} 0 {t2-0.8n+tedge} {vdd})
+Vassist_in assist_in 0 pwl(0 {vdd} {t2-0.8n} {vdd} {t2-0.8n+tedge} 0)
 Xbuf_wlen wlen wlen_in vpin 0 sg13g2_buf_4
 Xbuf_pre pre_n pre_in vpin 0 sg13g2_buf_4
 Xbuf_we we we_in vpin 0 sg13g2_buf_4
 Xbuf_nsel nsel nsel_in vpin 0 sg13g2_buf_16
-Xbuf_assist assist high_in vpin 0 sg13g2_buf_4
+Xbuf_assist assist assist_in vpin 0 sg13g2_buf_4
 Xbuf_sae sae 0 vpin 0 sg13g2_buf_4
 Xbuf_stby stby 0 vpin 0 sg13g2_buf_4
 
-* address 10, then 5
+* address 5, then 10
 Xbuf_a0 a0 rise_in vpin 0 sg13g2_buf_4
 Xbuf_a1 a1 fall_in vpin 0 sg13g2_buf_4
 Xbuf_a2 a2 rise_in vpin 0 sg13g2_buf_4
 Xbuf_a3 a3 fall_in vpin 0 sg13g2_buf_4
 
-* data 0x5555, then 0xAAAA
+* data 0xAAAA, then 0x5555
 Xbuf_d0 d0 fall_in vpin 0 sg13g2_buf_4
 Xbuf_d1 d1 rise_in vpin 0 sg13g2_buf_4
 Xbuf_d2 d2 fall_in vpin 0 sg13g2_buf_4
@@ -121,11 +122,15 @@ Xload15 qn15 q15 vpin 0 sg13g2_inv_1
 .control
 save i(vdd) v(xmacro.xcol0.xcell5_q) v(xmacro.xcol1.xcell5_q) v(xmacro.xcol2.xcell5_q) v(xmacro.xcol3.xcell5_q) v(xmacro.xcol4.xcell5_q) v(xmacro.xcol5.xcell5_q) v(xmacro.xcol6.xcell5_q) v(xmacro.xcol7.xcell5_q) v(xmacro.xcol8.xcell5_q) v(xmacro.xcol9.xcell5_q) v(xmacro.xcol10.xcell5_q) v(xmacro.xcol11.xcell5_q) v(xmacro.xcol12.xcell5_q) v(xmacro.xcol13.xcell5_q) v(xmacro.xcol14.xcell5_q) v(xmacro.xcol15.xcell5_q) v(xmacro.xcol0.xcell10_q) v(xmacro.xcol1.xcell10_q) v(xmacro.xcol2.xcell10_q) v(xmacro.xcol3.xcell10_q) v(xmacro.xcol4.xcell10_q) v(xmacro.xcol5.xcell10_q) v(xmacro.xcol6.xcell10_q) v(xmacro.xcol7.xcell10_q) v(xmacro.xcol8.xcell10_q) v(xmacro.xcol9.xcell10_q) v(xmacro.xcol10.xcell10_q) v(xmacro.xcol11.xcell10_q) v(xmacro.xcol12.xcell10_q) v(xmacro.xcol13.xcell10_q) v(xmacro.xcol14.xcell10_q) v(xmacro.xcol15.xcell10_q)
 * The transient starts from the stored states without an operating point, which would cost
-* more than the whole run. The start-up has died away long before the measured window.
+* more than the whole run. The start-up has died away by the first window: starting both writes
+* 3.2 ns later moves either energy by under 0.1 %.
 tran 20p 12.8n uic
 rusage time
-meas tran charge integ i(vdd) from=8.0n to=12.8n
+meas tran charge integ i(vdd) from=3.2n to=8.0n
+meas tran charge_noassist integ i(vdd) from=8.0n to=12.8n
 let write_energy_pj = -charge * @vdd[dc] * 1e12
+let write_energy_noassist_pj = -charge_noassist * @vdd[dc] * 1e12
+let assist_energy_pj = write_energy_pj - write_energy_noassist_pj
 
 * count cells of rows 5 and 10 that do not hold their new word, 0xAAAA and 0x5555
 let last = length(time) - 1
@@ -151,7 +156,7 @@ let write_errors = write_errors + (v(xmacro.xcol15.xcell5_q)[last] lt half) + (v
 * A word that was not written leaves the energy unprinted, so that the row fails.
 print write_errors
 if write_errors eq 0
-  print write_energy_pj
+  print write_energy_pj write_energy_noassist_pj assist_energy_pj
 end
 .endc
 .end
