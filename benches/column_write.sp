@@ -1,8 +1,13 @@
 rionblsram column write bench
 
-* operation start (WLEN rise at the wordline buffer input) and pin edge time
-.param t1=2n tedge=50p
-.csparam t_start={t1} half_supply={vdd/2}
+* operation start (WLEN time of the macro's pins), row path delay and pin edge time
+* The wordline rises t_row after the WLEN time, where the macro's predecoder and row driver put it
+* at ss 1.0 V, so that the write driver has as long to pull the bit line down as in the macro. With
+* the wordline at the WLEN time the bit line was still at 0.43 V when the wordline rose at ss, and
+* the write time read 0.276 ns against 0.15 to 0.20 ns on the write bench's 40 samples. It now reads
+* below the write bench, since a kit buffer with no row load drives the wordline and VDDP has no header.
+.param t1=2n t_row=0.4n tedge=50p
+.csparam t_start={t1+t_row} half_supply={vdd/2}
 
 * supplies, column and pin drivers apart
 Vdd vdd 0 {vdd}
@@ -11,11 +16,11 @@ Vpin vpin 0 {vdd}
 * pin sources into kit buffers
 * REL leads BIT_EN by 80 ps at the buffer inputs, so that the write driver's NOR2 has the
 * pass gates off before the boost edge, as the boost generator's one-stage offset does.
-Vwl_in wl_in 0 pwl(0 0 {t1} 0 {t1+tedge} {vdd} {t1+1.6n} {vdd} {t1+1.6n+tedge} 0)
+Vwl_in wl_in 0 pwl(0 0 {t1+t_row} 0 {t1+t_row+tedge} {vdd} {t1+t_row+1.6n} {vdd} {t1+t_row+1.6n+tedge} 0)
 Vpre_in pre_in 0 pwl(0 0 {t1-0.8n} 0 {t1-0.8n+tedge} {vdd} {t1+2.4n} {vdd} {t1+2.4n+tedge} 0)
 Vnsel_in nsel_in 0 pwl(0 0 {t1-0.8n} 0 {t1-0.8n+tedge} {vdd} {t1+1.6n} {vdd} {t1+1.6n+tedge} 0)
-Vrel_in rel_in 0 pwl(0 0 {t1+0.72n} 0 {t1+0.72n+tedge} {vdd} {t1+2.4n} {vdd} {t1+2.4n+tedge} 0)
-Vbit_en_in bit_en_in 0 pwl(0 {vdd} {t1+0.8n} {vdd} {t1+0.8n+tedge} 0 {t1+2.4n} 0 {t1+2.4n+tedge} {vdd})
+Vrel_in rel_in 0 pwl(0 0 {t1+t_row+0.72n} 0 {t1+t_row+0.72n+tedge} {vdd} {t1+2.4n} {vdd} {t1+2.4n+tedge} 0)
+Vbit_en_in bit_en_in 0 pwl(0 {vdd} {t1+t_row+0.8n} {vdd} {t1+t_row+0.8n+tedge} 0 {t1+2.4n} 0 {t1+2.4n+tedge} {vdd})
 Xbuf_wl wl15 wl_in vpin 0 sg13g2_buf_4
 Xbuf_pre pre_n pre_in vpin 0 sg13g2_buf_4
 Xbuf_nsel nsel nsel_in vpin 0 sg13g2_buf_2

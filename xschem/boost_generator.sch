@@ -28,15 +28,15 @@ T {0.38 um long, places the boost edge 0.8 ns after the wordline at tt 1.0 V} 25
 T {sharpens the slow chain edge} 3120 -690 0 0 0.2 0.2 {}
 T {set input, 2 um n pulls FIRE_N down} 2280 -90 0 0 0.2 0.2 {}
 T {feedback, 0.3 um n only holds FIRE_N low} 2560 -90 0 0 0.2 0.2 {}
-T {reset input} 2840 -90 0 0 0.2 0.2 {}
+T {reset input, 2 um p so that BIT_EN and REL are back before the next PRE_N rise at ss 0.9 V} 2840 -90 0 0 0.2 0.2 {}
 T {small feedback inverter} 3120 -90 0 0 0.2 0.2 {}
 T {first release stage, wide for matching against BIT1} 2280 510 0 0 0.2 0.2 {}
 T {drives the REL driver gate} 2560 510 0 0 0.2 0.2 {}
-T {24 um p for 16 write-driver NOR inputs and the extracted columns' REL wire, so PASS is off before BIT_EN leaves 90 % at ss 1.0 V} 2840 510 0 0 0.2 0.2 {}
-T {0.32 um channel puts BIT_EN about 65 ps behind PASS at ss 1.0 and 0.9 V, a gate delay that tracks the release path with supply} 2280 1110 0 0 0.2 0.2 {}
+T {18 um p for 16 write-driver NOR inputs and the REL wire of the drawn pitch, so PASS is off before BIT_EN leaves 90 % at ss 0.9 V, 4 um n returns REL in precharge} 2840 510 0 0 0.2 0.2 {}
+T {0.32 um channel into the small BIT2 gate holds the boost edge behind PASS, a gate delay that tracks the release path with supply} 2280 1110 0 0 0.2 0.2 {}
 T {predriver, 3 um p for the reset} 2560 1110 0 0 0.2 0.2 {}
-T {sharp BIT_EN_N rise, so BIT_EN leaves 90 % soon after PASS is off} 2840 1110 0 0 0.2 0.2 {}
-T {26 um n gives a 42 ps fall at ss 1.0 V into 32 MIMs of 1.5 um, 6 um p restores it in precharge} 3120 1110 0 0 0.2 0.2 {}
+T {12 um p, a BIT_EN_N rise sharp enough for a BIT_EN fall under 60 ps at ss 1.0 V, 3 um n for the reset} 2840 1110 0 0 0.2 0.2 {}
+T {26 um n gives a 54 ps fall at ss 1.0 V into 32 MIMs of 1.5 um and the wire, 6 um p restores it in precharge} 3120 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=Marm_we_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=WE}
@@ -203,7 +203,7 @@ C {lab_pin.sym} 2540 -30 0 0 {name=l129 lab=SET_M}
 C {lab_pin.sym} 2500 0 0 0 {name=l130 lab=FIRE}
 C {lab_pin.sym} 2540 30 0 0 {name=l131 lab=FIRE_N}
 C {lab_pin.sym} 2540 0 0 0 {name=l132 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=Mset_pre_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=Mset_pre_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 0 {name=l133 lab=VDD}
 C {lab_pin.sym} 2780 0 0 0 {name=l134 lab=PRE_N}
 C {lab_pin.sym} 2820 30 0 0 {name=l135 lab=FIRE_N}
@@ -248,27 +248,27 @@ C {lab_pin.sym} 2540 570 0 0 {name=l165 lab=VDD}
 C {lab_pin.sym} 2500 600 0 0 {name=l166 lab=REL1}
 C {lab_pin.sym} 2540 630 0 0 {name=l167 lab=REL_N}
 C {lab_pin.sym} 2540 600 0 0 {name=l168 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 760 0 0 {name=Mrel2_n l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 760 0 0 {name=Mrel2_n l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2540 730 0 0 {name=l169 lab=REL_N}
 C {lab_pin.sym} 2500 760 0 0 {name=l170 lab=REL1}
 C {lab_pin.sym} 2540 790 0 0 {name=l171 lab=VSS}
 C {lab_pin.sym} 2540 760 0 0 {name=l172 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 600 0 0 {name=Mrel_drv_p l=0.13u w=24u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 600 0 0 {name=Mrel_drv_p l=0.13u w=18u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 570 0 0 {name=l173 lab=VDD}
 C {lab_pin.sym} 2780 600 0 0 {name=l174 lab=REL_N}
 C {lab_pin.sym} 2820 630 0 0 {name=l175 lab=REL}
 C {lab_pin.sym} 2820 600 0 0 {name=l176 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 760 0 0 {name=Mrel_drv_n l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 760 0 0 {name=Mrel_drv_n l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 730 0 0 {name=l177 lab=REL}
 C {lab_pin.sym} 2780 760 0 0 {name=l178 lab=REL_N}
 C {lab_pin.sym} 2820 790 0 0 {name=l179 lab=VSS}
 C {lab_pin.sym} 2820 760 0 0 {name=l180 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1200 0 0 {name=Mbit1_p l=0.32u w=2.32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1200 0 0 {name=Mbit1_p l=0.32u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2260 1170 0 0 {name=l181 lab=VDD}
 C {lab_pin.sym} 2220 1200 0 0 {name=l182 lab=FIRE_N}
 C {lab_pin.sym} 2260 1230 0 0 {name=l183 lab=BIT1}
 C {lab_pin.sym} 2260 1200 0 0 {name=l184 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1360 0 0 {name=Mbit1_n l=0.32u w=1.16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1360 0 0 {name=Mbit1_n l=0.32u w=0.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 1330 0 0 {name=l185 lab=BIT1}
 C {lab_pin.sym} 2220 1360 0 0 {name=l186 lab=FIRE_N}
 C {lab_pin.sym} 2260 1390 0 0 {name=l187 lab=VSS}
@@ -278,17 +278,17 @@ C {lab_pin.sym} 2540 1170 0 0 {name=l189 lab=VDD}
 C {lab_pin.sym} 2500 1200 0 0 {name=l190 lab=BIT1}
 C {lab_pin.sym} 2540 1230 0 0 {name=l191 lab=BIT2}
 C {lab_pin.sym} 2540 1200 0 0 {name=l192 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1360 0 0 {name=Mbit2_n l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1360 0 0 {name=Mbit2_n l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2540 1330 0 0 {name=l193 lab=BIT2}
 C {lab_pin.sym} 2500 1360 0 0 {name=l194 lab=BIT1}
 C {lab_pin.sym} 2540 1390 0 0 {name=l195 lab=VSS}
 C {lab_pin.sym} 2540 1360 0 0 {name=l196 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1200 0 0 {name=Mbit3_p l=0.13u w=14u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1200 0 0 {name=Mbit3_p l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 1170 0 0 {name=l197 lab=VDD}
 C {lab_pin.sym} 2780 1200 0 0 {name=l198 lab=BIT2}
 C {lab_pin.sym} 2820 1230 0 0 {name=l199 lab=BIT_EN_N}
 C {lab_pin.sym} 2820 1200 0 0 {name=l200 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1360 0 0 {name=Mbit3_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1360 0 0 {name=Mbit3_n l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 1330 0 0 {name=l201 lab=BIT_EN_N}
 C {lab_pin.sym} 2780 1360 0 0 {name=l202 lab=BIT2}
 C {lab_pin.sym} 2820 1390 0 0 {name=l203 lab=VSS}
