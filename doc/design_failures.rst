@@ -182,3 +182,13 @@ Boost probe past its ramp
 -------------------------
 
 The write bench's boost-capacitor probe ramps for 20 ns, and the write-Vmin search's stretched window ran past it, so the probe read 0 fF and C_BL came out as -0 fF. The ramp is now 100 ns at the same slope, and the measurement refuses a probe that reads no capacitance. Fixed.
+
+BIT_EN back high only in the next write at 0.9 V
+------------------------------------------------
+
+Smaller BIT_EN predrivers, tried to cut the assist's energy, made the unassisted write at ss 0.9 V -40 C fail on 25 of 40 samples instead of 9. BIT_EN's return through the set-reset gate and the chain (a 1 um reset pull-up, a 2 um NMOS in the last predriver) was already slow there: on the earlier sizes BIT_EN was still at 0.6 V when the next operation's PRE_N rose, so it kept rising into the next write and coupled the bit line up against the write driver. The reset devices are now stronger (set-reset pull-up 2 um, last predriver NMOS 3 um, REL driver NMOS 4 um), BIT_EN is at 0.83 V when PRE_N rises, and the unassisted write fails on 4 of 40 samples at ss 0.9 V (write bench, extracted column). Fixed; the remaining failures are the cell's, which the assist covers.
+
+Column bench's wordline ahead of the write driver
+-------------------------------------------------
+
+The column's own bench gave 0.276 ns at ss against 0.15 to 0.20 ns on the write bench, because its wordline came from a kit buffer at the WLEN time, while in the macro the decoder and row driver add about 0.4 ns at ss. The write driver needs over 1 ns from NSEL at ss to pull the bit line down, so the bit line was still at 0.43 V when the column bench's wordline rose. The bench now raises its wordline, REL and BIT_EN 0.4 ns later, which gives 0.121 ns with the bit line at 14 mV (nominal). Its wordline buffer carries no row load and its VDDP no header, so it stays below the write bench. Fixed.
