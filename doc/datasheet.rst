@@ -284,6 +284,8 @@ The runs are these.
      - ``signoff sim signoff/rionblsram.toml write read --corner tt,ss,ff --samples 0 --at vdd=1.0,1.16,1.32 -j 3``, on the present circuits and testbenches, for the plots.
    * - I
      - The whole sign-off of the project overview, section Results, with the drawn column's extraction in the column testbenches.
+   * - E1
+     - ``signoff sim signoff/rionblsram.toml energy --corner tt --samples 0``, which writes a word with the assist and the same kind of word with ASSIST low in one run; the split by part came from copies of that deck with a separate supply for each part, made by hand and not kept.
    * - R1
      - ``signoff sim signoff/rionblsram.toml snm --corner tt,ss,ff,sf,fs --samples 40 --at vdd=1.0,1.32``, hold margin at the operating point's settled ground, on the circuits of the drawn row loads.
    * - R2
@@ -316,6 +318,44 @@ You can draw the plots again from any output folder of the write and read testbe
    python3 doc/plots.py OUTPUT_FOLDER --run tt_vdd_1.0
 
 The script needs numpy and matplotlib. The machine's own python3 has no matplotlib, so run it with a Python that has both.
+
+The assist's cost
+-----------------
+
+A word written with the assist costs 2.32 pJ at tt 1.2 V, and the same word with ASSIST low 1.26 pJ, so the assist takes 1.06 pJ, 46 % of the word (energy testbench, schematic copy of the column, nominal, run E1). The assist's energy was split by feeding each part from its own supply in copies of the energy testbench on the sizes just before the last change to the boost generator's reset devices, which added about 0.05 pJ:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Energy (pJ)
+     - Set by
+   * - Replica row (its predecoded line, row driver, 32 dummy gates and wire)
+     - 0.24
+     - the replica wordline's wire alone is 0.03
+   * - Delay chain and set-reset gate
+     - 0.08
+     -
+   * - REL predrivers
+     - 0.08
+     -
+   * - REL driver with its load
+     - 0.25
+     - the REL wire of 16 drawn columns is 0.10, the 16 write drivers' NOR inputs about 0.13
+   * - BIT_EN predrivers
+     - 0.15
+     -
+   * - BIT_EN driver with its load
+     - 0.33
+     - the 32 MIMs are 0.17, the BIT_EN wire 0.04
+   * - Precharge, write drivers and the rest
+     - -0.12
+     - BIT_EN's rise returns the bit lines' charge to the precharge
+   * - Total
+     - 1.02
+     -
+
+The loads that no sizing of the boost generator changes (the MIMs, the REL and BIT_EN wires, the NOR inputs and the replica wordline's wire) take about 0.46 pJ, so the design's budget of 0.5 pJ for the assist, and 1.7 pJ for the assisted word, is out of reach on this column. The specification's 2.5 pJ is met. Smaller REL inputs in the write driver (about 0.08 pJ) and the shorter wires of a column at the cell's pitch are what remain.
 
 Design note
 -----------
