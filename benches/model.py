@@ -142,6 +142,7 @@ def deck(template, title, supply):
         f".param vdd={supply}",
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
         f'.include "{ROOT / "spice/row_decoder.spice"}"',
+        f'.include "{ROOT / "spice/row_tracks.spice"}"',
         f'.include "{stdcells}"',
         f".param boost_side={boost_side()}",
     ]
@@ -149,6 +150,10 @@ def deck(template, title, supply):
     body = []
     for line in lines[1:]:
         if line.lower().startswith(".include"):
+            # keep the bench's generated lines, and drop its own copies of the netlists
+            name = line.split(None, 1)[1].strip().strip('"')
+            if name.startswith("generated/"):
+                body.append(f'.include "{ROOT / "benches" / name}"')
             continue
         body.append(flatten_probes(line, nets))
         if line.lower().startswith(".control") and not threads:
