@@ -117,14 +117,17 @@ Xload15 qn15 q15 vpin 0 sg13g2_inv_1
 
 * KLU gives the same energy as the default solver and takes about a fifth less time. A reltol
 * of 1e-3 moves the energy by 0.4 % against the configuration's 1e-4 and halves the run.
-.option klu reltol=1e-3
+* Trapezoidal integration with steps of at most 50 ps gives both words' energies within 0.4 %
+* of reltol 1e-4 with gear and 20 ps steps (tt, nominal), nearer than gear at 1e-3, in 63 % of
+* its time; steps of 100 ps moved them by 0.9 %.
+.option klu reltol=1e-3 method=trap
 
 .control
 save i(vdd) v(xmacro.xcol0.xcell5_q) v(xmacro.xcol1.xcell5_q) v(xmacro.xcol2.xcell5_q) v(xmacro.xcol3.xcell5_q) v(xmacro.xcol4.xcell5_q) v(xmacro.xcol5.xcell5_q) v(xmacro.xcol6.xcell5_q) v(xmacro.xcol7.xcell5_q) v(xmacro.xcol8.xcell5_q) v(xmacro.xcol9.xcell5_q) v(xmacro.xcol10.xcell5_q) v(xmacro.xcol11.xcell5_q) v(xmacro.xcol12.xcell5_q) v(xmacro.xcol13.xcell5_q) v(xmacro.xcol14.xcell5_q) v(xmacro.xcol15.xcell5_q) v(xmacro.xcol0.xcell10_q) v(xmacro.xcol1.xcell10_q) v(xmacro.xcol2.xcell10_q) v(xmacro.xcol3.xcell10_q) v(xmacro.xcol4.xcell10_q) v(xmacro.xcol5.xcell10_q) v(xmacro.xcol6.xcell10_q) v(xmacro.xcol7.xcell10_q) v(xmacro.xcol8.xcell10_q) v(xmacro.xcol9.xcell10_q) v(xmacro.xcol10.xcell10_q) v(xmacro.xcol11.xcell10_q) v(xmacro.xcol12.xcell10_q) v(xmacro.xcol13.xcell10_q) v(xmacro.xcol14.xcell10_q) v(xmacro.xcol15.xcell10_q)
 * The transient starts from the stored states without an operating point, which would cost
 * more than the whole run. The start-up has died away by the first window: starting both writes
 * 3.2 ns later moves either energy by under 0.1 %.
-tran 20p 12.8n uic
+tran 20p 12.8n 0 50p uic
 rusage time
 meas tran charge integ i(vdd) from=3.2n to=8.0n
 meas tran charge_noassist integ i(vdd) from=8.0n to=12.8n

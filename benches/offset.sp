@@ -26,7 +26,9 @@ Xq_buffer q_out q vdd 0 sg13g2_buf_2
 
 .control
 set num_threads=1
-tran 1p 3.5n
+* Steps of at most 10 ps, where the 1 ps print step had capped them at 1 ps, gave the same
+* offsets within one bisection step (0.3 mV, tt, three samples) in a quarter of the time.
+tran 1p 3.5n 0 10p
 meas tran q_end find v(q) at=3.4n
 meas tran sense_end find v(xsense.sense) at=3.4n
 meas tran sense_b_end find v(xsense.sense_b) at=3.4n

@@ -58,8 +58,10 @@ Xq_buffer q_out q vdd 0 sg13g2_buf_2
 .control
 set num_threads=1
 * KLU, a reltol of 3e-4 and steps of at most 50 ps move the access time by 1.4 ps against
-* the default solver, 1e-4 and 25 ps (tt, extracted column), in 60 % of the time.
-option klu reltol=3e-4
+* the default solver, 1e-4 and 25 ps (tt, extracted column), in 60 % of the time. Trapezoidal
+* integration moves it by 0.7 ps at tt and 5.9 ps at ss against gear (1.0 V, nominal), in
+* three quarters of the time.
+option klu reltol=3e-4 method=trap
 save vdd vddp wl15 sae pre_n nsel q bl blb xcol.xcell15_q
 tran 5p 21n 0 50p
 let supply = v(vdd)

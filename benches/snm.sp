@@ -52,13 +52,14 @@ set wr_vecnames
 let vmax = @vdd[dc]
 
 * butterfly at read
-* Steps of 5 mV move the margins by 0.1 mV at most against 2 mV (tt), in 60 % of the analysis time.
+* Steps of 5 mV move the margins by 0.1 mV at most against 2 mV (tt), in 60 % of the analysis time;
+* steps of 10 mV move them by 0.35 mV at most against 5 mV (tt, ss, nominal) and save an eighth of the run.
 alter Rq 1
-dc Vq 0 $&vmax 5m
+dc Vq 0 $&vmax 10m
 wrdata snm_q.dat v(q) v(qb)
 alter Rq 1e12
 alter Rqb 1
-dc Vqb 0 $&vmax 5m
+dc Vqb 0 $&vmax 10m
 wrdata snm_qb.dat v(q) v(qb)
 alter Rqb 1e12
 
@@ -77,11 +78,11 @@ wrdata write_trip.dat v(write_bl) v(write_q) v(write_qb)
 * butterfly at hold
 alter Vhold_ground dc = vssa_settled
 alter Rhold_q 1
-dc Vhold_q 0 $&vmax 5m
+dc Vhold_q 0 $&vmax 10m
 wrdata hold_q.dat v(hold_q) v(hold_qb) v(hold_ground)
 alter Rhold_q 1e12
 alter Rhold_qb 1
-dc Vhold_qb 0 $&vmax 5m
+dc Vhold_qb 0 $&vmax 10m
 wrdata hold_qb.dat v(hold_q) v(hold_qb) v(hold_ground)
 .endc
 .end
