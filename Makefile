@@ -68,7 +68,7 @@ crossings: all
 # The assist's worth, outside CI: write Vmin at sf and ss -40 C with and without the assist, 40 samples,
 # the wordline window stretched as each supply needs, and the write margin at 1.0 V.
 JOBS ?= $(shell nproc)
-ASSIST_POINTS := 1.0:1.6n 0.95:1.6n 0.9:1.6n 0.85:2.4n 0.8:2.4n 0.75:3.2n 0.7:3.2n
+ASSIST_POINTS := 1.0:1.6n 0.95:1.6n 0.9:2.4n 0.85:2.4n 0.8:2.4n 0.75:3.2n 0.7:4.8n
 assist: all
 	rm -rf build/signoff/assist
 	mkdir -p build/signoff/assist

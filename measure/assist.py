@@ -57,7 +57,7 @@ def main():
         raise SystemExit(f"{top}: no write runs")
     corners = sorted({corner for corner, _ in writes})
 
-    print("Write failures of 40 samples, window stretched below 0.9 V")
+    print("Write failures of 40 samples, window stretched from 0.9 V down")
     print("| Corner | Supply (V) | Samples | Failed with the assist | Failed without |")
     print("|---|---|---|---|---|")
     for corner, vdd in sorted(writes, key=lambda key: (key[0], -key[1])):
@@ -68,7 +68,14 @@ def main():
     for corner in corners:
         for mode, figure in MODES.items():
             found = vmin(writes, corner, figure)
-            print(f"{corner}: write Vmin {mode}: " + (f"{found:.2f} V" if found else "not reached at the supplies tried"))
+            lowest = min(vdd for c, vdd in writes if c == corner)
+            if found is None:
+                text = "not reached at the supplies tried"
+            elif found == lowest:
+                text = f"{found:.2f} V or lower (the lowest supply tried)"
+            else:
+                text = f"{found:.2f} V"
+            print(f"{corner}: write Vmin {mode}: {text}")
 
     for corner in corners:
         samples, trips = writes.get((corner, 1.0)), [found.get("write_trip_mv") for found in cells.get((corner, 1.0), [])]
