@@ -290,6 +290,8 @@ The runs are these.
      - ``signoff sim signoff/rionblsram.toml snm --corner tt,ss,ff,sf,fs --samples 40 --at vdd=1.0,1.32``, hold margin at the operating point's settled ground, on the circuits of the drawn row loads.
    * - R2
      - ``signoff sim signoff/rionblsram.toml macro --corner tt,ss,sf,fs --samples 0`` with ``set xtrtol=7`` in the deck, on the macro testbench's standby start; the same setting stopped the ff run at 121 ns, so the committed testbench runs without it.
+   * - V1
+     - ``make assist JOBS=4``, on the present circuits, with the write testbench as it was before it moved to trapezoidal integration. The first pass ran 0.9 V with the 1.6 ns window and 0.7 V with 3.2 ns, where the wordline at ss rose too late for the testbench's three operations; those two supplies were run again with 2.4 and 4.8 ns, which the target now uses, and ``measure/assist.py`` read the runs of both passes at the final windows.
 
 Runs S1 to S6 and I were made before the row wires carried the drawn pitch's load and before the release was retimed and the wordline's fall path strengthened; their write figures are superseded wherever a newer run is named. Runs S1 to S5 were also made before the last change to the sense amplifier's output stage, whose low inverters now take their pull-up source from SAE. That change moved the read access at ss 1.0 V from 2.015 to 2.057 ns (nominal) and the write energy from 2.584 pJ in run S4 to about 2.10 pJ in run I. It does not touch the write path, so the figures of S1 and S2 stand.
 
@@ -356,6 +358,69 @@ A word written with the assist costs 2.32 pJ at tt 1.2 V, and the same word with
      -
 
 The loads that no sizing of the boost generator changes (the MIMs, the REL and BIT_EN wires, the NOR inputs and the replica wordline's wire) take about 0.46 pJ, so the design's budget of 0.5 pJ for the assist, and 1.7 pJ for the assisted word, is out of reach on this column. The specification's 2.5 pJ is met. Smaller REL inputs in the write driver (about 0.08 pJ) and the shorter wires of a column at the cell's pitch are what remain.
+
+The assist's worth
+------------------
+
+The assist does not shorten a nominal write in the specified range, but it keeps every mismatch sample writing well below it. The table gives the write failures of 40 samples at the two cold corners where the cell is hardest to write, with the assist and with ASSIST low, each supply with the wordline window that it needs (run V1, schematic periphery and extracted column).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply (V)
+     - Window (ns)
+     - sf -40 C, with the assist
+     - sf -40 C, ASSIST low
+     - ss -40 C, with the assist
+     - ss -40 C, ASSIST low
+   * - 1.00
+     - 1.6
+     - 0
+     - 0
+     - 0
+     - 0
+   * - 0.95
+     - 1.6
+     - 0
+     - 0
+     - 0
+     - 0
+   * - 0.90
+     - 2.4
+     - 0
+     - 0
+     - 0
+     - 0
+   * - 0.85
+     - 2.4
+     - 0
+     - 0
+     - 0
+     - 0
+   * - 0.80
+     - 2.4
+     - 0
+     - 0
+     - 0
+     - 40
+   * - 0.75
+     - 3.2
+     - 0
+     - 0
+     - 0
+     - 40
+   * - 0.70
+     - 4.8
+     - 0
+     - 2
+     - 0
+     - 40
+
+The write Vmin with the assist is 0.70 V or lower at both corners, since 0.70 V was the lowest supply tried. With ASSIST low it is 0.75 V at sf and 0.85 V at ss. At 0.9 V with the sequencer's own 1.6 ns window, 4 of 40 samples at ss fail to write with ASSIST low, and none with the assist.
+
+The write margin at 1.0 V is the lowest write trip of 40 samples less the shallowest bit line of 40 samples. It is 357 mV with the assist and 213 mV without it at sf, and 368 and 217 mV at ss (write trips 214.6 and 218.4 mV, shallowest assisted bit lines -142.7 and -149.4 mV, run V1).
+
+You can tie ASSIST low where the supply never falls under 0.95 V. A word then costs 1.26 pJ instead of 2.32 pJ at tt 1.2 V, 46 % less (run E1). Keep ASSIST high if the rail can droop further, and below 0.9 V stretch the wordline window as the table shows.
 
 Design note
 -----------
