@@ -95,9 +95,9 @@ Xcol bl blb wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_i
 * The operating point needs gmin stepping in every run, so the plain Newton attempt before it is
 * skipped. KLU gives the same figures as the default solver and takes about 10 % less time.
 * A reltol of 3e-4 moves the figures by at most 1.6 mV and 1.7 ps against 1e-4 (tt 1.0 V,
-* extracted column) and saves a fifth of the run. Trapezoidal integration moves them by at most
-* 0.2 mV and 1.5 ps against gear (tt 1.0 V, nominal) and takes a quarter less time; a reltol
-* of 1e-3 would move the undershoot by 5 mV, so it stays at 3e-4.
+* extracted column) and saves a fifth of the run. Trapezoidal integration moves the rows'
+* figures by at most 0.2 mV and 3 ps, and BIT_EN's delay by 5 ps, against gear (tt 1.0 V,
+* nominal), and takes a quarter less time; a reltol of 1e-3 would move the undershoot by 5 mV.
 .option noopiter klu reltol=3e-4 method=trap
 
 * write path resistance, driver NMOS and pass gate in series, from a copy of the write driver
