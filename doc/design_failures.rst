@@ -192,3 +192,13 @@ Column bench's wordline ahead of the write driver
 -------------------------------------------------
 
 The column's own bench gave 0.276 ns at ss against 0.15 to 0.20 ns on the write bench, because its wordline came from a kit buffer at the WLEN time, while in the macro the decoder and row driver add about 0.4 ns at ss. The write driver needs over 1 ns from NSEL at ss to pull the bit line down, so the bit line was still at 0.43 V when the column bench's wordline rose. The bench now raises its wordline, REL and BIT_EN 0.4 ns later, which gives 0.121 ns with the bit line at 14 mV (nominal). Its wordline buffer carries no row load and its VDDP no header, so it stays below the write bench. Fixed.
+
+Write-Vmin grid at ss 0.7 V
+---------------------------
+
+The first run of ``make assist`` stopped on every sample at ss 0.7 V -40 C, because the wordline there rose about 3 ns after WLEN, so the write testbench's third operation fell past the end of the run with the 3.2 ns window, and the measurement refused a waveform with two wordline pulses. At 0.9 V with the sequencer's own 1.6 ns window, 4 of 40 samples at ss failed to write with ASSIST low, which is the window's failure and not the cell's. The target now gives 0.9 V a 2.4 ns window and 0.7 V a 4.8 ns window, and every sample was measured. Fixed.
+
+Digital clock source in the macro testbench
+-------------------------------------------
+
+Feeding the sequencer's clock and reset as d_source events, instead of an analog clock through a bridge, halved the macro testbench's time over its first 40 ns at tt. Over the whole pattern, Icarus reported time reversals ("XSPICE time is behind vtime") at clock edges at tt and ss, where ngspice rejected a time step after the event had been passed to the co-simulation, which cannot step back. The analog clock stays, and the bridge's delay was raised from 1 to 50 ps instead, which removes the breakpoint next to every edge. Fixed by reverting.
