@@ -201,4 +201,4 @@ The first run of ``make assist`` stopped on every sample at ss 0.7 V -40 C, beca
 Digital clock source in the macro testbench
 -------------------------------------------
 
-Feeding the sequencer's clock and reset as d_source events, instead of an analog clock through a bridge, halved the macro testbench's time over its first 40 ns at tt. Over the whole pattern, Icarus reported time reversals ("XSPICE time is behind vtime") at clock edges at tt and ss, where ngspice rejected a time step after the event had been passed to the co-simulation, which cannot step back. The analog clock stays, and the bridge's delay was raised from 1 to 50 ps instead, which removes the breakpoint next to every edge. Fixed by reverting.
+Feeding the sequencer's clock and reset as d_source events, instead of an analog clock through a bridge, halved the macro testbench's time over its first 40 ns at tt. Over the whole pattern, Icarus reported time reversals ("XSPICE time is behind vtime") at clock edges at tt and ss, where ngspice rejected a time step after the event had been passed to the co-simulation, which cannot step back. A bridge delay of 50 ps instead of 1 ps, which removed the breakpoint next to every clock edge and cut a sixth of the steps, gave the same time reversals at ss, since the bridge's event then also lands where a later step can be rejected. The analog clock and the 1 ps bridge stay. Fixed by reverting both.

@@ -18,7 +18,7 @@ rionblsram is a 16 word by 16 bit single-port 6T SRAM hard macro on IHP SG13G2, 
 
 A word is one row, so a write reaches every column whose NSEL bit is set. The boost generator's replica wordline is a 17th row driver with the load of a real row, so its far end rises with the selected wordline's far end. It starts an inverter delay chain whose tap drives REL, which turns off the write drivers' pass gates, and one stage later the BIT_EN driver into the 32 boost capacitors.
 
-Between operations the macro can be put in standby. A footer in each column then lets the cells' ground VSSA rise, held by two minimum diodes in series, to 0.16 to 0.59 V depending on the corner and supply (snm bench's operating point, 40 samples; about 0.3 V at tt), the bit lines float, and a 180 um PMOS header cuts the periphery supply VDDP (decoder, boost generator, write drivers, sense-amplifier output logic) from VDD, while clamps hold every wordline, the replica wordline and REL low. Every PMOS whose drain touches a bit line or a sense node has its n-well on VDD.
+Between operations the macro can be put in standby. A footer in each column then lets the cells' ground VSSA rise, held by two minimum diodes in series, to 0.16 to 0.59 V depending on the corner and supply (snm bench's operating point, 40 samples; 0.27 V at tt 1.0 V and 0.30 V at tt 1.2 V on the nominal sample), the bit lines float, and a 180 um PMOS header cuts the periphery supply VDDP (decoder, boost generator, write drivers, sense-amplifier output logic) from VDD, while clamps hold every wordline, the replica wordline and REL low. Every PMOS whose drain touches a bit line or a sense node has its n-well on VDD.
 
 ## Results
 
