@@ -1,60 +1,62 @@
 CPU budget
 ==========
 
-Every run is one ngspice thread. The table gives the seconds of one run of each bench in the whole CI run I (see the README's results), measured from each run's start to the last file it wrote while eight runs shared the eight cores, and the cpu-seconds of the bench in that run.
+Every run is one ngspice thread. The whole CI run K2 (see the README's results) took 41.7 minutes wall on 8 cores and 17,800 cpu-seconds, the user and system time of ``.ci/run`` and everything that it started, taken with ``/usr/bin/time``. That is over the 13,000 cpu-seconds that would let a 2-core machine end inside its 120 minutes: on 2 cores the run would take about 150 minutes.
+
+The table gives each bench's share. Its seconds are each run's wall time, from its start to the last file that it wrote, while eight runs shared the eight cores and other work ran on the machine, so they are a few percent above the runs' own cpu time.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Seconds a run
-     - cpu-s
+     - Seconds a run, median (range)
+     - Seconds in all
      - Netlist of the column
-   * - macro
-     - 5
-     - 1,203 to 1,310
-     - 6,318
-     - schematic copy
    * - write
      - 440 (5 corners x 2 supplies x 40, and 40 at 0.9 V)
-     - 13.8 (9 to 22)
-     - 6,053
+     - 12.2 (8 to 21)
+     - 5,523
      - extraction
-   * - energy
-     - 40
-     - 55 (47 to 64)
-     - 2,204
+   * - macro
+     - 5
+     - 961 (954 to 999)
+     - 4,863
      - schematic copy
    * - read
      - 200
-     - 8.0 (6 to 13)
-     - 1,603
+     - 9.3 (7 to 14)
+     - 1,883
      - extraction
+   * - energy
+     - 40
+     - 35 (30 to 46)
+     - 1,443
+     - schematic copy
    * - leakage
      - 40
-     - 34 (19 to 108)
-     - 1,345
+     - 31 (18 to 123)
+     - 1,358
      - extraction
-   * - offset
-     - 40
-     - 18
-     - 704
-     - (sense amplifier)
    * - snm
-     - 200
-     - 2.9 (2 to 5)
-     - 574
+     - 400 (5 corners x 2 supplies x 40)
+     - 3.3 (2 to 7)
+     - 1,332
      - (bit cell)
    * - model
      - 5
-     - 57 wall, with two ngspice runs at a time
-     - about 570
+     - 71, with two ngspice runs at a time
+     - 356
      - extraction
+   * - offset
+     - 40
+     - 5.0 (4.5 to 7)
+     - 205
+     - (sense amplifier)
    * - flow
      - 1
-     - 104 wall
-     - about 400 (from a single ``signoff sim`` run)
+     - 172
+     - 172
      - (OpenROAD)
    * - logic
      - 1
@@ -62,27 +64,38 @@ Every run is one ngspice thread. The table gives the seconds of one run of each 
      - 1
      - (Icarus)
    * - faults: ``bitcell_swapped_sizes`` (snm, 200 runs), ``boost_capacitor_oversized`` (netlists, layout and model, 5 runs), ``sae_one_period_early`` (logic)
-     - 
-     - 315, 127 and 1 wall, on two cores each
-     - about 900
      -
-   * - column (DRC, LVS, extraction, column_write, layout fault)
-     - 3 column_write runs
+     - 306, 141 and 1 wall
+     - about 830
      -
-     - under 60
-     - extraction
+   * - column (DRC, LVS, extraction, column_write, layout fault), the build and the tests
+     -
+     -
+     - the rest, about 600
+     -
 
-The whole CI run I took 47 minutes (2,806 s) wall: 41 minutes for the 18 rows, 5 minutes for the three faults, of which the snm bench's 200 runs for ``bitcell_swapped_sizes`` on two cores are the tail, and under a minute for the tools, the build, the tests and the column's own sign-off. The five macro runs start at once, since the locked rows stand longest run first, and share the machine with the energy and leakage runs for their first 20 minutes.
+The sign-off of the macro's rows took 36 minutes wall and its three faults 5 minutes. The five macro runs start at once, since the locked rows stand longest run first, and set the wall time.
 
-Run F took 105 minutes, and its macro runs 2,976 to 3,233 s each. A single macro run at tt on an otherwise idle machine took 1,259 s with the settings of run F, and the circuits of the commit before the drawn column took the same time over the first 60 ns of the bench (228 s against 232 s), so the circuits were not the cause. What else ran on the machine during run F was not recorded.
+Levers in use
+-------------
 
-Levers in use:
+- KLU in the macro, energy, leakage, read and write benches, and saved nodes only in every transient.
+- The macro bench at a reltol of 2e-3 with trapezoidal integration, vntol 0.1 mV, abstol 0.1 nA, steps of at most 200 ps and a trtol of 4 (``set xtrtol=4``, since the bridges cut ngspice's trtol to 1). Against a reltol of 1e-3, every Q edge moves by at most 18 ps over the first 40 ns at tt in 79 % of the time, and whole runs at ss and ff read every bit right.
+- The write, read and energy benches with trapezoidal integration: a quarter less time each. It moves the write rows' figures by at most 0.2 mV and 3 ps and BIT_EN's delay by 5 ps, the read access by 0.7 ps at tt and 5.9 ps at ss, and the energies by under 0.4 % against the reference of reltol 1e-4, gear and 20 ps steps.
+- The energy bench with steps of at most 50 ps, and the offset search with steps of at most 10 ps, where the print step had capped them at 1 ps (a quarter of the time, the same offsets within one bisection step).
+- The snm bench's butterflies in 10 mV steps (margins within 0.35 mV of 5 mV steps).
+- The write bench at a reltol of 3e-4 and its operating point straight to gmin stepping; the leakage bench's operating point by source stepping alone.
 
-- KLU in the macro, energy, leakage, read and write benches.
-- The macro bench at a reltol of 1e-3 with trapezoidal integration, vntol 0.1 mV, abstol 0.1 nA and steps of at most 200 ps. Against gear, the default tolerances and 100 ps, every Q and SAE edge moves by at most 10 ps (tt), and a run takes 79 % of the time. A reltol of 2e-3 saved a further 8 % and steps of 400 ps cost time, so neither is used.
-- The energy bench at a reltol of 1e-3 and from stored states. Trapezoidal integration saved 6 % and moved the energy by 0.4 %, and steps of at most 50 ps saved 22 % and moved it by 0.8 %, so neither is used.
-- The write bench at a reltol of 3e-4 and the operating point straight to gmin stepping. Its 15 neighbour columns stay separate instances, since a multiplier does not reach the kit's MIM capacitor (see the design failures). Trapezoidal integration would save a quarter but moved the BIT_EN delay by 7 ps, so the column benches keep gear.
-- The read bench with KLU, a reltol of 3e-4, steps of at most 50 ps, and the 15 other cells of the row as one cell with a multiplier of 15, since they only load the wordline (60 % of the time, access time 1.4 to 1.7 ps later at tt and ss).
-- The snm bench's butterflies in 5 mV steps (margins within 0.1 mV of 2 mV steps, in 60 % of the analysis time).
-- The leakage bench's operating point by source stepping, skipping gmin stepping (see the design failures).
-- Saved nodes only in every transient.
+Tried and not used
+------------------
+
+- A reltol of 1e-3 in the write bench would save a third but moved the undershoot by 5 mV.
+- The snm bench's write ramp over 20 ns instead of 100 ns moved the write trip by 25 mV, since the cell flips slowly near its trip point.
+- The macro bench's clock and reset as digital events (d_source) halved its time, and a 50 ps clock bridge cut a sixth, but both made Icarus report time reversals at ss (see the design failures). A trtol of 6 together with a reltol of 2e-3 moved Q edges by 60 ps without saving time.
+- The leakage bench's plain Newton operating point fails and falls back to source stepping, so it only adds time.
+- The write bench's 15 neighbour columns hold 44 % of its devices. They stay, because their 15 written cells are counted by the write-failure rows and their MIMs load BIT_EN.
+
+What is left
+------------
+
+Most of the time is the kit's PSP devices' evaluation: a write run spends 90 % of its analysis in loading the matrix of about 850 devices, and the macro about 3,000. The 13,000 cpu-seconds need either fewer runs of the write bench than the locked rows' 440 conditions and samples, or a macro bench that is not the whole 16x16 array on transistors at five corners, and neither is done.

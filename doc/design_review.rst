@@ -211,7 +211,7 @@ The covering runs are ``signoff run signoff/rionblsram.toml`` in CI (40 samples 
 - R7: the extracted bit line is 19 to 22 fF as the write bench reads it, and the 1.5 um boost capacitors give a coupling ratio of 0.13 to 0.16.
 - R8: the largest device voltage in the column is 1.51 to 1.54 V at 1.32 V.
 - R9: the energy bench runs on the schematic copy ``column_schematic``.
-- V1: at ss 0.9 V -40 C, 9 of 40 samples fail to write with the assist off and none with it (write bench, extracted column). Without mismatch the unassisted write fails from ss 0.8 V and sf 0.7 V down, with the window stretched, while the assisted write completes down to ss 0.75 V and sf 0.65 V. The search over 40 samples is ``make assist``.
+- V1, W1, W2: over 40 samples at sf and ss -40 C (``make assist``, run V1 of the datasheet), every sample writes with the assist down to 0.70 V, the lowest supply tried, with the wordline window stretched from 0.9 V down. With ASSIST low the write Vmin is 0.75 V at sf and 0.85 V at ss, and at 0.9 V with the sequencer's own 1.6 ns window 4 of 40 samples at ss fail. The write margin at 1.0 V is 357 mV with the assist against 213 mV without at sf, and 368 against 217 mV at ss. The write path is 2.7 kohm at tt 1.0 V (``write_path_ohm``).
 - V3: the wordline closes 0.30 ns before PRE_N falls at ss 1.0 V and 0.044 ns before at ss 0.9 V (nominal).
 - V4: from each corner's settled standby the macro reads back every row with no wrong bit at tt, ss, sf and fs (nominal, trtol 7) and at tt and ff (nominal, trtol 4); the worst hold margin is 128.0 mV at sf 1.0 V over 40 samples.
 - V6: the stdcell chain is 1.32 times slower at ss 1.0 V -40 C than at the slow Liberty's corner, and the setup slack at 1.0 V is -0.085 ns, an open item.
