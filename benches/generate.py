@@ -67,7 +67,50 @@ def read_row():
     return lines
 
 
-FILES = {"leakage.inc": leakage, "macro.inc": macro, "read_row.inc": read_row}
+def write():
+    lines = header("write bench: the rest of the word, the column's stored ones and the saved cells")
+
+    lines += ["", "* the other 15 columns of row 15, written with the rest of the word"]
+    lines += [f"Xn{column} wl15 pre_n d_word nsel_word rel bit_en vdd vddp 0 neighbour" for column in range(1, COLUMNS)]
+
+    lines += ["", "* every cell of the written column holds 1, every neighbour 0"]
+    lines.append(".ic " + " ".join(f"v(xcol.xcell{row}_q)={{vdd}}" for row in range(ROWS)))
+    lines.append(".ic " + " ".join(f"v(xcol.xcell{row}_qb)=0" for row in range(ROWS)))
+    lines.append(".ic " + " ".join(f"v(xn{column}.q)=0" for column in range(1, COLUMNS)))
+    lines.append(".ic " + " ".join(f"v(xn{column}.qb)={{vdd}}" for column in range(1, COLUMNS)))
+
+    lines += ["", "* unselected cells and neighbours, for measure/write.py"]
+    lines.append(".save " + " ".join(f"v(xcol.xcell{row}_q) v(xcol.xcell{row}_qb)" for row in range(ROWS - 1)))
+    lines.append(".save " + " ".join(f"v(xn{column}.q) v(xn{column}.qb)" for column in range(1, COLUMNS)))
+    return lines
+
+
+# rows that the energy bench writes
+ENERGY_ROWS = (5, 10)
+
+
+def energy():
+    lines = header("energy bench: output loads, stored checkerboard, output latches and the written rows")
+
+    lines += ["", "* output loads, one kit inverter each"]
+    lines += [f"Xload{bit} qn{bit} q{bit} vpin 0 sg13g2_inv_1" for bit in range(COLUMNS)]
+
+    lines += ["", "* output latches hold 0, so that none starts metastable and draws crowbar current"]
+    lines.append(".ic " + " ".join(f"v(q{bit})=0 v(xmacro.xcol{bit}.xsense.q_n)={{vdd}}" for bit in range(COLUMNS)))
+
+    lines += ["", "* checkerboard in every cell"]
+    for side in ("q", "qb"):
+        for row in range(ROWS):
+            levels = ["{vdd}" if checkerboard_high(row, column) == side else "{0}" for column in range(COLUMNS)]
+            lines.append(".ic " + " ".join(f"v({cell_node(column, row, side)})={level}" for column, level in enumerate(levels)))
+
+    lines += ["", "* the written rows, for measure/energy.py"]
+    for row in ENERGY_ROWS:
+        lines.append(".save " + " ".join(f"v({cell_node(column, row, 'q')})" for column in range(COLUMNS)))
+    return lines
+
+
+FILES = {"energy.inc": energy, "leakage.inc": leakage, "macro.inc": macro, "read_row.inc": read_row, "write.inc": write}
 
 
 def main():

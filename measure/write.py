@@ -1,6 +1,7 @@
 """Write figures of the column"""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -18,6 +19,12 @@ FULL_RUN_BELOW = 1.1
 
 # the supply droop is taken from this long before the wordline's 50 % point, to catch its rise
 DROOP_LEAD = 0.3e-9
+
+# saved storage nodes: the written column's cells, of which row 15 is the one written, and the
+# neighbours' cells of the word
+COLUMN_CELL = re.compile(r"^xcol\.xcell(\d+)_q$")
+NEIGHBOUR_CELL = re.compile(r"^xn(\d+)\.q$")
+WRITTEN_ROW = 15
 
 
 def write_time(data, start, stop, half):
@@ -81,34 +88,41 @@ def droop(data, wordline, stop, supply):
     return float((data["supply"][inside] - data["vddp"][inside]).max())
 
 
-def cells(data, prefix):
-    """Cells whose q and qb are both in the waveform under names that start with prefix."""
-    return sorted({name[:-1] for name in data if name.startswith(prefix) and name.endswith("q") and name[:-1] + "qb" in data})
+def cells(data, pattern, skip=()):
+    """Cells whose q matches pattern and whose qb is saved beside it, as (number, q, qb), skipping the numbers in skip."""
+    found = []
+    for name in data:
+        match = pattern.match(name)
+        if match and int(match[1]) not in skip and name + "b" in data:
+            found.append((int(match[1]), data[name], data[name + "b"]))
+    return sorted(found, key=lambda cell: cell[0])
 
 
 def unwritten(data, start, stop, supply):
     """Neighbour cells of the word that do not flip between start and stop."""
+    neighbours = cells(data, NEIGHBOUR_CELL)
+    if not neighbours:
+        raise WaveformError("no neighbour cell of the word is in the waveform")
     first, last = _index(data, start), _index(data, stop) - 1
     failed = 0
-    for cell in cells(data, "n"):
-        difference = data[cell + "q"] - data[cell + "qb"]
+    for number, q, qb in neighbours:
+        difference = q - qb
         if abs(difference[first]) < supply / 2:
-            raise WaveformError(f"neighbour cell {cell} holds no state when the word is written")
+            raise WaveformError(f"neighbour cell {number} holds no state when the word is written")
         failed += np.sign(difference[last]) == np.sign(difference[first])
     return int(failed)
 
 
 def disturb(data, supply):
     """(largest dip of an unselected cell's high node, number of unselected cells that flipped)."""
-    unselected = cells(data, "u")
+    unselected = cells(data, COLUMN_CELL, skip=(WRITTEN_ROW,))
     if not unselected:
         raise WaveformError("no unselected cell is in the waveform")
     dips, flips = [], 0
-    for cell in unselected:
-        q, qb = data[cell + "q"], data[cell + "qb"]
+    for number, q, qb in unselected:
         high = q if q[0] > qb[0] else qb
         if abs(q[0] - qb[0]) < supply / 2:
-            raise WaveformError(f"unselected cell {cell} holds no state at the start")
+            raise WaveformError(f"unselected cell {number} holds no state at the start")
         dips.append(high[0] - high.min())
         flips += (q[-1] > qb[-1]) != (q[0] > qb[0])
     return max(dips), flips

@@ -68,11 +68,24 @@ def test_worst_droop_in_either_order():
 
 def test_unwritten_neighbour_fails():
     print("write: a neighbour of the word that keeps its old value is a write failure")
+    assert figures("write_neighbour_once.dat", neighbours=(True, 1))["write_fail"] == 1
     assert figures("write_neighbour_first.dat", neighbours=(False, True))["write_fail"] == 2
     assert figures("write_neighbour_second.dat", neighbours=(True, False))["write_fail"] == 2
     found = figures("write_neighbours_stall.dat", neighbours=(False, False), stalls=(0,))
     assert found["write_fail"] == 6
     assert "write_time_ns" not in found
+
+
+def test_cells_found_by_name():
+    print("write: cells are found under their node names, and the written cell is not an unselected one")
+    path = synthetic.write_case(CASES / "write_names.dat")
+    data = read(path)
+    assert [number for number, _, _ in write.cells(data, write.COLUMN_CELL, skip=(write.WRITTEN_ROW,))] == [0, 1]
+    assert [number for number, _, _ in write.cells(data, write.NEIGHBOUR_CELL)] == [1, 2]
+    for name in ("xn1.q", "xn1.qb", "xn2.q", "xn2.qb"):
+        del data[name]
+    with pytest.raises(WaveformError):
+        write.measure(data, 3.0)
 
 
 def test_worst_dip_in_either_order():

@@ -38,8 +38,9 @@ def write_case(path, dips=DIPS, undershoots=UNDERSHOOTS, write_times=WRITE_TIMES
                stalls=(), pulses=3, neighbours=(True, True), droops=(DROOP,), supply=SUPPLY):
     """A write bench waveform: assisted writes of 0 and 1, then an unassisted write of 0.
 
-    stalls lists the operations whose far-cell write never crosses; neighbours says, for each
-    neighbour cell of the word, whether the first write flips it; droops are VDDP sags, one every
+    stalls lists the operations whose far-cell write never crosses. neighbours says, for each
+    neighbour cell of the word, whether the first write flips it (False leaves it at 0 throughout),
+    or else gives the one operation that leaves it as it was. droops are VDDP sags, one every
     100 ps from the boost edge on."""
     time = np.arange(0.0, WORDLINE[pulses - 1] + 3.6e-9, 5e-12)
     starts = WORDLINE[:pulses]
@@ -88,22 +89,26 @@ def write_case(path, dips=DIPS, undershoots=UNDERSHOOTS, write_times=WRITE_TIMES
 
     columns = {"time": time, "supply": np.full_like(time, supply), "vddp": vddp, "pre_n": pre_n, "wl": wl, "q": q, "qb": qb,
                "bl": bl, "blb": blb, "bit_en": bit_en, "pg": pg}
-    for number, dip in enumerate(dips, 1):
+    # the written cell under its own name too, as the deck saves every cell of the column
+    columns["xcol.xcell15_q"], columns["xcol.xcell15_qb"] = q, qb
+    for row, dip in enumerate(dips):
         sag = ramp(time, first_edge, 40e-12, 0, dip) - ramp(time, first_edge + 500e-12, 200e-12, 0, dip)
         cell_q = supply - sag
-        if flip_second and number == 2:
+        if flip_second and row == 1:
             cell_q = supply - ramp(time, first_edge, 40e-12, 0, supply)
-        columns[f"u{number}q"], columns[f"u{number}qb"] = cell_q, supply - cell_q
+        columns[f"xcol.xcell{row}_q"], columns[f"xcol.xcell{row}_qb"] = cell_q, supply - cell_q
 
     # the rest of the word, written to the opposite data in each operation
     for number, flips in enumerate(neighbours, 1):
         cell_q = np.zeros_like(time)
         for operation, start in enumerate(starts):
-            if operation == 0 and not flips:
+            if operation == 0 and flips is False:
                 break
+            if flips is not True and operation == flips:
+                continue
             target = (supply, 0.0, supply)[operation]
             cell_q = np.where(time >= start, ramp(time, start + 0.1e-9, 100e-12, cell_q[np.searchsorted(time, start)], target), cell_q)
-        columns[f"n{number}q"], columns[f"n{number}qb"] = cell_q, supply - cell_q
+        columns[f"xn{number}.q"], columns[f"xn{number}.qb"] = cell_q, supply - cell_q
     return write_wrdata(path, columns)
 
 
@@ -116,3 +121,25 @@ def butterfly_case(first_path, second_path, trip_q=0.4, trip_qb=0.5, steps=601):
 
     write_wrdata(first_path, {"v(q)": forced, "v(qb)": inverter(forced, trip_q)})
     write_wrdata(second_path, {"v(q)": inverter(forced, trip_qb), "v(qb)": forced})
+
+
+# energy bench: rows 5 and 10 written with 0xAAAA and 0x5555, from the checkerboard's opposite words
+ENERGY_WORDS = {5: 0xAAAA, 10: 0x5555}
+ENERGIES = {"write_energy_pj": 2.3070816, "write_energy_noassist_pj": 1.24554, "assist_energy_pj": 1.0615416}
+
+
+def energy_case(folder, unwritten=(), supply=1.2):
+    """cells.dat and energies.dat of an energy run; unwritten lists (row, column) cells that keep their old bit."""
+    time = np.arange(0.0, 12.8e-9, 20e-12)
+    columns = {"time": time, "vdd#branch": np.full_like(time, -1e-4)}
+    for row, word in ENERGY_WORDS.items():
+        start = 4e-9 if row == 5 else 8.8e-9
+        for column in range(16):
+            new = supply * (word >> column & 1)
+            old = supply - new
+            target = old if (row, column) in unwritten else new
+            columns[f"xmacro.xcol{column}.xcell{row}_q"] = ramp(time, start + 0.3e-9, 100e-12, old, target)
+    write_wrdata(folder / "cells.dat", columns)
+    write_wrdata(folder / "energies.dat", {"time": time[:3], "supply": np.full(3, supply),
+                                           **{name: np.full(3, value) for name, value in ENERGIES.items()}})
+    return folder
