@@ -4,10 +4,6 @@
 
 module logic_tb;
 
-    // The request side is registered on the rising edge, so requests and reset
-    // change this long after it.
-    localparam int DRIVE = 100;
-
     // Q is valid from the wordline edge plus the longest read access that the
     // read access row allows, which the tables give the model.
     localparam int ACCESS = 3500;
@@ -15,14 +11,6 @@ module logic_tb;
     localparam int RANDOM_OPERATIONS = 400;
     localparam int SEED = 1;
     localparam longint TIME_LIMIT = 20_000_000;
-
-    typedef struct packed {
-        logic        write;
-        logic [3:0]  address;
-        logic [15:0] data;
-        logic [15:0] mask;
-        logic        assist;
-    } operation_t;
 
 `include "benches/sequencer_harness.svh"
 
@@ -149,15 +137,7 @@ module logic_tb;
 
     // Offer one request after a rising edge until it is taken
     task automatic issue(operation_t op);
-        request_valid   = 1'b1;
-        request_write   = op.write;
-        request_address = op.address;
-        request_data    = op.data;
-        request_mask    = op.mask;
-        request_assist  = op.assist;
-        @(negedge clock);
-        while (!request_ready) @(negedge clock);
-        @(posedge clock);
+        offer(op);
 
         if (last_accept >= 0 && $time - last_accept < 3 * PERIOD)
             fail($sformatf("operation accepted %0d ps after the last one", $time - last_accept));
@@ -186,12 +166,6 @@ module logic_tb;
     function automatic operation_t read_of(logic [3:0] address);
         return {1'b0, address, 16'h0000, 16'h0000, 1'b0};
     endfunction
-
-    // Idle for some periods, leaving the driver just after a rising edge
-    task automatic pause(int periods);
-        repeat (periods) @(posedge clock);
-        #(DRIVE);
-    endtask
 
     // Wait for the last operation to finish
     task automatic drain();

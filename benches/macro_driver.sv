@@ -26,8 +26,10 @@ module macro_driver #(
     localparam logic [3:0]  MASKED_ROW = 4'd6;
     localparam logic [15:0] MASK = 16'hF0F0;
 
-    logic        clock;
-    logic        reset;
+`define SEQUENCER_HARNESS_CLOCK_INPUT
+`include "benches/sequencer_harness.svh"
+`undef SEQUENCER_HARNESS_CLOCK_INPUT
+
     logic [2:0]  pass;
     logic [3:0]  row;
     logic        inverse;
@@ -36,18 +38,6 @@ module macro_driver #(
     logic        booted = 1'b0;
     logic [1:0]  boot_count;
     logic        booting;
-    logic        request_valid;
-    logic        request_ready;
-
-    logic [3:0]  A;
-    logic [15:0] D;
-    logic [15:0] NSEL;
-    logic        WE;
-    logic        ASSIST;
-    logic        WLEN;
-    logic        PRE_N;
-    logic        SAE;
-    logic        STBY;
 
     assign {reset, clock} = control;
 
@@ -58,6 +48,14 @@ module macro_driver #(
     assign mask          = (pass == 3'd3 && row == MASKED_ROW) ? MASK : 16'hFFFF;
     assign booting       = (boot_count < BOOT_STANDBY);
     assign request_valid = (pass < PASSES) && !booting;
+
+    // Request the walk's operation, always with the assist
+    assign request_write   = (pass == 3'd1 || pass == 3'd3);
+    assign request_address = row;
+    assign request_data    = word;
+    assign request_mask    = mask;
+    assign request_assist  = 1'b1;
+    assign standby_request = booting;
 
     always_ff @(posedge clock) begin
         if (reset) begin
@@ -74,28 +72,6 @@ module macro_driver #(
             end
         end
     end
-
-    sequencer sequencer (
-        .clock           (clock),
-        .reset           (reset),
-        .request_valid   (request_valid),
-        .request_ready   (request_ready),
-        .request_write   (pass == 3'd1 || pass == 3'd3),
-        .request_address (row),
-        .request_data    (word),
-        .request_mask    (mask),
-        .request_assist  (1'b1),
-        .standby_request (booting),
-        .A               (A),
-        .D               (D),
-        .NSEL            (NSEL),
-        .WE              (WE),
-        .ASSIST          (ASSIST),
-        .WLEN            (WLEN),
-        .PRE_N           (PRE_N),
-        .SAE             (SAE),
-        .STBY            (STBY)
-    );
 
     // Hand the pins over without a glitch: both are high on either side
     always @(posedge STBY) booted <= 1'b1;

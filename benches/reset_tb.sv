@@ -10,8 +10,6 @@ module reset_case #(
     parameter int OFFSET = 0
 );
 
-    localparam int DRIVE = 100;
-
 `include "benches/sequencer_harness.svh"
 
     logic [9:0]  unknown = '0;
@@ -46,21 +44,12 @@ module reset_case #(
 
     always #50 judge();
 
-    // Offer one request until it is taken, and return at the accepting edge
+    // Offer one request to row 9, and drop it after the accepting edge
     task automatic issue(logic write);
-        request_valid = 1'b1;
-        request_write = write;
-        @(negedge clock);
-        while (!request_ready) @(negedge clock);
-        @(posedge clock);
+        offer({write, 4'd9, 16'hA55A, 16'hFFFF, 1'b1});
         fork
             #(DRIVE) request_valid = 1'b0;
         join_none
-    endtask
-
-    task automatic after_edges(int periods);
-        repeat (periods) @(posedge clock);
-        #(DRIVE);
     endtask
 
     // Assert reset at the offset from now and watch from that moment. The watch
@@ -70,7 +59,7 @@ module reset_case #(
         reset = 1'b1;
         request_valid = 1'b0;
         watching <= 1'b1;
-        after_edges(3);
+        pause(3);
         reset = 1'b0;
     endtask
 
@@ -82,9 +71,9 @@ module reset_case #(
             @(posedge clock);
             #(DRIVE);
             reset = 1'b1;
-            after_edges(2);
+            pause(2);
             reset = 1'b0;
-            after_edges(1);
+            pause(1);
         end
 
         case (SCENARIO)
@@ -94,13 +83,13 @@ module reset_case #(
             end
             4: begin
                 standby_request = 1'b1;
-                after_edges(4);
+                pause(4);
                 @(posedge clock);
                 reference = $time;
             end
             5: begin
                 standby_request = 1'b1;
-                after_edges(4);
+                pause(4);
                 request_valid = 1'b1;
                 request_write = 1'b0;
                 @(posedge clock);
@@ -115,10 +104,10 @@ module reset_case #(
         standby_request = 1'b0;
 
         // Run a write and a read after reset
-        after_edges(1);
+        pause(1);
         issue(1'b1);
         issue(1'b0);
-        after_edges(5);
+        pause(5);
         watching = 1'b0;
         done = 1'b1;
     end

@@ -3,6 +3,18 @@
     localparam int PERIOD = 1600;
     localparam int HALF = PERIOD / 2;
 
+    // Requests and reset change this long after a rising edge, where the
+    // sequencer registers them
+    localparam int DRIVE = 100;
+
+    typedef struct packed {
+        logic        write;
+        logic [3:0]  address;
+        logic [15:0] data;
+        logic [15:0] mask;
+        logic        assist;
+    } operation_t;
+
     // Run the 625 MHz bench clock. A co-simulation, whose clock and reset come
     // from the analog side, defines SEQUENCER_HARNESS_CLOCK_INPUT and drives both.
 `ifdef SEQUENCER_HARNESS_CLOCK_INPUT
@@ -56,6 +68,8 @@
         .STBY            (STBY)
     );
 
+    // A co-simulation drives the request inputs continuously, so the tasks that
+    // assign them are left out there.
 `ifndef SEQUENCER_HARNESS_CLOCK_INPUT
     // Drop every request, with reset at the given level
     task automatic hold_idle(input logic reset_level);
@@ -67,5 +81,31 @@
         request_mask = '0;
         request_assist = 1'b0;
         standby_request = 1'b0;
+    endtask
+
+    // Put one request on the inputs
+    task automatic request(operation_t op);
+        request_valid   = 1'b1;
+        request_write   = op.write;
+        request_address = op.address;
+        request_data    = op.data;
+        request_mask    = op.mask;
+        request_assist  = op.assist;
+    endtask
+
+    // Offer one request from the next falling edge until it is taken, and return
+    // at the rising edge that takes it
+    task automatic offer(operation_t op);
+        request(op);
+        if (clock)
+            @(negedge clock);
+        while (!request_ready) @(negedge clock);
+        @(posedge clock);
+    endtask
+
+    // Idle for some periods, leaving the driver just after a rising edge
+    task automatic pause(int periods);
+        repeat (periods) @(posedge clock);
+        #(DRIVE);
     endtask
 `endif

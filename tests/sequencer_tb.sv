@@ -4,14 +4,6 @@
 
 module sequencer_tb;
 
-    typedef struct packed {
-        logic        write;
-        logic [3:0]  address;
-        logic [15:0] data;
-        logic [15:0] mask;
-        logic        assist;
-    } operation_t;
-
 `include "benches/sequencer_harness.svh"
 
     // Hold reset with no request from time 0
@@ -86,14 +78,7 @@ module sequencer_tb;
 
     // Offer one request from a falling edge until it is taken
     task automatic issue(operation_t op);
-        request_valid   = 1'b1;
-        request_write   = op.write;
-        request_address = op.address;
-        request_data    = op.data;
-        request_mask    = op.mask;
-        request_assist  = op.assist;
-        while (!request_ready) @(negedge clock);
-        @(posedge clock);
+        offer(op);
 
         if (last_accept >= 0)
             expect_value("back-to-back operations", "accept period",
@@ -108,7 +93,7 @@ module sequencer_tb;
     endtask
 
     // Let the sequencer idle for some periods
-    task automatic pause(int periods);
+    task automatic idle_for(int periods);
         repeat (periods) @(negedge clock);
         last_accept = -1;
     endtask
@@ -204,9 +189,9 @@ module sequencer_tb;
         reset = 1'b0;
 
         $display("sequencer_tb: single write, then idle");
-        pause(2);
+        idle_for(2);
         issue({1'b1, 4'd5, 16'h5555, 16'hFFFF, 1'b1});
-        pause(6);
+        idle_for(6);
         expect_controls("idle after a write", 1'b0, 1'b0, 1'b0, 16'h0000, 1'b0);
         expect_value("idle after a write", "request_ready", request_ready, 16'h0001);
 
@@ -217,22 +202,22 @@ module sequencer_tb;
         issue({1'b0, 4'd15, 16'h0000, 16'h0000, 1'b0});
         issue({1'b1, 4'd15, 16'hC3C3, 16'h8001, 1'b1});
         issue({1'b0, 4'd9, 16'hFFFF, 16'hFFFF, 1'b1});
-        pause(6);
+        idle_for(6);
 
         $display("sequencer_tb: standby after a write, woken by a read");
         standby_request = 1'b1;
         issue({1'b1, 4'd2, 16'h0F0F, 16'hFFFF, 1'b1});
         expect_standby_edge("standby entry after a write", last_accept + 3 * PERIOD + HALF, 1'b1);
-        pause(4);
+        idle_for(4);
         expect_value("in standby", "request_ready", request_ready, 1'b0);
         issue({1'b0, 4'd2, 16'h0000, 16'h0000, 1'b0});
         expect_value("read out of standby", "STBY fall", 16'(stby_fell == last_accept - HALF), 16'h0001);
 
         $display("sequencer_tb: standby again after the read, then withdrawn");
         expect_standby_edge("standby entry after a read", last_accept + 3 * PERIOD + HALF, 1'b1);
-        pause(3);
+        idle_for(3);
         standby_request = 1'b0;
-        pause(3);
+        idle_for(3);
         expect_controls("standby withdrawn", 1'b0, 1'b0, 1'b0, 16'h0000, 1'b0);
         expect_value("standby withdrawn", "request_ready", request_ready, 1'b1);
 
@@ -241,7 +226,7 @@ module sequencer_tb;
         issue({1'b1, 4'd4, 16'h3C3C, 16'hF00F, 1'b1});
         issue({1'b0, 4'd4, 16'h0000, 16'h0000, 1'b0});
         expect_standby_edge("standby entry after back-to-back operations", last_accept + 3 * PERIOD + HALF, 1'b1);
-        pause(2);
+        idle_for(2);
 
         $display("sequencer_tb: reset in standby");
         reset = 1'b1;
@@ -252,17 +237,12 @@ module sequencer_tb;
         standby_request = 1'b0;
         reset = 1'b0;
         last_accept = -1;
-        pause(2);
+        idle_for(2);
         expect_value("standby", "entries", 16'(standby_entries), 16'd3);
         expect_value("standby", "exits", 16'(standby_exits), 16'd3);
 
         $display("sequencer_tb: reset during the wordline");
-        request_valid   = 1'b1;
-        request_write   = 1'b1;
-        request_address = 4'd7;
-        request_data    = 16'hFFFF;
-        request_mask    = 16'hFFFF;
-        request_assist  = 1'b1;
+        request({1'b1, 4'd7, 16'hFFFF, 16'hFFFF, 1'b1});
         @(posedge WLEN);
         request_valid = 1'b0;
         @(negedge clock);
@@ -276,9 +256,9 @@ module sequencer_tb;
         last_accept = -1;
 
         $display("sequencer_tb: read after reset");
-        pause(1);
+        idle_for(1);
         issue({1'b0, 4'd3, 16'h0000, 16'h0000, 1'b0});
-        pause(8);
+        idle_for(8);
 
         watching = 1'b0;
         $display("sequencer_tb: %0d checks", checks);
