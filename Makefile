@@ -85,12 +85,12 @@ clean:
 rtl: build/rtl/sequencer.vvp build/rtl/macro_driver.vvp build/rtl/sequencer_tb.vvp
 
 build/rtl/sequencer.vvp: rtl/sequencer.sv
-build/rtl/macro_driver.vvp: benches/macro_driver.sv rtl/sequencer.sv
-build/rtl/sequencer_tb.vvp: tests/sequencer_tb.sv rtl/sequencer.sv
+build/rtl/macro_driver.vvp: benches/macro_driver.sv rtl/sequencer.sv benches/sequencer_harness.svh
+build/rtl/sequencer_tb.vvp: tests/sequencer_tb.sv rtl/sequencer.sv benches/sequencer_harness.svh
 
 build/rtl/%.vvp:
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -o $@ $(filter %.sv,$^)
 
 # drawn column, from the Magic script
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
