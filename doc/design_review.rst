@@ -175,8 +175,8 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
    * - V8
      - Style: leaf schematics without wires, decks unrolled index by index, runners mixed with readers, and the sequencer's port list copied into four testbenches.
      - moderate
-     - Repeated deck lines come from ``benches/generate.py``, which the tests check, per-cell counts move into the measurement scripts, the runners move to ``benches/``, and the testbenches share one harness. Leaves changed here are redrawn with wires.
-     - ``tests/test_generated.py``; the measurement tests
+     - Repeated deck lines come from ``benches/generate.py``, which the tests check, per-cell counts move into the measurement scripts, the runners move to ``benches/``, and the four testbenches that drive the sequencer share one harness. All nine leaf schematics are redrawn with wires, each with a symbol, and xschem's netlists are equal to the earlier ones line for line.
+     - ``tests/test_generated.py``; the measurement tests; the netlists of ``make netlists`` compared with the earlier ones
    * - W1
      - A longer pass gate does not move the write trip on this kit (257 mV at 0.18 um, 256 mV at 0.30 um, sf -40 C 1.0 V), because of the reverse short-channel effect, and a 1.2 um pass gate doubles the tile.
      - serious
