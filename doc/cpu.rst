@@ -1,7 +1,7 @@
 CPU budget
 ==========
 
-Every run is one ngspice thread. The whole CI run K2 (see the README's results) took 41.7 minutes wall on 8 cores and 17,800 cpu-seconds, the user and system time of ``.ci/run`` and everything that it started, taken with ``/usr/bin/time``. That is over the 13,000 cpu-seconds that would let a 2-core machine end inside its 120 minutes: on 2 cores the run would take about 150 minutes.
+Every run is one ngspice thread. The whole CI run K2 (see the README's results) took 41.7 minutes wall on 8 cores and 17,800 cpu-seconds, the user and system time of ``.ci/run`` and everything that it started, taken with ``/usr/bin/time``. Run L, the last commit's own run, took 43.5 minutes and 19,200 cpu-seconds; its write runs took 13.7 s against 12.2 s (median) and its macro runs 1,000 s against 961 s, and which share of that comes from the generated decks' larger saved waveforms and which from the machine was not measured. Both are over the 13,000 cpu-seconds that would let a 2-core machine end inside its 120 minutes: on 2 cores the run would take 150 to 160 minutes.
 
 The table gives each bench's share. Its seconds are each run's wall time, from its start to the last file that it wrote, while eight runs shared the eight cores and other work ran on the machine, so they are a few percent above the runs' own cpu time.
 

@@ -22,21 +22,21 @@ Between operations the macro can be put in standby. A footer in each column then
 
 ## Results
 
-The column benches (write, read, leakage, model and the column's own `column_write`) simulate the drawn column as its Magic extraction, capacitance only. The energy and macro benches take the schematic copy of the column, the snm bench the schematic bit cell and the offset bench the schematic sense amplifier. Each corner runs at its own temperature and passives: tt 27 C, ss -40 C with passives wcs, ff 85 C with passives bcs, sf -40 C and fs 85 C. The table is the sign-off table of run K2, the whole `.ci/run` on a clean clone with an empty HOME at the commit "Failure notes: the bridge delay's time reversals; ...", each figure the worst of 40 samples over the row's corners unless stated, with the range over all runs in brackets. The sign-off labels the macro's rows "met on the schematic", since its configuration is of kind models, but the cells file of every column run shows the column as extracted by Magic. The three rows marked missed are open items with their recorded attempts in `signoff/pending`.
+The column benches (write, read, leakage, model and the column's own `column_write`) simulate the drawn column as its Magic extraction, capacitance only. The energy and macro benches take the schematic copy of the column, the snm bench the schematic bit cell and the offset bench the schematic sense amplifier. Each corner runs at its own temperature and passives: tt 27 C, ss -40 C with passives wcs, ff 85 C with passives bcs, sf -40 C and fs 85 C. The table is the sign-off table of run L, the whole `.ci/run` on a clean clone with an empty HOME at the commit "Planted fault bitcell_swapped_sizes: context of the redrawn bit cell", each figure the worst of 40 samples over the row's corners unless stated, with the range over all runs in brackets. The sign-off labels the macro's rows "met on the schematic", since its configuration is of kind models, but the cells file of every column run shows the column as extracted by Magic. The three rows marked missed are open items with their recorded attempts in `signoff/pending`.
 
-| Figure | Limit | Worst (run K2) | Where | Status |
+| Figure | Limit | Worst (run L) | Where | Status |
 |---|---|---|---|---|
 | Full 16x16 macro writes and reads back a checkerboard and its inverse, typical corner | at most 0 | 0 | tt | met on the schematic |
 | Full 16x16 macro writes and reads back a checkerboard and its inverse, every corner | at most 0 | 0 | tt | met on the schematic |
-| Write energy per 16-bit word, full 16x16 macro, typical corner, 1.2 V, 27 C (pJ) | at most 2.5 | 2.326 (2.303 to 2.326) | tt sample 18 | met on the schematic |
-| Standby leakage of the whole array per bit, fast corner, 85 C, 1.32 V (nA) | at most 2 | 1.574 (1.481 to 1.574) | ff sample 13 | met on the schematic |
-| Far-cell bit-line undershoot during write, 1.0 to 1.32 V (mV) | at least -300, at most -80 | -134.7 (-211.4 to -134.7) | ff vdd=1.0 sample 15 | met on the schematic |
-| Write time, wordline rise to storage-node crossing, 1.0 V (ns) | at most 1.3 | 0.2009 (0.07749 to 0.2009) | ss vdd=1.0 sample 38 | met on the schematic |
-| Write time of the copy with the assist disabled, 1.0 V, printed beside the write time (ns) | at most 1.3 | 0.1878 (0.07397 to 0.1878) | ss vdd=1.0 sample 27 | met on the schematic (stretch) |
+| Write energy per 16-bit word, full 16x16 macro, typical corner, 1.2 V, 27 C (pJ) | at most 2.5 | 2.321 (2.304 to 2.321) | tt sample 18 | met on the schematic |
+| Standby leakage of the whole array per bit, fast corner, 85 C, 1.32 V (nA) | at most 2 | 1.567 (1.475 to 1.567) | ff sample 13 | met on the schematic |
+| Far-cell bit-line undershoot during write, 1.0 to 1.32 V (mV) | at least -300, at most -80 | -134.6 (-211.5 to -134.6) | ff vdd=1.0 sample 15 | met on the schematic |
+| Write time, wordline rise to storage-node crossing, 1.0 V (ns) | at most 1.3 | 0.2011 (0.07747 to 0.2011) | ss vdd=1.0 sample 38 | met on the schematic |
+| Write time of the copy with the assist disabled, 1.0 V, printed beside the write time (ns) | at most 1.3 | 0.1884 (0.07395 to 0.1884) | ss vdd=1.0 sample 27 | met on the schematic (stretch) |
 | Write time of the drawn column alone, wordline rise to storage-node crossing, 1.0 V, pins driven by kit buffers (ns) | at most 1.3 | 0.1214 (0.06352 to 0.1214) | ss vdd=1.0 | met |
-| Read access, wordline rise to valid sense-amplifier output, 1.0 V (ns) | at most 3.5 | 2.025 (1.743 to 2.025) | ss vdd=1.0 sample 36 | met on the schematic |
+| Read access, wordline rise to valid sense-amplifier output, 1.0 V (ns) | at most 3.5 | 2.025 (1.745 to 2.025) | ss vdd=1.0 sample 36 | met on the schematic |
 | Read static noise margin (butterfly), 1.0 V (mV) | at least 80 | 134.2 (134.2 to 241) | ff vdd=1.0 sample 35 | met on the schematic |
-| Unselected cell in the written column, storage-node dip, fast corner, 85 C, 1.32 V (mV) | at most 250 | 8.044 (6.636 to 8.044) | ff vdd=1.32 sample 13 | met on the schematic |
+| Unselected cell in the written column, storage-node dip, fast corner, 85 C, 1.32 V (mV) | at most 250 | 8.081 (6.609 to 8.081) | ff vdd=1.32 sample 13 | met on the schematic |
 | Unselected cells in the written column that flip, fast corner, 85 C, 1.32 V | at most 0 | 0 | ff vdd=1.32 sample 1 | met on the schematic |
 | Sense-amplifier input offset, untrimmed, standard deviation over 40 samples (mV) | no limit | 16.59 | tt, sigma of 40 samples | measured on the schematic (stretch) |
 | Write failures in the mismatch run at 0.9 V, slow corner, -40 C | at most 0 | 0 | ss vdd=0.9 sample 1 | met on the schematic (stretch) |
@@ -49,31 +49,31 @@ The column benches (write, read, leakage, model and the column's own `column_wri
 | Real-number model, far-cell undershoot at 1.0 V (mV) | at most -80 | -153.1 (-162.9 to -153.1) | ff | met on the schematic |
 | Real-number model, far-cell undershoot at 1.32 V (mV) | at least -300 | -226.9 (-226.9 to -202.3) | ss | met on the schematic |
 | Sequencer after the stock flow, worst setup slack at 1.0 V: slow Liberty cells slowed by the delay ratio of a kit stdcell chain at ss 1.0 V, 5% derate (ns) | at least 0 | -0.0847 | tt | missed |
-| Release lead, pass-gate gates at 0.3 V to BIT_EN at 90 %, far column, drawn row loads, 1.0 V (ps) | at least 0 | 62.28 (62.28 to 107.7) | ss vdd=1.0 sample 2 | met on the schematic |
-| Release lead at 0.9 V, slow corner, -40 C (ps) | at least 0 | 68.53 (68.53 to 99.72) | ss vdd=0.9 sample 20 | met on the schematic |
-| Wordline far end under 10 % before PRE_N falls, margin, drawn row loads, 1.0 V (ns) | at least 0 | 0.2848 (0.2848 to 0.5144) | ss vdd=1.0 sample 19 | met on the schematic |
-| Wordline far end under 10 % before PRE_N falls, margin, 0.9 V, slow corner, -40 C (ns) | at least 0 | 0.01629 (0.01629 to 0.06538) | ss vdd=0.9 sample 8 | met on the schematic |
+| Release lead, pass-gate gates at 0.3 V to BIT_EN at 90 %, far column, drawn row loads, 1.0 V (ps) | at least 0 | 64.94 (64.94 to 107.1) | ss vdd=1.0 sample 20 | met on the schematic |
+| Release lead at 0.9 V, slow corner, -40 C (ps) | at least 0 | 68.11 (68.11 to 100.2) | ss vdd=0.9 sample 2 | met on the schematic |
+| Wordline far end under 10 % before PRE_N falls, margin, drawn row loads, 1.0 V (ns) | at least 0 | 0.2843 (0.2843 to 0.5115) | ss vdd=1.0 sample 8 | met on the schematic |
+| Wordline far end under 10 % before PRE_N falls, margin, 0.9 V, slow corner, -40 C (ns) | at least 0 | 0.01459 (0.01459 to 0.06877) | ss vdd=0.9 sample 8 | met on the schematic |
 | Writes that do not complete (far cell written to 0 and to 1 with the assist, and the 15 neighbours of the word), 1.0 and 1.32 V | at most 0 | 0 | tt vdd=1.0 sample 1 | met on the schematic |
 | Unselected cells in the written column that flip, 1.0 and 1.32 V | at most 0 | 0 | tt vdd=1.0 sample 1 | met on the schematic |
 | Unselected cells in the written column that flip, 0.9 V, slow corner, -40 C | at most 0 | 0 | ss vdd=0.9 sample 1 | met on the schematic |
 | Read outputs that do not hold through the next precharge and a following write, 1.0 V | at most 0 | 0 | tt vdd=1.0 sample 1 | met on the schematic |
 | Hold margin (butterfly) of the cell between VDD and the settled standby VSSA, 1.0 and 1.32 V (mV) | at least 50 | 127.6 (127.6 to 438.4) | sf vdd=1.0 sample 16 | met on the schematic |
 | Full 16x16 macro, wrong bits when every row is read back after waking from the settled standby, every corner | at most 0 | 0 | tt | met on the schematic |
-| Far-cell undershoot of BLB in the assisted write of a 1, 1.0 to 1.32 V (mV) | at least -300, at most -80 | -138.5 (-217.3 to -138.5) | ff vdd=1.0 sample 17 | met on the schematic |
-| Energy of the assist, the word with the assist less the same word with ASSIST low, typical corner, 1.2 V, schematic (pJ) | at most 0.5 | 1.084 (1.056 to 1.084) | tt sample 18 | missed on the schematic |
-| Write energy per word with the assist against the second version's budget, typical corner, 1.2 V, schematic (pJ) | at most 1.7 | 2.326 (2.303 to 2.326) | tt sample 18 | missed on the schematic |
+| Far-cell undershoot of BLB in the assisted write of a 1, 1.0 to 1.32 V (mV) | at least -300, at most -80 | -138.5 (-217.5 to -138.5) | ff vdd=1.0 sample 17 | met on the schematic |
+| Energy of the assist, the word with the assist less the same word with ASSIST low, typical corner, 1.2 V, schematic (pJ) | at most 0.5 | 1.077 (1.058 to 1.077) | tt sample 18 | missed on the schematic |
+| Write energy per word with the assist against the second version's budget, typical corner, 1.2 V, schematic (pJ) | at most 1.7 | 2.321 (2.304 to 2.321) | tt sample 18 | missed on the schematic |
 
-Run K2 took 41.7 minutes wall on 8 cores and 17,800 cpu-seconds (user and system time of `.ci/run` and everything that it started), ending SIGNOFF PASS on the column and SIGNOFF OPEN on the macro, whose only failures are the three open items. The cost of each bench is in `doc/cpu.rst`. In the same run the macro woke from the settled standby in 0.892 ns at tt, 1.331 ns at ss, 0.729 ns at ff, 1.015 ns at sf and 0.856 ns at fs (VDDP, every column's VSSA and the end columns' bit lines within 20 mV of their levels, printed only). The assist's worth (write Vmin and write margin with and without it) is in the datasheet, from `make assist`.
+Run L took 43.5 minutes wall on 8 cores and 19,200 cpu-seconds (user and system time of `.ci/run` and everything that it started), ending SIGNOFF PASS on the column and SIGNOFF OPEN on the macro, whose only failures are the three open items. Run K2, the same run on the commit "Failure notes: the bridge delay's time reversals; ..." before the schematics were redrawn and the write and energy decks took their lines from the generator, took 41.7 minutes and 17,800 cpu-seconds with the same verdicts. Its worst figures differ from run L's by at most 2.7 ps in the release lead, 1.7 ps in the wordline's closing margin and 0.2 % in the energies, since the decks' saved vectors and the order of their lines changed between the two. The cost of each bench is in `doc/cpu.rst`. In the same run the macro woke from the settled standby in 0.892 ns at tt, 1.331 ns at ss, 0.729 ns at ff, 1.015 ns at sf and 0.856 ns at fs (VDDP, every column's VSSA and the end columns' bit lines within 20 mV of their levels, printed only). The assist's worth (write Vmin and write margin with and without it) is in the datasheet, from `make assist`.
 
 Run C is `make crossings` (22.4 minutes with its leakage part) and run C2 its write part again, both made before the row wires carried the drawn pitch's load; their results and the plan's unlocked budgets are in `doc/crossings.rst`. Earlier whole runs on clean clones are named in the documents: run E on the schematic column, run F at the commit "Drawn column in the macro's sign-off: ..." (105 minutes, SIGNOFF PASS on both), run G at the commit "CI time: trapezoidal macro transient ..." (40 minutes, SIGNOFF FAIL, because one leakage sample gave no value), run H at the commit "Leakage notes: ..." (47 minutes, SIGNOFF PASS on both, with the write bench's neighbour MIMs under-counted), and run I at the commit "Write bench: 15 separate neighbour columns again, ..." (47 minutes, SIGNOFF PASS on both, before the drawn row loads); see `doc/design_failures.rst`. The datasheet in `doc/datasheet.rst` gives the timing, standby, the assist's cost and worth, and the design note.
 
 Not met:
 
-- The assist's energy is 1.06 to 1.08 pJ against the design's 0.5 pJ budget, and the assisted word 2.30 to 2.33 pJ against 1.7 pJ (the specification's 2.5 pJ is met). The loads that no sizing of the boost generator changes take about 0.46 pJ at the present 11.84 um column pitch; the datasheet gives the split by part.
+- The assist's energy is 1.06 to 1.08 pJ (run L) against the design's 0.5 pJ budget, and the assisted word 2.30 to 2.33 pJ against 1.7 pJ (the specification's 2.5 pJ is met). The loads that no sizing of the boost generator changes take about 0.46 pJ at the present 11.84 um column pitch; the datasheet gives the split by part.
 - The sequencer's setup slack at 1.0 V is -0.085 ns after five recorded attempts.
-- The plan's wake-up budget of 1.2 ns is missed at ss 1.0 V -40 C (1.331 ns in run K2, inside the one period that the sequencer leaves).
+- The plan's wake-up budget of 1.2 ns is missed at ss 1.0 V -40 C (1.331 ns in run L, inside the one period that the sequencer leaves).
 - The plan's release-gap budget of 20 to 40 ps is missed (106 to 148 ps at 1.0 V over the five corners in run K2), and neither share of the plan's leakage budget is met: the columns take 0.95 to 1.01 nA per bit against 0.5, and the periphery 0.52 to 0.57 against 0.5 (run K2; the specification's 2 nA is met).
-- CI costs 17,800 cpu-seconds against the 13,000 that would let a 2-core machine finish inside 120 minutes (see `doc/cpu.rst`).
+- CI costs 17,800 to 19,200 cpu-seconds (runs K2 and L) against the 13,000 that would let a 2-core machine finish inside 120 minutes (see `doc/cpu.rst`).
 
 ## Verification
 
