@@ -196,9 +196,9 @@ The column's own bench gave 0.276 ns at ss against 0.15 to 0.20 ns on the write 
 Write-Vmin grid at ss 0.7 V
 ---------------------------
 
-The first run of ``make assist`` stopped on every sample at ss 0.7 V -40 C, because the wordline there rose about 3 ns after WLEN, so the write testbench's third operation fell past the end of the run with the 3.2 ns window, and the measurement refused a waveform with two wordline pulses. At 0.9 V with the sequencer's own 1.6 ns window, 4 of 40 samples at ss failed to write with ASSIST low, which is the window's failure and not the cell's. The target now gives 0.9 V a 2.4 ns window and 0.7 V a 4.8 ns window, and every sample was measured. Fixed.
+The first run of ``make assist`` stopped on every sample at ss 0.7 V -40 C, because the wordline there rose about 3 ns after WLEN, so the write testbench's third operation fell past the end of the run with the 3.2 ns window, and the measurement refused a waveform with two wordline pulses. At 0.9 V with the sequencer's own 1.6 ns window, 4 of 40 samples at ss failed to write with ASSIST low, which is the window's failure and not the cell's. The target now gives 0.9 V a 2.4 ns window and 0.7 V a 4.8 ns window, and every sample at sf and ss was measured at both (run V1 of the datasheet, extracted column). Fixed.
 
 Digital clock source in the macro testbench
 -------------------------------------------
 
-Feeding the sequencer's clock and reset as d_source events, instead of an analog clock through a bridge, halved the macro testbench's time over its first 40 ns at tt. Over the whole pattern, Icarus reported time reversals ("XSPICE time is behind vtime") at clock edges at tt and ss, where ngspice rejected a time step after the event had been passed to the co-simulation, which cannot step back. A bridge delay of 50 ps instead of 1 ps, which removed the breakpoint next to every clock edge and cut a sixth of the steps, gave the same time reversals at ss, since the bridge's event then also lands where a later step can be rejected. The analog clock and the 1 ps bridge stay. Fixed by reverting both.
+Feeding the sequencer's clock and reset as d_source events, instead of an analog clock through a bridge, halved the macro testbench's time over its first 40 ns at tt. Over the whole pattern, Icarus reported time reversals ("XSPICE time is behind vtime") at clock edges at tt and ss, where ngspice rejected a time step after the event had been passed to the co-simulation, which cannot step back. A bridge delay of 50 ps instead of 1 ps, which removed the breakpoint next to every clock edge and cut a sixth of the steps, gave the same time reversals at ss, since the bridge's event then also lands where a later step can be rejected. The analog clock and the 1 ps bridge stay. Fixed by reverting both: the whole CI run L of the README ran the macro testbench at all five corners with no time reversal and no wrong bit.
