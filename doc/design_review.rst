@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and hand calculation against the kit's model cards and stdcell Liberty. A second reading of the plan and the specification added case S1. The first landing was then reviewed by reading its netlists and by single runs, which added cases D1 to D10, and the standby mode that D1 calls for was reviewed again (D11 to D15). The signed-off version was reviewed by reading and by single runs (V1 to V8), and the plan of its second version once more (W1 to W5). The table keeps each failing case, the fix that the design now carries, and the bench or run that covers it. Where a run is named, its figures are in the README's results table.
+The plan was reviewed before any circuit was drawn, by reading and hand calculation against the kit's model cards and stdcell Liberty. A second reading of the plan and the specification added case S1. The first landing was then reviewed by reading its netlists and by single runs, which added cases D1 to D10, and the standby mode that D1 calls for was reviewed again (D11 to D15). The signed-off version was reviewed by reading and by single runs (V1 to V9), and the plan of its second version once more (W1 to W5). The table keeps each failing case, the fix that the design now carries, and the bench or run that covers it. Where a run is named, its figures are in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -177,6 +177,11 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - moderate
      - Repeated deck lines come from ``benches/generate.py``, which the tests check, per-cell counts move into the measurement scripts, the runners move to ``benches/``, and the four testbenches that drive the sequencer share one harness. All nine leaf schematics are redrawn with wires, each with a symbol, and xschem's netlists are equal to the earlier ones line for line.
      - ``tests/test_generated.py``; the measurement tests; the netlists of ``make netlists`` compared with the earlier ones
+   * - V9
+     - The pins named no SAE driver, and with sg13g2_buf_8 the read fails at ss 1.0 V -40 C on the drawn columns.
+     - serious
+     - The pin tables ask for sg13g2_buf_16 or stronger.
+     - open: no testbench drives the SAE of 16 drawn columns
    * - W1
      - A longer pass gate does not move the write trip on this kit (257 mV at 0.18 um, 256 mV at 0.30 um, sf -40 C 1.0 V), because of the reverse short-channel effect, and a 1.2 um pass gate doubles the tile.
      - serious

@@ -105,7 +105,7 @@ Four planted faults are patches that `signoff run` applies to a copy, each begin
 | ASSIST | in | 1 turns the transient negative bit-line assist on; 0 gives a conventional write |
 | WLEN | in | Wordline window |
 | PRE_N | in | Precharge and equalize, active low; returns BIT_EN high and REL low |
-| SAE | in | Sense enable |
+| SAE | in | Sense enable. It drives all 16 sense amplifiers and needs sg13g2_buf_16 or a stronger driver; with sg13g2_buf_8 the read fails at ss 1.0 V -40 C on the drawn columns (datasheet, Operating conditions) |
 | STBY | in | Standby, high between operations: the array's ground is source-biased and the periphery is cut from VDD |
 | Q[15:0] | out | Read data, held until the next SAE or standby |
 | VDD, VSS | supply | One supply, 1.0 to 1.32 V |
