@@ -179,7 +179,7 @@ Operating conditions
      -
      -
 
-SAE drives the isolation gates, the latch tail and the set-reset gates of all 16 sense amplifiers, and it is the pull-up source of their two low inverters; on the drawn columns its wire adds to that load. Drive it from sg13g2_buf_16 or a stronger driver. The read failure with sg13g2_buf_8 at ss 1.0 V -40 C comes from a run of the whole macro with its 16 columns as the drawn column's Magic extraction (capacitance only), nominal devices and every pin from a kit buffer. The macro testbench drives SAE from sg13g2_buf_8, on the schematic copy of the column, which has no SAE wire, and reads right there; no testbench drives the SAE of 16 drawn columns from sg13g2_buf_16.
+SAE drives the isolation gates, the latch tail and the set-reset gates of all 16 sense amplifiers, and it is the pull-up source of their two low inverters; on the drawn columns its wire adds to that load. The read failure with sg13g2_buf_8 at ss 1.0 V -40 C comes from a run of the whole macro with its 16 columns as the drawn column's Magic extraction (capacitance only), nominal devices and every pin from a kit buffer. The macro testbench drives SAE from sg13g2_buf_8, on the schematic copy of the column, which has no SAE wire, and reads right there; no testbench drives the SAE of 16 drawn columns from sg13g2_buf_16.
 
 The macro is verified at five corners, each at its own temperature and passives: tt 27 C, ss -40 C with passives wcs, ff 85 C with passives bcs, sf -40 C and fs 85 C. The supply of each figure is given in its row.
 
